@@ -1,0 +1,3 @@
+.SUBCKT FILL1 VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

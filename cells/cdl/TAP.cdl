@@ -1,0 +1,3 @@
+.SUBCKT TAP VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS

@@ -1,0 +1,303 @@
+use crate::library::{CellDesc, Kind, Library};
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub enum Expr {
+    Input(String),
+    Series(Vec<Expr>),
+    Parallel(Vec<Expr>),
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Row {
+    N,
+    P,
+}
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Device {
+    pub name: String,
+    pub row: Row,
+    pub gate: String,
+    pub terminals: [String; 2],
+    pub width: i64,
+    pub length: i64,
+}
+
+#[derive(Debug, Clone)]
+pub struct Network {
+    pub cell: String,
+    pub inputs: Vec<String>,
+    pub output: String,
+    pub devices: Vec<Device>,
+    pub model_n: String,
+    pub model_p: String,
+}
+
+pub const VDD: &str = "VDD";
+pub const VSS: &str = "VSS";
+
+impl Expr {
+    pub fn parse(text: &str, inputs: &[String]) -> Result<Expr, String> {
+        let tokens = tokenize(text)?;
+        let mut pos = 0;
+        let expr = parse_or(&tokens, &mut pos, inputs)?;
+        if pos != tokens.len() {
+            return Err(format!("set '{}': unexpected '{}'", text, tokens[pos]));
+        }
+        Ok(expr)
+    }
+
+    pub fn dual(&self) -> Expr {
+        match self {
+            Expr::Input(name) => Expr::Input(name.clone()),
+            Expr::Series(items) => Expr::Parallel(items.iter().map(Expr::dual).collect()),
+            Expr::Parallel(items) => Expr::Series(items.iter().map(Expr::dual).collect()),
+        }
+    }
+
+    pub fn eval(&self, value: &dyn Fn(&str) -> bool) -> bool {
+        match self {
+            Expr::Input(name) => value(name),
+            Expr::Series(items) => items.iter().all(|e| e.eval(value)),
+            Expr::Parallel(items) => items.iter().any(|e| e.eval(value)),
+        }
+    }
+}
+
+fn tokenize(text: &str) -> Result<Vec<String>, String> {
+    let mut tokens = Vec::new();
+    let mut chars = text.chars().peekable();
+    while let Some(&c) = chars.peek() {
+        if c.is_whitespace() {
+            chars.next();
+        } else if "&|()".contains(c) {
+            tokens.push(c.to_string());
+            chars.next();
+        } else if c.is_ascii_alphanumeric() || c == '_' {
+            let mut word = String::new();
+            while let Some(&c) = chars.peek() {
+                if c.is_ascii_alphanumeric() || c == '_' {
+                    word.push(c);
+                    chars.next();
+                } else {
+                    break;
+                }
+            }
+            tokens.push(word);
+        } else {
+            return Err(format!("set '{}': unexpected character '{}'", text, c));
+        }
+    }
+    if tokens.is_empty() {
+        return Err("set function is empty".into());
+    }
+    Ok(tokens)
+}
+
+fn parse_or(tokens: &[String], pos: &mut usize, inputs: &[String]) -> Result<Expr, String> {
+    let mut items = vec![parse_and(tokens, pos, inputs)?];
+    while *pos < tokens.len() && tokens[*pos] == "|" {
+        *pos += 1;
+        items.push(parse_and(tokens, pos, inputs)?);
+    }
+    Ok(if items.len() == 1 { items.pop().unwrap() } else { Expr::Parallel(items) })
+}
+
+fn parse_and(tokens: &[String], pos: &mut usize, inputs: &[String]) -> Result<Expr, String> {
+    let mut items = vec![parse_atom(tokens, pos, inputs)?];
+    while *pos < tokens.len() && tokens[*pos] == "&" {
+        *pos += 1;
+        items.push(parse_atom(tokens, pos, inputs)?);
+    }
+    Ok(if items.len() == 1 { items.pop().unwrap() } else { Expr::Series(items) })
+}
+
+fn parse_atom(tokens: &[String], pos: &mut usize, inputs: &[String]) -> Result<Expr, String> {
+    let token = tokens.get(*pos).ok_or("set function ends early")?;
+    *pos += 1;
+    if token == "(" {
+        let inner = parse_or(tokens, pos, inputs)?;
+        if tokens.get(*pos).map(String::as_str) != Some(")") {
+            return Err("set function: missing ')'".into());
+        }
+        *pos += 1;
+        Ok(inner)
+    } else if token == ")" || token == "&" || token == "|" {
+        Err(format!("set function: unexpected '{}'", token))
+    } else if inputs.iter().any(|i| i == token) {
+        Ok(Expr::Input(token.clone()))
+    } else {
+        Err(format!("set function names '{}', which is not an input", token))
+    }
+}
+
+struct Builder<'a> {
+    desc: &'a CellDesc,
+    devices: Vec<Device>,
+    internal: usize,
+    length: i64,
+}
+
+impl Builder<'_> {
+    fn node(&mut self) -> String {
+        self.internal += 1;
+        format!("n{}", self.internal)
+    }
+
+    fn device(&mut self, row: Row, gate: &str, a: &str, b: &str) {
+        let count = self.devices.iter().filter(|d| d.row == row).count();
+        let (prefix, width) = match row {
+            Row::N => ("MN", self.desc.nmos_width.unwrap()),
+            Row::P => ("MP", self.desc.pmos_width.unwrap()),
+        };
+        self.devices.push(Device {
+            name: format!("{}{}", prefix, count),
+            row,
+            gate: gate.to_string(),
+            terminals: [a.to_string(), b.to_string()],
+            width,
+            length: self.length,
+        });
+    }
+
+    /// Series-parallel network of `expr` between `upper` and `lower`.
+    fn network(&mut self, row: Row, expr: &Expr, upper: &str, lower: &str) {
+        match expr {
+            Expr::Input(name) => self.device(row, name, upper, lower),
+            Expr::Parallel(items) => {
+                for item in items {
+                    self.network(row, item, upper, lower);
+                }
+            }
+            Expr::Series(items) => {
+                let mut top = upper.to_string();
+                for (i, item) in items.iter().enumerate() {
+                    let bottom = if i + 1 == items.len() { lower.to_string() } else { self.node() };
+                    self.network(row, item, &top, &bottom);
+                    top = bottom;
+                }
+            }
+        }
+    }
+}
+
+impl Network {
+    pub fn build(library: &Library, desc: &CellDesc) -> Result<Network, String> {
+        if desc.kind != Kind::Logic {
+            return Err(format!("{}: a {:?} cell has no transistor network", desc.name, desc.kind));
+        }
+        if desc.hysteresis {
+            return Err(format!("{}: networks with hysteresis are not built yet", desc.name));
+        }
+        let set = Expr::parse(desc.set.as_deref().unwrap_or(""), &desc.inputs)?;
+        let output = desc.output.clone().unwrap();
+        let mut builder = Builder { desc, devices: Vec::new(), internal: 0, length: library.length };
+
+        // SET AND RESET NETWORKS
+        let stage = if desc.inverted { output.clone() } else { "Z".to_string() };
+        builder.network(Row::N, &set, &stage, VSS);
+        builder.network(Row::P, &set.dual(), VDD, &stage);
+
+        // OUTPUT INVERTER
+        if !desc.inverted {
+            builder.device(Row::N, &stage, &output, VSS);
+            builder.device(Row::P, &stage, &output, VDD);
+        }
+
+        Ok(Network {
+            cell: desc.name.clone(),
+            inputs: desc.inputs.clone(),
+            output,
+            devices: builder.devices,
+            model_n: library.nmos.clone(),
+            model_p: library.pmos.clone(),
+        })
+    }
+
+    pub fn nets(&self) -> Vec<String> {
+        let mut nets: Vec<String> = Vec::new();
+        for d in &self.devices {
+            for net in [&d.gate, &d.terminals[0], &d.terminals[1]] {
+                if !nets.contains(net) {
+                    nets.push(net.clone());
+                }
+            }
+        }
+        nets
+    }
+
+    pub fn is_rail(net: &str) -> bool {
+        net == VDD || net == VSS
+    }
+
+    pub fn is_pin(&self, net: &str) -> bool {
+        net == self.output || self.inputs.iter().any(|i| i == net)
+    }
+
+    /// A net that joins exactly two diffusion terminals and nothing else can
+    /// be a shared diffusion with no contact.
+    pub fn contact_free(&self, net: &str) -> bool {
+        if Network::is_rail(net) || self.is_pin(net) || self.devices.iter().any(|d| d.gate == net) {
+            return false;
+        }
+        let terminals = self.devices.iter().flat_map(|d| d.terminals.iter()).filter(|t| *t == net).count();
+        terminals == 2
+    }
+
+    /// SPICE lines in the kit's CDL form, for the netlist written from the networks.
+    pub fn spice(&self) -> String {
+        let mut out = String::new();
+        let mut ports: Vec<String> = self.inputs.clone();
+        ports.push(self.output.clone());
+        ports.push(VDD.into());
+        ports.push(VSS.into());
+        out.push_str(&format!(".SUBCKT {} {}\n", self.cell, ports.join(" ")));
+        for d in &self.devices {
+            let (model, bulk) = match d.row {
+                Row::N => (&self.model_n, VSS),
+                Row::P => (&self.model_p, VDD),
+            };
+            out.push_str(&format!(
+                "{} {} {} {} {} {} w={}n l={}n\n",
+                d.name, d.terminals[0], d.gate, d.terminals[1], bulk, model, d.width, d.length
+            ));
+        }
+        out.push_str(".ENDS\n");
+        out
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn inputs(names: &[&str]) -> Vec<String> {
+        names.iter().map(|s| s.to_string()).collect()
+    }
+
+    #[test]
+    fn parses_series_parallel() {
+        let e = Expr::parse("(A | B) & (C | D)", &inputs(&["A", "B", "C", "D"])).unwrap();
+        assert!(matches!(e, Expr::Series(ref items) if items.len() == 2));
+        assert!(matches!(e.dual(), Expr::Parallel(_)));
+    }
+
+    #[test]
+    fn refuses_garbled_functions() {
+        let ins = inputs(&["A", "B"]);
+        for bad in ["", "A &", "(A | B", "A ! B", "A & C", ") A"] {
+            assert!(Expr::parse(bad, &ins).is_err(), "{} was accepted", bad);
+        }
+    }
+
+    #[test]
+    fn dual_is_the_complement_network() {
+        let ins = inputs(&["A", "B", "C", "D"]);
+        let e = Expr::parse("(A | B) & (C | D)", &ins).unwrap();
+        for bits in 0..16u32 {
+            let value = |n: &str| bits >> ins.iter().position(|i| i == n).unwrap() & 1 == 1;
+            let inverted = |n: &str| !value(n);
+            assert_eq!(e.eval(&value), !e.dual().eval(&inverted));
+        }
+    }
+}

@@ -1,0 +1,262 @@
+use crate::{Layer, Rect};
+use std::collections::BTreeSet;
+use thresh_cells::network::{Network, Row, VDD, VSS};
+use thresh_cells::{Kind, Template};
+use thresh_model::{active_y, column, lines, Solution};
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Power,
+    Ground,
+}
+
+#[derive(Debug, Clone)]
+pub struct Layout {
+    pub name: String,
+    pub kind: Kind,
+    pub width: i64,
+    pub height: i64,
+    pub site: String,
+    pub shapes: BTreeSet<(Layer, Rect)>,
+    /// Metal1 of each net, for pins and obstructions.
+    pub metal: Vec<(String, Rect)>,
+    pub pins: Vec<(String, Direction)>,
+    pub labels: Vec<(String, i64, i64)>,
+}
+
+impl Layout {
+    fn new(t: &Template, name: &str, kind: Kind, sites: i64) -> Layout {
+        let width = sites * t.site.width;
+        let mut layout = Layout {
+            name: name.to_string(),
+            kind,
+            width,
+            height: t.site.height,
+            site: t.site.name.clone(),
+            shapes: BTreeSet::new(),
+            metal: Vec::new(),
+            pins: vec![(VDD.into(), Direction::Power), (VSS.into(), Direction::Ground)],
+            labels: Vec::new(),
+        };
+
+        // RAILS AND BOUNDARY
+        let half = t.rails.width / 2;
+        layout.metal(VSS, Rect::new(0, -half, width, half));
+        layout.metal(VDD, Rect::new(0, t.site.height - half, width, t.site.height + half));
+        layout.labels.push((VSS.into(), width / 2, 0));
+        layout.labels.push((VDD.into(), width / 2, t.site.height));
+        layout.add(Layer::Boundary, Rect::new(0, 0, width, t.site.height));
+        layout
+    }
+
+    pub fn add(&mut self, layer: Layer, r: Rect) {
+        self.shapes.insert((layer, r));
+    }
+
+    fn metal(&mut self, net: &str, r: Rect) {
+        self.add(Layer::Metal1, r);
+        if !self.metal.iter().any(|(n, m)| n == net && *m == r) {
+            self.metal.push((net.to_string(), r));
+        }
+    }
+
+    fn wells(&mut self, t: &Template) {
+        let side = t.wells.nwell_side;
+        self.add(Layer::NWell, Rect::new(-side, t.wells.edge, self.width + side, t.wells.nwell_top));
+    }
+
+    /// Pin shapes on 8/2 for every labelled net.
+    fn finish(&mut self) {
+        let pins: Vec<String> = self.pins.iter().map(|(n, _)| n.clone()).collect();
+        for (net, r) in self.metal.clone() {
+            if pins.contains(&net) {
+                self.add(Layer::Metal1Pin, r);
+            }
+        }
+    }
+}
+
+fn contacts(layout: &mut Layout, t: &Template, x: i64, ys: &[i64]) {
+    let half = t.rule("Cnt.a") / 2;
+    for y in ys {
+        layout.add(Layer::Cont, Rect::new(x - half, *y, x + half, y + t.rule("Cnt.a")));
+    }
+}
+
+/// Draws a logic cell from a solution of its model; grid values become nm.
+pub fn draw_logic(t: &Template, network: &Network, solution: &Solution) -> Result<Layout, String> {
+    let grid = t.grid;
+    let v = |name: &str| -> Result<i64, String> { solution.get(name) };
+    let nm = |name: &str| -> Result<i64, String> { Ok(solution.get(name)? * grid) };
+    let mut layout = Layout::new(t, &network.cell, Kind::Logic, v("width_sites")?);
+    let width = layout.width;
+    layout.wells(t);
+    layout.add(Layer::PSd, Rect::new(0, t.wells.edge, width, t.wells.psd_top));
+    for input in &network.inputs {
+        layout.pins.push((input.clone(), Direction::Input));
+    }
+    layout.pins.push((network.output.clone(), Direction::Output));
+
+    let length = network.devices[0].length;
+    let gate_y = nm("gate_contact_y")?;
+    let cont = t.gate_contact.cont;
+    let pad_margin = (t.gate_contact.pad - cont) / 2;
+    let half_metal = t.rule("M1.a").max(t.rule("Cnt.a")) / 2;
+    let endcap = t.rule("M1.c1");
+    let land = t.landing() / 2;
+    let track = |net: &str| -> Result<i64, String> {
+        let tag = net_tag(net);
+        let chosen: Vec<i64> = (t.tracks.metal1_first..=t.tracks.metal1_last)
+            .filter(|k| solution.values.get(&format!("track_{}_{}", tag, k)) == Some(&1))
+            .collect();
+        match chosen.as_slice() {
+            [k] => Ok(*k),
+            _ => Err(format!("{}: net {} has {} tracks in the solution", network.cell, net, chosen.len())),
+        }
+    };
+
+    // GATE LINES AND CONTACTS
+    for (l, line) in lines(network).iter().enumerate() {
+        let x = nm(&format!("line_x_{}", l))?;
+        let pad = nm(&format!("pad_x_{}", l))?;
+        let n = line.n.map(|d| active_y(t, Row::N, network.devices[d].width));
+        let p = line.p.map(|d| active_y(t, Row::P, network.devices[d].width));
+        let gat_c = t.rule("Gat.c");
+        let bottom = n.map(|(y0, _)| y0 - gat_c).unwrap_or(gate_y - pad_margin);
+        let top = p.map(|(_, y1)| y1 + gat_c).unwrap_or(gate_y + cont + pad_margin);
+        layout.add(Layer::GatPoly, Rect::new(x, bottom, x + length, top));
+        layout.add(Layer::GatPoly, Rect::new(pad - t.gate_contact.pad / 2, gate_y - pad_margin, pad + t.gate_contact.pad / 2, gate_y + cont + pad_margin));
+        contacts(&mut layout, t, pad, &[gate_y]);
+
+        let k = track(&line.gate)?;
+        let (s0, s1) = (t.track_y(k) - land, t.track_y(k) + land);
+        let stub = if k == t.tracks.gate_track {
+            Rect::new(pad - half_metal, s0, pad + half_metal, s1)
+        } else {
+            Rect::new(pad - half_metal, s0.min(gate_y - endcap), pad + half_metal, s1.max(gate_y + cont + endcap))
+        };
+        layout.metal(&line.gate, stub);
+    }
+
+    // DEVICES
+    for d in &network.devices {
+        let (y0, y1) = active_y(t, d.row, d.width);
+        layout.add(Layer::Activ, Rect::new(nm(&format!("act_lo_{}", d.name))?, y0, nm(&format!("act_hi_{}", d.name))?, y1));
+        let col = column(t, d.row, d.width)?;
+        for term in 0..2 {
+            if v(&format!("term_c_{}_{}", d.name, term))? != 1 {
+                continue;
+            }
+            let x = nm(&format!("term_x_{}_{}", d.name, term))?;
+            contacts(&mut layout, t, x, &col.contacts);
+            let net = &d.terminals[term];
+            let half = t.rails.width / 2;
+            let (m0, m1) = if net == VSS {
+                (-half, col.metal_hi)
+            } else if net == VDD {
+                (col.metal_lo, t.site.height + half)
+            } else {
+                let k = track(net)?;
+                (col.metal_lo.min(t.track_y(k) - land), col.metal_hi.max(t.track_y(k) + land))
+            };
+            layout.metal(net, Rect::new(x - half_metal, m0, x + half_metal, m1));
+        }
+    }
+
+    // SEGMENTS ON METAL1 TRACKS
+    for net in network.nets() {
+        if Network::is_rail(&net) {
+            continue;
+        }
+        let tag = net_tag(&net);
+        if solution.values.get(&format!("seg_{}", tag)) == Some(&0) {
+            continue;
+        }
+        let k = track(&net)?;
+        let (x0, x1) = (nm(&format!("seg_lo_{}", tag))?, nm(&format!("seg_hi_{}", tag))?);
+        layout.metal(&net, Rect::new(x0, t.track_y(k) - land, x1, t.track_y(k) + land));
+        if network.is_pin(&net) {
+            let j = (0..)
+                .take_while(|j| solution.values.contains_key(&format!("access_{}_{}", tag, j)))
+                .find(|j| solution.values[&format!("access_{}_{}", tag, j)] == 1)
+                .ok_or_else(|| format!("{}: pin {} has no access point in the solution", network.cell, net))?;
+            layout.labels.push((net.clone(), t.m2_x(j), t.track_y(k)));
+        }
+    }
+
+    layout.finish();
+    Ok(layout)
+}
+
+pub fn net_tag(net: &str) -> String {
+    net.chars().map(|c| if c.is_ascii_alphanumeric() { c } else { '_' }).collect()
+}
+
+pub fn draw_fill(t: &Template, name: &str, sites: i64) -> Layout {
+    let mut layout = Layout::new(t, name, Kind::Fill, sites);
+    layout.wells(t);
+    layout.add(Layer::PSd, Rect::new(0, t.wells.edge, layout.width, t.wells.psd_top));
+    layout.finish();
+    layout
+}
+
+/// Well and substrate ties: an nSD tie in the NWell under VDD, a pSD tie under VSS.
+pub fn draw_tap(t: &Template, name: &str) -> Result<Layout, String> {
+    let mut layout = Layout::new(t, name, Kind::Tap, t.tap.sites);
+    layout.wells(t);
+    let width = layout.width;
+    let height = t.site.height;
+    let act_edge = t.rule("Act.b") / 2;
+    let enclosure = t.rule("Cnt.c");
+    let rail = t.rails.width / 2;
+
+    // PSD BAND AT THE VDD EDGE
+    let band = height - t.tap.psd_band;
+    layout.add(Layer::PSd, Rect::new(0, band, width, t.wells.psd_top));
+
+    // NSD TIE
+    let ntap = Rect::new(act_edge, t.pmos.bottom, width - act_edge, band - t.tap.ntap_gap);
+    tie(&mut layout, t, VDD, ntap, (ntap.y0 + enclosure, ntap.y1 - enclosure), height + rail)?;
+
+    // PSD TIE
+    let clear = t.tap.psd_clear;
+    let psd_top = t.wells.edge - t.rule("NW.d");
+    let ptap = Rect::new(clear + t.rule("pSD.c1"), clear + t.rule("pSD.c1"), width - clear - t.rule("pSD.c1"), psd_top - t.rule("pSD.c1"));
+    layout.add(Layer::PSd, Rect::new(clear, clear, width - clear, psd_top));
+    tie(&mut layout, t, VSS, ptap, (ptap.y0 + enclosure, ptap.y1 - enclosure), -rail)?;
+    layout.finish();
+    Ok(layout)
+}
+
+/// An active tie with a grid of contacts and Metal1 that runs into its rail.
+fn tie(layout: &mut Layout, t: &Template, net: &str, active: Rect, rows: (i64, i64), rail_edge: i64) -> Result<(), String> {
+    let cnt = t.rule("Cnt.a");
+    let pitch = cnt + t.rule("Cnt.b");
+    let enclosure = t.rule("Cnt.c");
+    let endcap = t.rule("M1.c1");
+    let grid = t.grid;
+    let place = |lo: i64, hi: i64| -> Result<Vec<i64>, String> {
+        if hi - lo < cnt {
+            return Err(format!("{}: no room for a tie contact", layout.name));
+        }
+        let count = (hi - lo - cnt) / pitch + 1;
+        let span = cnt + (count - 1) * pitch;
+        let start = lo + (hi - lo - span) / 2 / grid * grid;
+        Ok((0..count).map(|i| start + i * pitch).collect())
+    };
+    let xs = place(active.x0 + enclosure, active.x1 - enclosure)?;
+    let ys = place(rows.0, rows.1)?;
+    layout.add(Layer::Activ, active);
+    for &x in &xs {
+        for &y in &ys {
+            layout.add(Layer::Cont, Rect::new(x, y, x + cnt, y + cnt));
+        }
+    }
+    let (x0, x1) = (xs[0] - endcap, xs[xs.len() - 1] + cnt + endcap);
+    let (y0, y1) = (ys[0] - endcap, ys[ys.len() - 1] + cnt + endcap);
+    let m = Rect::new(x0, y0.min(rail_edge), x1, y1.max(rail_edge));
+    layout.metal(net, m);
+    Ok(())
+}

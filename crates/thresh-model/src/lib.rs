@@ -1,0 +1,5 @@
+pub mod build;
+pub mod ir;
+
+pub use build::{active_y, build, column, lines, Column, Line};
+pub use ir::{Model, Solution};

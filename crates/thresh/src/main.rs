@@ -1,0 +1,168 @@
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+use thresh_cells::{Kind, Library, Network, Template};
+use thresh_model::Solution;
+
+const USAGE: &str = "usage: thresh COMMAND [options] [CELL ...]
+
+commands:
+  check                     read template.toml and cells/library.toml
+  model [--fix VAR=N]...    write build/model/CELL.smt2 and CELL.pbtxt
+  draw                      write build/gds/CELL.gds and build/lef/CELL.lef
+  site                      write the site LEF and OpenROAD tracks
+  widths [--allowed N]      compare the widths that z3 and CP-SAT proved
+  netlist                   print the transistor networks as SPICE
+
+options:
+  --template FILE   (template.toml)
+  --library FILE    (cells/library.toml)
+  --out DIR         (build)";
+
+struct Args {
+    command: String,
+    template: PathBuf,
+    library: PathBuf,
+    out: PathBuf,
+    fixes: Vec<(String, i64)>,
+    allowed: usize,
+    cells: Vec<String>,
+}
+
+fn parse_args() -> Result<Args, String> {
+    let mut argv = std::env::args().skip(1);
+    let command = argv.next().ok_or(USAGE)?;
+    let mut args = Args {
+        command,
+        template: "template.toml".into(),
+        library: "cells/library.toml".into(),
+        out: "build".into(),
+        fixes: Vec::new(),
+        allowed: 2,
+        cells: Vec::new(),
+    };
+    while let Some(arg) = argv.next() {
+        let mut value = |flag: &str| argv.next().ok_or_else(|| format!("{} needs a value", flag));
+        match arg.as_str() {
+            "--template" => args.template = value("--template")?.into(),
+            "--library" => args.library = value("--library")?.into(),
+            "--out" => args.out = value("--out")?.into(),
+            "--allowed" => args.allowed = value("--allowed")?.parse().map_err(|_| "--allowed needs a count")?,
+            "--fix" => {
+                let text = value("--fix")?;
+                let (name, number) = text.split_once('=').ok_or_else(|| format!("--fix {}: expected VAR=N", text))?;
+                let number = number.parse().map_err(|_| format!("--fix {}: {} is not an integer", text, number))?;
+                args.fixes.push((name.to_string(), number));
+            }
+            "-h" | "--help" => return Err(USAGE.into()),
+            flag if flag.starts_with('-') => return Err(format!("unknown option {}\n{}", flag, USAGE)),
+            cell => args.cells.push(cell.to_string()),
+        }
+    }
+    Ok(args)
+}
+
+fn cells_of<'a>(library: &'a Library, args: &Args, kinds: &[Kind]) -> Result<Vec<&'a thresh_cells::CellDesc>, String> {
+    if args.cells.is_empty() {
+        return Ok(library.cells.iter().filter(|c| kinds.contains(&c.kind)).collect());
+    }
+    args.cells.iter().map(|name| library.cell(name)).collect()
+}
+
+fn create(dir: &Path) -> Result<(), String> {
+    std::fs::create_dir_all(dir).map_err(|e| format!("{}: {}", dir.display(), e))
+}
+
+fn write(path: &Path, text: &str) -> Result<(), String> {
+    std::fs::write(path, text).map_err(|e| format!("{}: {}", path.display(), e))
+}
+
+fn run(args: Args) -> Result<(), String> {
+    let template = Template::load(&args.template)?;
+    let library = Library::load(&args.library)?;
+    match args.command.as_str() {
+        "check" => {
+            println!("{}: {} cells, site {} {} x {} nm", args.library.display(), library.cells.len(), template.site.name, template.site.width, template.site.height);
+        }
+        "model" => {
+            let dir = args.out.join("model");
+            create(&dir)?;
+            for desc in cells_of(&library, &args, &[Kind::Logic])? {
+                let network = Network::build(&library, desc)?;
+                let mut model = thresh_model::build(&template, &network)?;
+                for (name, value) in &args.fixes {
+                    model.fix(name, *value)?;
+                }
+                write(&dir.join(format!("{}.smt2", desc.name)), &model.to_smt2())?;
+                write(&dir.join(format!("{}.pbtxt", desc.name)), &model.to_pbtxt())?;
+                println!("{}: {} variables, {} constraints in {} groups", desc.name, model.vars.len(), model.constraints.len(), model.groups().len());
+            }
+        }
+        "draw" => {
+            let (gds, lef) = (args.out.join("gds"), args.out.join("lef"));
+            create(&gds)?;
+            create(&lef)?;
+            for desc in cells_of(&library, &args, &[Kind::Logic, Kind::Tap, Kind::Fill])? {
+                let layout = match desc.kind {
+                    Kind::Logic => {
+                        let network = Network::build(&library, desc)?;
+                        let solution = Solution::load(&args.out.join("solve").join(format!("{}.cpsat.json", desc.name)))?;
+                        thresh_layout::draw_logic(&template, &network, &solution)?
+                    }
+                    Kind::Tap => {
+                        if desc.sites.is_some_and(|s| s != template.tap.sites) {
+                            return Err(format!("{}: sites differs from tap.sites in the template", desc.name));
+                        }
+                        thresh_layout::draw_tap(&template, &desc.name)?
+                    }
+                    Kind::Fill => thresh_layout::draw_fill(&template, &desc.name, desc.sites.unwrap_or(1)),
+                };
+                thresh_layout::write_gds(&layout, &gds.join(format!("{}.gds", desc.name)))?;
+                thresh_layout::write_lef(&layout, &lef.join(format!("{}.lef", desc.name)))?;
+                println!("{}: {} sites, {} x {} nm", desc.name, layout.width / template.site.width, layout.width, layout.height);
+            }
+        }
+        "site" => {
+            let (lef, flow) = (args.out.join("lef"), args.out.join("flow"));
+            create(&lef)?;
+            create(&flow)?;
+            write(&lef.join(format!("{}.lef", template.site.name)), &thresh_layout::site_lef(&template)?)?;
+            write(&flow.join("make_tracks.tcl"), &thresh_layout::tracks_tcl(&template))?;
+        }
+        "widths" => {
+            let dir = args.out.join("solve");
+            let mut disagree = Vec::new();
+            println!("{:<14} {:>4} {:>6}", "cell", "z3", "cpsat");
+            for desc in cells_of(&library, &args, &[Kind::Logic])? {
+                let z3 = Solution::load(&dir.join(format!("{}.z3.json", desc.name)))?.width_sites;
+                let cpsat = Solution::load(&dir.join(format!("{}.cpsat.json", desc.name)))?.width_sites;
+                println!("{:<14} {:>4} {:>6}", desc.name, z3, cpsat);
+                if z3 != cpsat {
+                    disagree.push(format!("{}: z3 {} sites, cpsat {} sites", desc.name, z3, cpsat));
+                }
+            }
+            for line in &disagree {
+                println!("disagree: {}", line);
+            }
+            if disagree.len() > args.allowed {
+                return Err(format!("{} cells disagree, at most {} may", disagree.len(), args.allowed));
+            }
+        }
+        "netlist" => {
+            for desc in cells_of(&library, &args, &[Kind::Logic])? {
+                print!("{}", Network::build(&library, desc)?.spice());
+            }
+        }
+        other => return Err(format!("unknown command '{}'\n{}", other, USAGE)),
+    }
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    match parse_args().and_then(run) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("thresh: {}", e);
+            ExitCode::FAILURE
+        }
+    }
+}

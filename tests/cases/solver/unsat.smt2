@@ -1,0 +1,6 @@
+(declare-const mirror Int)
+(declare-const width_sites Int)
+(assert (! (and (>= mirror 0) (<= mirror 1)) :named bool.0))
+(assert (! (<= width_sites 3) :named range.0))
+(assert (! (>= (+ width_sites (* 2 mirror)) 6) :named width.0))
+(minimize width_sites)
