@@ -1,0 +1,133 @@
+Design review findings
+======================
+
+We track the failures found in the plan and what covers each of them in the project. R1 to R12 come from
+"Design review of the architecture", section Findings, and the plan (ember-thresh architecture) was changed for
+each of them. R13 was found by the first kit-deck run of INV_X1. C1 to C3 come from a second design review of
+the plan. Their fixes are planned but not built, none of them has been simulated, and their severities are our
+own. A finding marked open has no test or run yet. Its cover names the later part of the plan that will provide
+one, and that part is listed in ``signoff/pending``.
+
+Signoff runs with ``signoff run signoff/ember_thresh.toml``, in CI through ``make test``. The drc, abutment,
+lvs, pex, lef and original checks pass on INV_X1, TAP and FILL1, the only cells built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Cover
+   * - R1
+     - high
+     - An NMOS window from y = 0.22 um left 0.08 um between the poly end caps of flipped rows (Gat.b 0.18). The
+       gate contact on track 3 was 0.10 um from the NMOS (Cnt.e 0.14) and its pad 0.03 um (Gat.d 0.07).
+     - NMOS window 0.27 to 1.04 um, PMOS window from 1.66 um, NWell and pSD edge at 1.35 um. Wider stacks are
+       folded.
+     - Template test layout on the kit's KLayout deck (``tests/cases/template_rows/``). Signoff drc and
+       abutment. Gat.b and Cnt.e limit tests in ``tests/test_model_rules.py``.
+   * - R2
+     - high
+     - Characterisation alone needed 32 min on 2 cores, for 77 min in all. The FIFO simulations and fault
+       rebuilds were counted inside and outside signoff.
+     - Budget set for 2 cores, a 5 x 5 grid from the kit's index values, FIFO simulations only as signoff
+       benches, and fault builds that remake only what their patch touches.
+     - ``.ci/run`` prints the time of each step and is run once on all cores and once under a 2-core limit.
+       Steps not built yet are timed when they arrive.
+   * - R3
+     - high
+     - A random delay on the output of a zero-delay UDP commits the gate at once. The token bench then passes
+       a second Early Completion race that the circuit loses.
+     - Random inertial delay on each gate's state, and a directed case of the second race at a spread of 2.2
+       that must lose a token.
+     - Open. The token bench (``fifo_tokens``) and its directed case at a spread of 2.2 will cover it.
+   * - R4
+     - high
+     - With one TH33NR request tied high the FIFO stalls after the first token. Icarus ends with no event
+       pending and prints nothing, which gives a void run instead of a failure.
+     - Every token run stops at a fixed simulated time and prints how many of the 1000 tokens were not
+       delivered in order.
+     - Open. The fault ec_request_high, which must fail ``fifo_tokens``, will cover it.
+   * - R5
+     - medium
+     - TH22N_X1 and TH33NR_X1 drove Ko from bare stacks. Into eight Ki pins at ss their delays differed
+       widely, and the speedup would have measured gate sizing.
+     - An inverter output stage on every gate. Both completion gates are sized at the Ko load with the same
+       drive.
+     - Open. The sizing study of the completion gates and the ``fifo_cycle`` bench at tt and ss will cover it.
+   * - R6
+     - medium
+     - ``tapcell -distance 36`` puts a tap every 72 um in the inner rows and none in the first 36 um of odd
+       rows, which fails LU.b in the routed block.
+     - ``tapcell -distance 18`` for a 36 um tap pitch in every row.
+     - Open. Signoff routed DRC on the demo block will cover it.
+   * - R7
+     - medium
+     - No INV_X1 was placed in the routed block, and signoff's routed check would fail on every run.
+     - INV_X1 in the sampler. The sampler's cells are dont_touch.
+     - Open. Signoff routed on ``ncl_demo`` with the sampler will cover it.
+   * - R8
+     - medium
+     - From NULL, TH22N_X1 holds Y = 1. A DATA arc defined as a rising output had nothing to measure.
+     - The output edge of each arc follows the gate function. The DATA arc of TH22N_X1 and TH33NR_X1 is a
+       fall.
+     - Open. Signoff liberty and arcs on TH22N_X1 and TH33NR_X1 will cover it.
+   * - R9
+     - medium
+     - Without the reset pull-up the output never crossed its threshold, and signoff voided the run. One row
+       could not bound both reset polarities either.
+     - One row per cell prints the output's distance from its reset rail 200 ps after RESET_B crosses 50 %
+       (max 0.108 V).
+     - Open. The reset rows and the fault th22r_no_reset, which must fail the TH22R_X1 row, will cover it.
+   * - R10
+     - medium
+     - Without Gat.b the solver could abut two series gates into one longer gate. The kit deck does not flag
+       that, and only LVS would fail.
+     - The structural group ``struct.gate_separation`` keeps distinct gates at least one grid step apart.
+     - The constraint is in the model now. The fault no_poly_spacing, which must fail drc, comes with the
+       first cell that has two gates in series and is open until then.
+   * - R11
+     - medium
+     - pSD ended at the cell edge 0.27 um from a PMOS window that reached 3.09 um (pSD.i 0.30). The same
+       layout had an input pad below M1.d and a drain stub too close to the rail (M1.b).
+     - PMOS window ends at 3.06 um, pSD ends exactly at the cell edge, and M1.d is a model constraint.
+     - Template test layout, signoff drc and abutment, and the M1.b and M1.d limit tests. The routed check
+       follows with the demo block.
+   * - R12
+     - medium
+     - The TAP's pSD broke pSD.j and pSD.b at the VSS edge against flipped neighbours. Two TAPs diagonal
+       across the VDD rail met in pSD corner to corner (pSD.a, pSD.b).
+     - The pSD around the pSD tie keeps 0.16 um from the VSS edge and from both side edges. A full-width pSD
+       band 0.31 um tall runs along the VDD edge above the nSD tie.
+     - Template test layout and signoff abutment, which builds the diagonal pairs.
+   * - R13
+     - medium
+     - pSD ends at the cell edge, and a TAP has no pSD beside the PMOS window. The first kit-deck run of
+       INV_X1 flagged pSD.c with the PMOS active 0.105 um from the edge.
+     - A pSD.c group in the model keeps PMOS active at least 0.18 um from the cell edge.
+     - Signoff drc and abutment on INV_X1, TAP and FILL1.
+   * - C1
+     - high
+     - No signoff row fails if the routed FIFO stalls or corrupts data. ``fifo_tokens`` simulates the netlist
+       before routing, and the extracted ``fifo_cycle`` runs check no data.
+     - The extracted runs check the value and order of every token, with a row per FIFO at tt and ss
+       (tokens lost, duplicated or wrong, max 0).
+     - Open. The rule is added to the plan for the demonstrator and kept as a row in ``signoff/pending``.
+   * - C2
+     - high
+     - A fast source can withdraw DATA before the first Early Completion register latches it. The race
+       limits assume a register gate upstream, but stage 1 has the source there.
+     - A minimum time from a Ko1 edge to the next input change of the source, covering the slowest register
+       against the fastest completion gate. A full FIFO is tested with the source at exactly that minimum.
+     - Open, with a row in ``signoff/pending``.
+   * - C3
+     - medium
+     - The last stage (TH22N_X1, then TH22_X1) has four gate delays per half cycle, as in the standard FIFO,
+       so the speedup is about 1.0 instead of 1.33. TH22_X1, sized for four INV_X1 inputs, also drives eight
+       Ki pins.
+     - The last stage uses one TH33NR_X1 fed by both THcomp outputs and by the external request through
+       INV_X1.
+     - Open. The last-stage rule of the plan changes with the demonstrator, and a row in ``signoff/pending``
+       holds it.
