@@ -640,3 +640,56 @@ fn conflicts(a: &Span, b: &Span, space: i64) -> Vec<Vec<(String, i64)>> {
 pub fn build(t: &Template, network: &Network) -> Result<Model, String> {
     Builder::new(t, network).build()
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::Path;
+    use thresh_cells::Library;
+
+    fn model(set: &str, inputs: &str) -> Model {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let template = Template::load(&root.join("template.toml")).unwrap();
+        let text = format!(
+            "kit = \"ihp-sg13g2\"\nnmos = \"sg13_lv_nmos\"\npmos = \"sg13_lv_pmos\"\nlength = 130\n\
+             [[cell]]\nname = \"G\"\nkind = \"logic\"\ninputs = [{}]\noutput = \"Y\"\nset = \"{}\"\n\
+             inverted = true\nnmos_width = 740\npmos_width = 1120\n",
+            inputs, set
+        );
+        let library = Library::parse(&text).unwrap();
+        let network = Network::build(&library, &library.cells[0]).unwrap();
+        build(&template, &network).unwrap()
+    }
+
+    #[test]
+    fn every_rule_is_a_named_group() {
+        let groups = model("A & B", "\"A\", \"B\"").groups();
+        for rule in ["Gat.b", "Gat.d", "Cnt.b", "Cnt.c", "Cnt.e", "Cnt.f", "Act.b", "pSD.c", "M1.b", "M1.c1", "M1.d", "struct.gate_separation"] {
+            assert!(groups.iter().any(|g| g == rule), "no group {}", rule);
+        }
+    }
+
+    #[test]
+    fn writers_name_each_group() {
+        let m = model("A", "\"A\"");
+        let (smt, pb) = (m.to_smt2(), m.to_pbtxt());
+        assert_eq!(smt.matches("(minimize ").count(), 1);
+        assert_eq!(pb.matches("objective {").count(), 1);
+        for group in m.groups() {
+            assert!(smt.contains(&format!(":named {}.1)", group)), "{} missing in SMT-LIB2", group);
+            assert!(pb.contains(&format!("name: \"{}\"", group)), "{} missing in CP-SAT", group);
+        }
+    }
+
+    #[test]
+    fn a_window_too_narrow_for_the_device_is_refused() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let template = Template::load(&root.join("template.toml")).unwrap();
+        let text = "kit = \"ihp-sg13g2\"\nnmos = \"n\"\npmos = \"p\"\nlength = 130\n[[cell]]\nname = \"W\"\nkind = \"logic\"\n\
+                    inputs = [\"A\"]\noutput = \"Y\"\nset = \"A\"\ninverted = true\nnmos_width = 775\npmos_width = 1120\n";
+        let library = Library::parse(text).unwrap();
+        let network = Network::build(&library, &library.cells[0]).unwrap();
+        let error = build(&template, &network).unwrap_err();
+        assert!(error.contains("folding into fingers is not built yet"), "{}", error);
+    }
+}
