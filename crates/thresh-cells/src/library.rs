@@ -51,6 +51,23 @@ impl Library {
         Ok(library)
     }
 
+    /// Lengths and widths must lie on the template's grid.
+    pub fn check_grid(&self, grid: i64) -> Result<(), String> {
+        if self.length % grid != 0 {
+            return Err(format!("length = {} is off the {} nm grid", self.length, grid));
+        }
+        for cell in &self.cells {
+            for (key, width) in [("nmos_width", cell.nmos_width), ("pmos_width", cell.pmos_width)] {
+                if let Some(w) = width {
+                    if w % grid != 0 {
+                        return Err(format!("cell '{}': {} = {} is off the {} nm grid", cell.name, key, w, grid));
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+
     pub fn cell(&self, name: &str) -> Result<&CellDesc, String> {
         self.cells
             .iter()
@@ -111,5 +128,38 @@ impl CellDesc {
             }
         }
         Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const TEXT: &str = include_str!("../../../cells/library.toml");
+
+    fn edited(from: &str, to: &str) -> Result<Library, String> {
+        assert_eq!(TEXT.matches(from).count(), 1, "{} is not in library.toml exactly once", from);
+        Library::parse(&TEXT.replace(from, to))
+    }
+
+    #[test]
+    fn reads_the_library() {
+        let library = Library::parse(TEXT).unwrap();
+        let inverter = library.cell("INV_X1").unwrap();
+        assert_eq!(inverter.kind, Kind::Logic);
+        assert_eq!((inverter.nmos_width, inverter.pmos_width), (Some(740), Some(1120)));
+        assert_eq!(library.cell("TAP").unwrap().kind, Kind::Tap);
+    }
+
+    #[test]
+    fn refuses_bad_cells() {
+        let kit = edited("kit = \"ihp-sg13g2\"", "kit = \"nokit\"").unwrap_err();
+        assert!(kit.contains("nokit"), "{}", kit);
+        let set = edited("set = \"A\"", "set = \"A | C\"").unwrap_err();
+        assert!(set.contains("'C'"), "{}", set);
+        let pins = edited("name = \"TAP\"\nkind = \"tap\"", "name = \"TAP\"\nkind = \"tap\"\noutput = \"Y\"").unwrap_err();
+        assert!(pins.contains("no function or pins"), "{}", pins);
+        let sites = edited("sites = 1", "sites = 0").unwrap_err();
+        assert!(sites.contains("at least 1"), "{}", sites);
     }
 }

@@ -172,6 +172,23 @@ impl Template {
                 return Err(format!("rules: '{}' = {} is off the {} nm grid", name, value, self.grid));
             }
         }
+        // Halved at the cell edge or about a centre line
+        for (name, value) in [
+            ("Gat.b", self.rule("Gat.b")),
+            ("Act.b", self.rule("Act.b")),
+            ("M1.b", self.rule("M1.b")),
+            ("M1.a", self.rule("M1.a")),
+            ("Cnt.a", self.rule("Cnt.a")),
+            ("gate_contact.cont", self.gate_contact.cont),
+            ("gate_contact.pad", self.gate_contact.pad),
+        ] {
+            if value % (2 * self.grid) != 0 {
+                return Err(format!("{} = {}: half of it must lie on the {} nm grid", name, value, self.grid));
+            }
+        }
+        if self.tracks.gate_track < self.tracks.metal1_first || self.tracks.gate_track > self.tracks.metal1_last {
+            return Err(format!("tracks.gate_track = {} is not a signal track", self.tracks.gate_track));
+        }
         if self.site.height != 8 * self.tracks.metal1_pitch {
             return Err("site.height must be 8 Metal1 pitches".into());
         }
@@ -191,5 +208,47 @@ impl Template {
             return Err("tap.pitch leaves less than 2 um margin to LU.a".into());
         }
         Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const TEXT: &str = include_str!("../../../template.toml");
+
+    fn edited(from: &str, to: &str) -> Result<Template, String> {
+        assert_eq!(TEXT.matches(from).count(), 1, "{} is not in template.toml exactly once", from);
+        Template::parse(&TEXT.replace(from, to))
+    }
+
+    #[test]
+    fn reads_the_template() {
+        let t = Template::parse(TEXT).unwrap();
+        assert_eq!(t.rule("Gat.b"), 180);
+        assert_eq!(t.landing(), 210);
+        assert_eq!(t.gate_contact_y(), 1180);
+        assert_eq!(t.m2_x(2), 1200);
+        assert!(RULES.iter().all(|r| t.rules.contains_key(*r)));
+    }
+
+    #[test]
+    fn refuses_bad_rules() {
+        let missing = edited("\"Cnt.e\" = 140", "").unwrap_err();
+        assert!(missing.contains("missing rule 'Cnt.e'"), "{}", missing);
+        let unknown = edited("\"Cnt.e\" = 140", "\"Cnt.e\" = 140\n\"Cnt.z\" = 140").unwrap_err();
+        assert!(unknown.contains("unknown rule 'Cnt.z'"), "{}", unknown);
+        let off_grid = edited("\"Cnt.e\" = 140", "\"Cnt.e\" = 142").unwrap_err();
+        assert!(off_grid.contains("off the 5 nm grid"), "{}", off_grid);
+    }
+
+    #[test]
+    fn refuses_bad_geometry() {
+        let kit = edited("kit = \"ihp-sg13g2\"", "kit = \"nokit\"").unwrap_err();
+        assert!(kit.contains("nokit"), "{}", kit);
+        let height = edited("height = 3360", "height = 3380").unwrap_err();
+        assert!(height.contains("8 Metal1 pitches"), "{}", height);
+        let tap = edited("tapcell_distance = 18000", "tapcell_distance = 17000").unwrap_err();
+        assert!(tap.contains("half of tap.pitch"), "{}", tap);
     }
 }

@@ -79,6 +79,7 @@ fn write(path: &Path, text: &str) -> Result<(), String> {
 fn run(args: Args) -> Result<(), String> {
     let template = Template::load(&args.template)?;
     let library = Library::load(&args.library)?;
+    library.check_grid(template.grid).map_err(|e| format!("{}: {}", args.library.display(), e))?;
     match args.command.as_str() {
         "check" => {
             println!("{}: {} cells, site {} {} x {} nm", args.library.display(), library.cells.len(), template.site.name, template.site.width, template.site.height);

@@ -1,0 +1,37 @@
+kit = "ihp-sg13g2"
+nmos = "sg13_lv_nmos"
+pmos = "sg13_lv_pmos"
+length = 130
+
+[[cell]]
+name = "INV_X1"
+kind = "logic"
+inputs = ["A"]
+output = "Y"
+set = "A"
+inverted = true
+hysteresis = false
+nmos_width = 740
+pmos_width = 1120
+
+[[cell]]
+name = "INV_N770"
+kind = "logic"
+inputs = ["A"]
+output = "Y"
+set = "A"
+inverted = true
+hysteresis = false
+nmos_width = 770         # fills the NMOS window, top 140 below the gate contact
+pmos_width = 1120
+
+[[cell]]
+name = "NAND2_X1"
+kind = "logic"
+inputs = ["A", "B"]
+output = "Y"
+set = "A & B"
+inverted = true
+hysteresis = false
+nmos_width = 740
+pmos_width = 1120
