@@ -10,12 +10,15 @@ CELLS_OF = $(shell $(PYTHON) -c 'import tomllib; print(*[c["name"] for c in toml
 LOGIC := $(call CELLS_OF,logic)
 CELLS := $(call CELLS_OF,logic tap fill)
 INPUTS := template.toml cells/library.toml
+CHAR := $(wildcard char/*.py)
+EXTRACTED := $(foreach c,$(LOGIC),build/extracted/$(c).spice)
+CONFIG := signoff/ember_thresh.toml
 
 export THRESH
 export SOLVER_PYTHON := $(abspath $(VPY))
 
 .SECONDARY:
-.PHONY: all setup library test unit rebuild template-rows widths signoff clean
+.PHONY: all setup library views test unit rebuild second-opinions template-rows widths signoff bench-char clean
 
 all: setup library
 
@@ -31,7 +34,7 @@ $(THRESH): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo
 	cargo build --release --locked --quiet
 
 # LIBRARY
-library: $(foreach c,$(CELLS),build/gds/$(c).gds) build/lef/ThreshSite.lef build/flow/make_tracks.tcl widths
+library: $(foreach c,$(CELLS),build/gds/$(c).gds) build/lef/ThreshSite.lef build/flow/make_tracks.tcl widths build/views/done
 
 build/model/%.smt2 build/model/%.pbtxt: $(INPUTS) $(THRESH)
 	$(THRESH) model $*
@@ -51,6 +54,26 @@ build/gds/%.gds: $(INPUTS) $(THRESH)
 build/lef/ThreshSite.lef build/flow/make_tracks.tcl &: template.toml $(THRESH)
 	$(THRESH) site
 
+# CHARACTERISATION AND VIEWS
+$(EXTRACTED) &: $(foreach c,$(LOGIC),build/gds/$(c).gds cells/cdl/$(c).cdl) $(CONFIG)
+	signoff extract $(CONFIG) $(LOGIC)
+
+build/char/done: $(EXTRACTED) $(CHAR) $(STAMP) $(THRESH) signoff/ember_thresh.limits.toml
+	$(VPY) -m char.characterise $(LOGIC)
+	touch $@
+
+build/views/done: build/char/done $(foreach c,$(CELLS),build/gds/$(c).gds)
+	$(VPY) -m char.liberty
+	$(VPY) -m char.verilog
+	$(VPY) -m char.datasheet
+	mkdir -p $(@D) && touch $@
+
+views: library
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v cells/verilog/
+	cp build/datasheets/*.md doc/datasheets/
+
 widths: $(foreach c,$(LOGIC),build/solve/$(c).z3.json build/solve/$(c).cpsat.json)
 	$(THRESH) widths
 
@@ -58,6 +81,7 @@ widths: $(foreach c,$(LOGIC),build/solve/$(c).z3.json build/solve/$(c).cpsat.jso
 test: setup
 	$(STEP) unit $(MAKE) --no-print-directory unit
 	$(STEP) rebuild $(MAKE) --no-print-directory rebuild
+	$(STEP) second-opinions $(MAKE) --no-print-directory second-opinions
 	$(STEP) template-rows $(MAKE) --no-print-directory template-rows
 	$(STEP) signoff $(MAKE) --no-print-directory signoff
 	@echo "== signoff/pending"
@@ -71,12 +95,19 @@ rebuild:
 	rm -rf build
 	$(MAKE) --no-print-directory -j$(JOBS) library
 	cmp flow/make_tracks.tcl build/flow/make_tracks.tcl
+	for sheet in doc/datasheets/*.md; do cmp $$sheet build/datasheets/$$(basename $$sheet) || exit 1; done
+
+second-opinions: library
+	$(VPY) -m char.second_opinion
+
+bench-char: library
+	$(VPY) -m char.bench $(LOGIC)
 
 template-rows: setup
 	$(PYTHON_EXE) tests/cases/template_rows/build.py
 
 signoff:
-	signoff run signoff/ember_thresh.toml
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

@@ -55,6 +55,16 @@ impl Expr {
         }
     }
 
+    /// Liberty syntax, every group in parentheses.
+    pub fn liberty(&self) -> String {
+        let join = |items: &[Expr], op: &str| format!("({})", items.iter().map(Expr::liberty).collect::<Vec<_>>().join(op));
+        match self {
+            Expr::Input(name) => name.clone(),
+            Expr::Series(items) => join(items, "&"),
+            Expr::Parallel(items) => join(items, "|"),
+        }
+    }
+
     pub fn eval(&self, value: &dyn Fn(&str) -> bool) -> bool {
         match self {
             Expr::Input(name) => value(name),
@@ -288,6 +298,13 @@ mod tests {
         for bad in ["", "A &", "(A | B", "A ! B", "A & C", ") A"] {
             assert!(Expr::parse(bad, &ins).is_err(), "{} was accepted", bad);
         }
+    }
+
+    #[test]
+    fn liberty_groups_every_term() {
+        let ins = inputs(&["A", "B", "C", "D"]);
+        assert_eq!(Expr::parse("A", &ins).unwrap().liberty(), "A");
+        assert_eq!(Expr::parse("(A | B) & (C | D)", &ins).unwrap().liberty(), "((A|B)&(C|D))");
     }
 
     #[test]

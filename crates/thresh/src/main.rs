@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
-use thresh_cells::{Kind, Library, Network, Template};
+use thresh_cells::{Expr, Kind, Library, Network, Template};
 use thresh_model::Solution;
 
 const USAGE: &str = "usage: thresh COMMAND [options] [CELL ...]
@@ -12,6 +12,7 @@ commands:
   site                      write the site LEF and OpenROAD tracks
   widths [--allowed N]      compare the widths that z3 and CP-SAT proved
   netlist                   print the transistor networks as SPICE
+  function                  print each logic cell's function as JSON
 
 options:
   --template FILE   (template.toml)
@@ -152,6 +153,25 @@ fn run(args: Args) -> Result<(), String> {
             for desc in cells_of(&library, &args, &[Kind::Logic])? {
                 print!("{}", Network::build(&library, desc)?.spice());
             }
+        }
+        "function" => {
+            let mut cells = Vec::new();
+            for desc in cells_of(&library, &args, &[Kind::Logic])? {
+                let set = Expr::parse(desc.set.as_deref().unwrap_or(""), &desc.inputs)?;
+                let set_true: Vec<u32> = (0..1u32 << desc.inputs.len())
+                    .filter(|bits| set.eval(&|name: &str| bits >> desc.inputs.iter().position(|i| i == name).unwrap() & 1 == 1))
+                    .collect();
+                cells.push(serde_json::json!({
+                    "name": desc.name,
+                    "inputs": desc.inputs,
+                    "output": desc.output,
+                    "inverted": desc.inverted,
+                    "hysteresis": desc.hysteresis,
+                    "set": set.liberty(),
+                    "set_true": set_true,
+                }));
+            }
+            println!("{}", serde_json::to_string_pretty(&serde_json::json!({ "cells": cells })).map_err(|e| e.to_string())?);
         }
         other => return Err(format!("unknown command '{}'\n{}", other, USAGE)),
     }
