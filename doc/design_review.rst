@@ -9,7 +9,8 @@ own. A finding marked open has no test or run yet. Its cover names the later par
 one, and that part is listed in ``signoff/pending``.
 
 Signoff runs with ``signoff run signoff/ember_thresh.toml``, in CI through ``make test``. The drc, abutment,
-lvs, pex, lef and original checks pass on INV_X1, TAP and FILL1, the only cells built so far.
+lvs, pex, lef, original, logic, liberty and arcs checks pass on INV_X1, TAP and FILL1, the only cells built so
+far.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +36,8 @@ lvs, pex, lef and original checks pass on INV_X1, TAP and FILL1, the only cells 
      - Budget set for 2 cores, a 5 x 5 grid from the kit's index values, FIFO simulations only as signoff
        benches, and fault builds that remake only what their patch touches.
      - ``.ci/run`` prints the time of each step and is run once on all cores and once under a 2-core limit.
-       Steps not built yet are timed when they arrive.
+       Characterisation runs inside the rebuild step, and ``make bench-char`` times it per cell and corner on
+       all cores and on two. Steps not built yet are timed when they arrive.
    * - R3
      - high
      - A random delay on the output of a zero-delay UDP commits the gate at once. The token bench then passes
@@ -73,7 +75,9 @@ lvs, pex, lef and original checks pass on INV_X1, TAP and FILL1, the only cells 
      - From NULL, TH22N_X1 holds Y = 1. A DATA arc defined as a rising output had nothing to measure.
      - The output edge of each arc follows the gate function. The DATA arc of TH22N_X1 and TH33NR_X1 is a
        fall.
-     - Open. Signoff liberty and arcs on TH22N_X1 and TH33NR_X1 will cover it.
+     - The characteriser takes each arc's output edge from the cell function (``char/function.py``), and
+       ``tests/test_char.py`` shows that an inverted C-element's DATA arc is a falling output. Signoff liberty
+       and arcs on TH22N_X1 and TH33NR_X1 will cover the built cells and are open until then.
    * - R9
      - medium
      - Without the reset pull-up the output never crossed its threshold, and signoff voided the run. One row

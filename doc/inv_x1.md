@@ -33,3 +33,48 @@ hold the Metal1 that the pins need. The gate pad moves to the source side, so th
 The solver widths are from `make` (both proved optimal, objective 18652 in both). The area is the
 `INV_X1.area_um2` figure of `signoff run signoff/ember_thresh.toml`, 4.8384 um2, against the goal of 4.84 um2 set by
 sg13g2_inv_1's width on our row.
+
+## Input capacitance by hand
+
+The plain estimate takes, for each device, the whole gate oxide over the effective channel, the gate overlap of
+the source once and of the drain twice (the Miller swing), and the outer fringe of both sides with the drain's
+twice. The effective sizes and per-area values come from the kit's PSP parameters for `sg13_lv_nmos` and
+`sg13_lv_pmos` with `pre_layout=0`, which the extracted netlist sets.
+
+| Term | NMOS tt | PMOS tt | NMOS ss | PMOS ss |
+| --- | --- | --- | --- | --- |
+| Cox (fF/um2), from `toxo` | 15.41 | 17.53 | 14.82 | 16.85 |
+| effective L x W (nm x um), from `dlq`, `dwq`, `lap` | 37.4 x 0.750 | 24.9 x 1.105 | same | same |
+| gate oxide Cox W L (fF) | 0.433 | 0.482 | 0.416 | 0.463 |
+| overlap per side (fF), from `lov` | 0.236 | 0.318 | 0.227 | 0.305 |
+| fringe per side (fF), from `cfrw` | 0.146 | 0.114 | 0.146 | 0.114 |
+| gate to bulk overlap (fF) | 0 | 0.002 | 0 | 0.002 |
+
+With the 0.335 fF of extracted wiring on A, and its 0.058 fF to Y counted once more for the Miller swing, the
+estimate is 3.75 fF at tt and 3.65 fF at ss. It is an upper bound. The gate charge between the two end states is
+well below Cox V because the threshold takes a large share of VDD, and the drain overlap partly depletes, so its
+Miller factor is below 2. `make second-opinions` requires the Liberty capacitance to lie between 0.70 and 1.00 of
+the estimate, which catches a factor of 2 either way.
+
+## Second opinions
+
+`make second-opinions` (`char/second_opinion.py`) runs in CI after the rebuild and compares one figure of each
+kind with a second source. The figures below are from its run on the build of this issue.
+
+| Figure | Corner | Liberty or characteriser | Second source | Ratio | Bounds |
+| --- | --- | --- | --- | --- | --- |
+| cell_rise, 108 fF | tt | 325.1 ps | 324.9 ps, driven run | 1.000 | 0.95 to 1.05 |
+| cell_fall, 108 fF | tt | 269.8 ps | 278.2 ps, driven run | 0.970 | 0.95 to 1.05 |
+| cell_rise, 108 fF | ss | 510.8 ps | 510.9 ps, driven run | 1.000 | 0.95 to 1.05 |
+| cell_fall, 108 fF | ss | 448.0 ps | 459.1 ps, driven run | 0.976 | 0.95 to 1.05 |
+| capacitance of A | tt | 3.05 fF | 3.75 fF, by hand | 0.814 | 0.70 to 1.00 |
+| capacitance of A | ss | 2.93 fF | 3.65 fF, by hand | 0.804 | 0.70 to 1.00 |
+| supply energy of the output rise, 18.6 ps, 300 fF | tt | 436.1 fJ | 432.0 fJ, C V² | 1.009 | 0.98 to 1.05 |
+| supply energy of the output rise, 18.6 ps, 300 fF | ss | 353.2 fJ | 349.9 fJ, C V² | 1.009 | 0.98 to 1.05 |
+
+In the driven run a real INV_X1, loaded with 10 fF more, drives INV_X1 from a 31 ps ramp, and four INV_X1 inputs
+and 96 fF load it. The step is 0.1 ps and `reltol` 1e-5. The Liberty delay is read at the input slew that the
+run measured (42 and 57 ps at tt, 69 and 87 ps at ss) and at the load of four Liberty pin capacitances plus
+96 fF. At this load the rise and fall delays differ by 17 %, so a swapped edge falls outside the bounds, and the
+script fails if the other edge would also pass. The output fall must draw less than 5 % of C V² from VDD, and the
+Liberty `rise_power` must equal the supply energy less C V² and leakage within 0.1 fJ.
