@@ -12,7 +12,7 @@ from char.measure import MeasureError, crossing, integrate, slowest, transition,
 ROOT = Path(__file__).resolve().parents[1]
 
 # GRID
-# The kit's 7 x 7 index values, less every second inner point
+# Five of the kit's seven index values on each axis
 SLEWS_NS = [0.0186, 0.174, 0.6408, 1.263, 2.5074]
 LOADS_PF = [0.001, 0.039, 0.108, 0.18, 0.3]
 SEARCH_POINTS = [(0, 0), (4, 4)]

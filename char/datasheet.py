@@ -1,7 +1,6 @@
 import argparse
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 from char import function, liberty, spice

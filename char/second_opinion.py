@@ -3,7 +3,6 @@ import sys
 from pathlib import Path
 
 from char import liberty, spice
-from char.characterise import node
 from char.measure import MeasureError, crossing, transition
 
 ROOT = Path(__file__).resolve().parents[1]

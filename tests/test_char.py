@@ -3,8 +3,6 @@ import math
 import os
 import stat
 import sys
-import textwrap
-from pathlib import Path
 
 import pytest
 
@@ -172,26 +170,25 @@ def test_run_fails_on_a_failed_measure(fake_ngspice, tmp_path, monkeypatch, caps
     assert not (tmp_path / "out" / "INV_X1" / "tt.json").exists()
 
 
-def test_failed_measure_when_the_input_never_crosses(tmp_path):
-    path = tmp_path / "p00.txt"
+def write_waveform(path, vin, vout):
     rows = [" time v(a) v(y) i(vvdd) i(va)"]
     for k in range(2301):
         t = k * 1e-12
-        vout = 0.0 if 0.5e-9 < t < 1.6e-9 else 1.2
-        rows.append(f" {t:e} 0.0 {vout} -1e-11 -1e-6")
+        rows.append(f" {t:e} {vin(t)} {vout(t)} -1e-11 -1e-6")
     path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_failed_measure_when_the_input_never_crosses(tmp_path):
+    path = write_waveform(tmp_path / "p00.txt", lambda t: 0.0, lambda t: 0.0 if 0.5e-9 < t < 1.6e-9 else 1.2)
     with pytest.raises(MeasureError, match="no rising crossing of 0.6 V"):
         characterise.measure_point(path, CELLS["INV"], TT, "A", 0.0186, 0.001)
 
 
 def test_output_stuck_between_rails_fails(tmp_path):
-    path = tmp_path / "p00.txt"
-    rows = [" time v(a) v(y) i(vvdd) i(va)"]
-    for k in range(2301):
-        t = k * 1e-12
-        vin = 1.2 if 0.2e-9 < t < 1.2e-9 else 0.0
-        rows.append(f" {t:e} {vin} {1.2 - 0.4 * (vin > 0)} -1e-11 -1e-6")
-    path.write_text("\n".join(rows) + "\n")
+    def vin(t):
+        return 1.2 if 0.2e-9 < t < 1.2e-9 else 0.0
+    path = write_waveform(tmp_path / "p00.txt", vin, lambda t: 1.2 - 0.4 * (vin(t) > 0))
     with pytest.raises(characterise.CharError, match="not within 1% of a rail"):
         characterise.measure_point(path, CELLS["INV"], TT, "A", 0.0186, 0.001)
 
