@@ -248,7 +248,7 @@ def test_garbled_liberty_fails():
         liberty.parse("library (x) { cell (INV) { area : 1.0 }")
 
 
-def test_fo4_of_a_linear_inverter():
+def linear_inverter():
     # transition fixed at 0.1 ns and delay = 0.01 + 2 * load, so FO4 delay = 0.01 + 8 * capacitance
     lines = ["library (l) {", "cell (I) {", "pin (A) { capacitance : 0.004; }", "pin (Y) {",
              'timing () { related_pin : "A";']
@@ -257,7 +257,11 @@ def test_fo4_of_a_linear_inverter():
         rows = ", ".join('"' + ", ".join(f"{values(s, c):g}" for c in (0.001, 0.3)) + '"' for s in (0.01, 1.0))
         lines.append(f'{kind} (t) {{ index_1 ("0.01, 1.0"); index_2 ("0.001, 0.3"); values ({rows}); }}')
     lines += ["}", "}", "}", "}"]
-    point = liberty.fo4(liberty.parse("\n".join(lines)), "I", "A", "Y")
+    return liberty.parse("\n".join(lines))
+
+
+def test_fo4_of_a_linear_inverter():
+    point = liberty.fo4(linear_inverter(), "I", "A", "Y")
     assert point["load"] == pytest.approx(0.016)
     assert point["rise"] == pytest.approx(0.042)
     assert point["fall_slew"] == pytest.approx(0.1)
@@ -285,6 +289,12 @@ def test_specify_goes_before_endmodule_and_is_replaced():
     second = verilog.insert(first, BLOCK.replace("(1, 2)", "(3, 4)"), "INV.v")
     assert "(3, 4)" in second and "(1, 2)" not in second
     assert second.count("endspecify") == 1
+
+
+def test_specify_delays_are_the_fo4_point():
+    cell = function.parse(cells_json(("I", ["A"], "Y", True, False, "A", [1])))["I"]
+    block = verilog.specify(cell, linear_inverter(), "l.lib")
+    assert "(A => Y) = (0.042, 0.042);" in block
 
 
 def test_specify_refuses_a_hand_written_block():
