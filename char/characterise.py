@@ -155,7 +155,7 @@ class Job:
 
     def __call__(self):
         if self.pin is None:
-            states = [(v, o) for v, o in self.cell.states()]
+            states = self.cell.states()
             spice.run(leakage_deck(self.cell, self.corner, self.netlist, states), self.folder, "leakage")
             return measure_leakage(self.folder, self.cell, self.corner, states)
         deck = grid_deck(self.cell, self.corner, self.netlist, self.pin, self.side, self.points)
