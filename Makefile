@@ -8,17 +8,19 @@ JOBS := $(shell nproc)
 
 CELLS_OF = $(shell $(PYTHON) -c 'import tomllib; print(*[c["name"] for c in tomllib.load(open("cells/library.toml", "rb"))["cell"] if c["kind"] in "$(1)".split()])')
 LOGIC := $(call CELLS_OF,logic)
+# Combinational cells; the characteriser does not measure state-holding gates yet.
+COMB := $(shell $(PYTHON) -c 'import tomllib; print(*[c["name"] for c in tomllib.load(open("cells/library.toml", "rb"))["cell"] if c["kind"] == "logic" and not c.get("hysteresis")])')
 CELLS := $(call CELLS_OF,logic tap fill)
 INPUTS := template.toml cells/library.toml
 CHAR := $(wildcard char/*.py)
-EXTRACTED := $(foreach c,$(LOGIC),build/extracted/$(c).spice)
+EXTRACTED := $(foreach c,$(COMB),build/extracted/$(c).spice)
 CONFIG := signoff/ember_thresh.toml
 
 export THRESH
 export SOLVER_PYTHON := $(abspath $(VPY))
 
 .SECONDARY:
-.PHONY: all setup library views test unit rebuild second-opinions template-rows widths signoff bench-char clean
+.PHONY: all setup library views test unit rebuild second-opinions template-rows widths signoff bench-char bench-solve clean
 
 all: setup library
 
@@ -36,14 +38,16 @@ $(THRESH): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo
 # LIBRARY
 library: $(foreach c,$(CELLS),build/gds/$(c).gds) build/lef/ThreshSite.lef build/flow/make_tracks.tcl widths build/views/done
 
-build/model/%.smt2 build/model/%.pbtxt: $(INPUTS) $(THRESH)
+build/model/%.smt2 build/model/%.pbtxt build/model/%.place.smt2 build/model/%.place.pbtxt &: $(INPUTS) $(THRESH)
 	$(THRESH) model $*
 
-build/solve/%.z3.json: build/model/%.smt2 solve/run_solver.py $(STAMP)
-	$(VPY) solve/run_solver.py $< --out build/solve
+SOLVE := solve/solve_cell.py solve/run_solver.py $(STAMP)
 
-build/solve/%.cpsat.json: build/model/%.pbtxt solve/run_solver.py $(STAMP)
-	$(VPY) solve/run_solver.py $< --out build/solve
+build/solve/%.z3.json: build/model/%.smt2 $(SOLVE)
+	$(VPY) solve/solve_cell.py build/model $* z3 --out build/solve
+
+build/solve/%.cpsat.json: build/model/%.pbtxt $(SOLVE)
+	$(VPY) solve/solve_cell.py build/model $* cpsat --out build/solve
 
 $(foreach c,$(LOGIC),build/gds/$(c).gds): build/gds/%.gds: build/solve/%.cpsat.json build/solve/%.z3.json
 	$(THRESH) draw $*
@@ -55,11 +59,11 @@ build/lef/ThreshSite.lef build/flow/make_tracks.tcl &: template.toml $(THRESH)
 	$(THRESH) site
 
 # CHARACTERISATION AND VIEWS
-$(EXTRACTED) &: $(foreach c,$(LOGIC),build/gds/$(c).gds cells/cdl/$(c).cdl) $(CONFIG)
-	signoff extract $(CONFIG) $(LOGIC)
+$(EXTRACTED) &: $(foreach c,$(COMB),build/gds/$(c).gds cells/cdl/$(c).cdl) $(CONFIG)
+	signoff extract $(CONFIG) $(COMB)
 
 build/char/done: $(EXTRACTED) $(CHAR) $(STAMP) $(THRESH) signoff/ember_thresh.limits.toml
-	$(VPY) -m char.characterise $(LOGIC)
+	$(VPY) -m char.characterise $(COMB)
 	touch $@
 
 build/views/done: build/char/done $(foreach c,$(CELLS),build/gds/$(c).gds)
@@ -100,8 +104,11 @@ rebuild:
 second-opinions: library
 	$(VPY) -m char.second_opinion
 
+bench-solve: setup
+	$(VPY) solve/bench.py
+
 bench-char: library
-	$(VPY) -m char.bench $(LOGIC)
+	$(VPY) -m char.bench $(COMB)
 
 template-rows: setup
 	$(PYTHON_EXE) tests/cases/template_rows/build.py

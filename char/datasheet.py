@@ -93,7 +93,7 @@ def main(argv=None):
         kits = {c.name: kit_library(c) for c in corners}
         out = ROOT / args.out
         out.mkdir(parents=True, exist_ok=True)
-        for cell in function.load().values():
+        for cell in function.combinational().values():
             area = float(libraries[corners[0].name].one("cell", cell.name).attributes["area"])
             kit_area = float(kits[corners[0].name][1].one("cell", "sg13g2_inv_1").attributes["area"])
             target = out / f"{cell.name}.md"

@@ -109,6 +109,11 @@ def parse(text):
     return cells
 
 
+def combinational():
+    """The cells that the characteriser measures; state-holding gates come with statetables."""
+    return {name: cell for name, cell in load().items() if not cell.hysteresis}
+
+
 def load(names=()):
     thresh = os.environ.get("THRESH", str(ROOT / "target" / "release" / "thresh"))
     result = subprocess.run([thresh, "function", *names], cwd=ROOT, capture_output=True, text=True)

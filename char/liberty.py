@@ -346,7 +346,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         kinds = {c["name"]: c["kind"] for c in tomllib.loads((ROOT / "cells/library.toml").read_text())["cell"]}
-        cells = function.load()
+        cells = function.combinational()
         areas = {name: lef_area(ROOT / args.lef / f"{name}.lef") for name in kinds}
         out = ROOT / args.out
         out.mkdir(parents=True, exist_ok=True)

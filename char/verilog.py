@@ -49,7 +49,7 @@ def main(argv=None):
         library = liberty.read(ROOT / args.lib / name)
         out = ROOT / args.out
         out.mkdir(parents=True, exist_ok=True)
-        for cell in function.load().values():
+        for cell in function.combinational().values():
             source = ROOT / args.models / f"{cell.name}.v"
             try:
                 text = source.read_text()

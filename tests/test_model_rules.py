@@ -25,6 +25,8 @@ class Case:
     template_past: dict = field(default_factory=dict)  # further edits past the limit
 
 
+M2 = {"m2_Y": 1, "trk_Y": 1, "m2x_Y": 0}
+
 CASES = {
     # With the kit's 180 nm the parallel PMOS of a NAND2 need a contact between
     # the two lines, so Cnt.f keeps them 510 nm apart and L + Gat.b is never
@@ -45,12 +47,26 @@ CASES = {
                   at={"line_x_0": 111, "col_lo_MN0": 73},
                   past={"line_x_0": 111, "col_lo_MN0": 74}),
     "M1.b": Case("INV_X1", "M1.b",
-                 at={"track_A_3": 1, "track_Y_3": 1, "seg_hi_A": 140, "seg_lo_Y": 176},
-                 past={"track_A_3": 1, "track_Y_3": 1, "seg_hi_A": 140, "seg_lo_Y": 175}),
+                 at={"trk_A": 3, "trk_Y": 3, "seg_hi_A": 140, "seg_lo_Y": 176},
+                 past={"trk_A": 3, "trk_Y": 3, "seg_hi_A": 140, "seg_lo_Y": 175}),
     "M1.d": Case("INV_X1", "M1.d",
                  at={"seg_lo_A": 115, "seg_hi_A": 201},
                  past={"seg_lo_A": 115, "seg_hi_A": 200}),
     "Act.b": Case("INV_X1", "Act.b", at={"act_lo_MN0": 21}, past={"act_lo_MN0": 20}),
+    # Via1 and Metal2: the output takes two pieces, the first on track 1, joined by
+    # Metal2 on the first Metal2 track (x = 48) through a Via1 on each piece.
+    "V1.a": Case("INV_X1", "V1.a", at={**M2, "via_size": 38}, past={**M2, "via_size": 39}),
+    "V1.b": Case("INV_X1", "V1.b", at=M2, past=M2,
+                 template={'"V1.b"': 290}, template_past={'"V1.b"': 295}),
+    "V1.c": Case("INV_X1", "V1.c", at={**M2, "via_y_Y_0": 65}, past={**M2, "via_y_Y_0": 64}),
+    "V1.c1": Case("INV_X1", "V1.c1", at={**M2, "seg_lo_Y": 19}, past={**M2, "seg_lo_Y": 20}),
+    "M2.a": Case("INV_X1", "M2.a", at={**M2, "m2_width": 40}, past={**M2, "m2_width": 39}),
+    "M2.b": Case("INV_X1", "M2.b", at={**M2, "m2_width": 54}, past={**M2, "m2_width": 55}),
+    "M2.c": Case("INV_X1", "M2.c", at={**M2, "m2_width": 40}, past={**M2, "m2_width": 40},
+                 template_past={'"M2.c"': 10}),
+    "M2.c1": Case("INV_X1", "M2.c1", at={**M2, "m2_lo_Y": 55}, past={**M2, "m2_lo_Y": 56}),
+    "M2.d": Case("INV_X1", "M2.d", at={**M2, "trk2_Y": 2, "m2_lo_Y": 55, "m2_hi_Y": 199},
+                 past={**M2, "trk2_Y": 2, "m2_lo_Y": 55, "m2_hi_Y": 198}),
     "pSD.c": Case("INV_X1", "pSD.c", at={"act_lo_MP0": 36}, past={"act_lo_MP0": 35}),
 }
 

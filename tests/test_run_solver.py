@@ -103,3 +103,53 @@ def test_failure(tmp_path, model, options, message):
 def test_missing_package(tmp_path, model, solver, module, package):
     result = run(model, tmp_path, hide=module)
     check_failure(result, tmp_path, "pair", solver, f"solver package {package} is not installed")
+
+
+# PROOFS AT A GIVEN WIDTH
+@pytest.mark.parametrize("model, solver", [("pair.smt2", "z3"), ("pair.pbtxt", "cpsat")])
+def test_narrower_width_proven_infeasible_when_asked(tmp_path, model, solver):
+    result = run(model, tmp_path, "--width", "1", "--proof")
+    assert result.returncode == 0, result.stderr
+    assert f"run_solver: pair: {solver}: infeasible at 1 sites" in result.stdout
+    report = json.loads((tmp_path / f"pair.{solver}.json").read_text())
+    assert (report["status"], report["width_sites"]) == ("infeasible", 1)
+    assert "values" not in report
+
+
+@pytest.mark.parametrize("model, solver", [("pair.smt2", "z3"), ("pair.pbtxt", "cpsat")])
+def test_narrower_width_not_asked_for_is_an_error(tmp_path, model, solver):
+    result = run(model, tmp_path, "--width", "1")
+    check_failure(result, tmp_path, "pair", solver, "infeasible model at 1 sites")
+
+
+@pytest.mark.parametrize("model, solver", [("pair.smt2", "z3"), ("pair.pbtxt", "cpsat")])
+def test_feasible_width_under_proof_is_optimal(tmp_path, model, solver):
+    result = run(model, tmp_path, "--width", "4", "--proof")
+    assert result.returncode == 0, result.stderr
+    report = json.loads((tmp_path / f"pair.{solver}.json").read_text())
+    assert (report["status"], report["width_sites"], report["objective"]) == ("optimal", 4, 4)
+
+
+@pytest.mark.parametrize("model, solver", [("pair.smt2", "z3"), ("pair.pbtxt", "cpsat")])
+def test_feasible_only(tmp_path, model, solver):
+    result = run(model, tmp_path, "--width", "6", "--proof", "--feasible")
+    assert result.returncode == 0, result.stderr
+    report = json.loads((tmp_path / f"pair.{solver}.json").read_text())
+    assert (report["status"], report["width_sites"]) == ("feasible", 6)
+    assert "objective" not in report
+
+
+@pytest.mark.parametrize("model, options, message", [
+    ("split.smt2", ["--rlimit", "1"], "rlimit 1 reached"),
+    ("split.smt2", ["--rlimit", "1", "--feasible"], "rlimit 1 reached"),
+])
+def test_limit_under_proof_is_no_proof(tmp_path, model, options, message):
+    solver = "z3" if model.endswith(".smt2") else "cpsat"
+    result = run(model, tmp_path, "--width", "7", "--proof", *options)
+    check_failure(result, tmp_path, "split", solver, message)
+
+
+def test_proof_needs_a_width(tmp_path):
+    result = run("pair.pbtxt", tmp_path, "--proof")
+    assert result.returncode == 2
+    assert "--proof needs --width" in result.stderr

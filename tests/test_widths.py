@@ -9,19 +9,29 @@ ROOT = Path(__file__).resolve().parents[1]
 THRESH = os.environ.get("THRESH", str(ROOT / "target/release/thresh"))
 
 
-def solution(path, solver, width, status="optimal"):
+def solution(path, solver, width, status="optimal", bound=None, below=None):
+    bound = width if bound is None else bound
+    below = list(range(bound, width)) if below is None else below
+    proof = "the placement bound" if not below else "infeasible at " + ", ".join(map(str, below)) + " sites"
     path.write_text(json.dumps({"cell": "INV_X1", "solver": solver, "status": status, "objective": 1,
-                                "width_sites": width, "seed": 1, "limit": 1, "values": {"width_sites": width}}))
+                                "width_sites": width, "seed": 1, "limit": 1, "values": {"width_sites": width},
+                                "bound": bound, "infeasible_at": below, "proof": proof}))
+
+
+def rerun(tmp_path):
+    return subprocess.run([THRESH, "widths", "--out", str(tmp_path / "build"), "INV_X1"], cwd=ROOT,
+                          capture_output=True, text=True)
 
 
 def widths(tmp_path, z3, cpsat, allowed=0):
     out = tmp_path / "build"
     (out / "solve").mkdir(parents=True, exist_ok=True)
+    bound = min(w for w in (z3, cpsat) if w is not None) if (z3, cpsat) != (None, None) else None
     if z3 is not None:
-        solution(out / "solve/INV_X1.z3.json", "z3", z3)
+        solution(out / "solve/INV_X1.z3.json", "z3", z3, bound=bound)
     if cpsat is not None:
-        solution(out / "solve/INV_X1.cpsat.json", "cpsat", cpsat)
-    return subprocess.run([THRESH, "widths", "--out", str(out), "--allowed", str(allowed)],
+        solution(out / "solve/INV_X1.cpsat.json", "cpsat", cpsat, bound=bound)
+    return subprocess.run([THRESH, "widths", "--out", str(out), "--allowed", str(allowed), "INV_X1"],
                           cwd=ROOT, capture_output=True, text=True)
 
 
@@ -54,9 +64,52 @@ def test_missing_solution_fails(tmp_path, missing):
 def test_garbled_or_unproved_solution_fails(tmp_path):
     widths(tmp_path, 3, 3)
     (tmp_path / "build/solve/INV_X1.z3.json").write_text('{"cell": "INV_X1", "width')
-    run = subprocess.run([THRESH, "widths", "--out", str(tmp_path / "build")], cwd=ROOT, capture_output=True, text=True)
+    run = rerun(tmp_path)
     assert run.returncode == 1
-    solution(tmp_path / "build/solve/INV_X1.z3.json", "z3", 3, status="feasible")
-    run = subprocess.run([THRESH, "widths", "--out", str(tmp_path / "build")], cwd=ROOT, capture_output=True, text=True)
+    solution(tmp_path / "build/solve/INV_X1.z3.json", "z3", 3, status="infeasible")
+    run = rerun(tmp_path)
     assert run.returncode == 1
-    assert "not optimal" in run.stderr
+    assert "status is 'infeasible'" in run.stderr
+
+
+def test_width_proven_by_narrower_widths_passes(tmp_path):
+    widths(tmp_path, 3, 3)
+    solution(tmp_path / "build/solve/INV_X1.z3.json", "z3", 5, status="feasible", bound=3)
+    solution(tmp_path / "build/solve/INV_X1.cpsat.json", "cpsat", 5, bound=3)
+    run = rerun(tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert "infeasible at 3, 4 sites" in run.stdout
+
+
+@pytest.mark.parametrize("below", [[3], [4], [], [3, 4, 5]])
+def test_width_above_the_bound_needs_every_narrower_width_proven(tmp_path, below):
+    widths(tmp_path, 3, 3)
+    solution(tmp_path / "build/solve/INV_X1.z3.json", "z3", 5, bound=3, below=below)
+    run = rerun(tmp_path)
+    assert run.returncode == 1
+    assert "each narrower width proven infeasible" in run.stderr
+
+
+def test_width_below_the_bound_fails(tmp_path):
+    widths(tmp_path, 3, 3)
+    solution(tmp_path / "build/solve/INV_X1.cpsat.json", "cpsat", 3, bound=4, below=[])
+    assert "below the placement bound" in rerun(tmp_path).stderr
+
+
+@pytest.mark.parametrize("z3, cpsat", [(3, 4), (4, 3)])
+def test_unequal_bounds_fail_in_both_orders(tmp_path, z3, cpsat):
+    widths(tmp_path, 4, 4)
+    solution(tmp_path / "build/solve/INV_X1.z3.json", "z3", 4, bound=z3, below=list(range(z3, 4)))
+    solution(tmp_path / "build/solve/INV_X1.cpsat.json", "cpsat", 4, bound=cpsat, below=list(range(cpsat, 4)))
+    run = rerun(tmp_path)
+    assert run.returncode == 1
+    assert f"z3 {z3} and cpsat {cpsat} sites" in run.stderr
+
+
+def test_report_without_a_proof_fails(tmp_path):
+    widths(tmp_path, 3, 3)
+    path = tmp_path / "build/solve/INV_X1.cpsat.json"
+    data = json.loads(path.read_text())
+    del data["proof"]
+    path.write_text(json.dumps(data))
+    assert "no proof" in rerun(tmp_path).stderr

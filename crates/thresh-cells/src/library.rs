@@ -1,3 +1,4 @@
+use crate::network::{FEEDBACK, RESET_NODE, STAGE, VDD, VSS};
 use crate::template::KIT;
 use serde::Deserialize;
 use std::path::Path;
@@ -34,6 +35,8 @@ pub struct CellDesc {
     pub inverted: bool,
     #[serde(default)]
     pub hysteresis: bool,
+    /// Active-low input that resets a state-holding gate to NULL (Z high).
+    pub reset: Option<String>,
     pub nmos_width: Option<i64>,
     pub pmos_width: Option<i64>,
     pub sites: Option<i64>,
@@ -105,6 +108,26 @@ impl CellDesc {
                 }
                 let set = self.set.as_deref().ok_or("a logic cell needs a set function")?;
                 crate::network::Expr::parse(set, &self.inputs)?;
+                if self.hysteresis && self.inputs.len() < 2 {
+                    return Err("hysteresis needs at least two inputs".into());
+                }
+                if self.reset.is_some() && !self.hysteresis {
+                    return Err("a reset needs hysteresis".into());
+                }
+                let output = self.output.as_deref().unwrap_or("");
+                let reset = self.reset.as_deref();
+                if reset.is_some_and(|r| self.inputs.iter().any(|i| i == r) || r == output) {
+                    return Err("the reset pin must differ from the other pins".into());
+                }
+                for name in self.inputs.iter().map(String::as_str).chain([output]).chain(reset) {
+                    let internal = name.len() > 1 && name.starts_with('n') && name[1..].chars().all(|c| c.is_ascii_digit());
+                    if [VDD, VSS, STAGE, FEEDBACK, RESET_NODE].contains(&name) || internal {
+                        return Err(format!("pin name '{}' is taken by a rail or an inner node", name));
+                    }
+                }
+                if self.inputs.iter().any(|i| i == output) || (1..self.inputs.len()).any(|i| self.inputs[..i].contains(&self.inputs[i])) {
+                    return Err("pin names must differ".into());
+                }
                 for (key, width) in [("nmos_width", self.nmos_width), ("pmos_width", self.pmos_width)] {
                     match width {
                         None => return Err(format!("missing {}", key)),
@@ -161,5 +184,21 @@ mod tests {
         assert!(pins.contains("no function or pins"), "{}", pins);
         let sites = edited("sites = 1", "sites = 0").unwrap_err();
         assert!(sites.contains("at least 1"), "{}", sites);
+    }
+
+    #[test]
+    fn refuses_bad_gates_naming_the_cell() {
+        let negative = edited("set = \"A & B\"", "set = \"A & !B\"").unwrap_err();
+        assert!(negative.contains("cell 'TH22_X1'") && negative.contains("not a positive function"), "{}", negative);
+        let unknown = edited("set = \"A & B\"", "set = \"A & C\"").unwrap_err();
+        assert!(unknown.contains("cell 'TH22_X1'") && unknown.contains("'C', which is not an input"), "{}", unknown);
+        let single = edited("set = \"A\"\ninverted = true\nhysteresis = false", "set = \"A\"\ninverted = true\nhysteresis = true")
+            .unwrap_err();
+        assert!(single.contains("cell 'INV_X1'") && single.contains("hysteresis needs at least two inputs"), "{}", single);
+        let reset = edited("hysteresis = false", "hysteresis = false\nreset = \"RESET_B\"").unwrap_err();
+        assert!(reset.contains("cell 'INV_X1'") && reset.contains("a reset needs hysteresis"), "{}", reset);
+        let taken = edited("inputs = [\"A\", \"B\"]\noutput = \"Y\"\nset = \"A & B\"", "inputs = [\"A\", \"Z\"]\noutput = \"Y\"\nset = \"A & Z\"")
+            .unwrap_err();
+        assert!(taken.contains("cell 'TH22_X1'") && taken.contains("'Z' is taken"), "{}", taken);
     }
 }

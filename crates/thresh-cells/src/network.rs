@@ -94,6 +94,8 @@ fn tokenize(text: &str) -> Result<Vec<String>, String> {
                 }
             }
             tokens.push(word);
+        } else if "!~^-'".contains(c) {
+            return Err(format!("set '{}' is not a positive function: '{}' is not allowed, only inputs, & and |", text, c));
         } else {
             return Err(format!("set '{}': unexpected character '{}'", text, c));
         }
@@ -191,32 +193,57 @@ impl Builder<'_> {
     }
 }
 
+/// Inner node that the set and reset networks drive.
+pub const STAGE: &str = "Z";
+/// Inner copy of the output that gates the hold networks of an inverted gate.
+pub const FEEDBACK: &str = "FB";
+/// Foot of the pull-down networks of a gate with a reset.
+pub const RESET_NODE: &str = "R";
+
 impl Network {
     pub fn build(library: &Library, desc: &CellDesc) -> Result<Network, String> {
         if desc.kind != Kind::Logic {
             return Err(format!("{}: a {:?} cell has no transistor network", desc.name, desc.kind));
         }
-        if desc.hysteresis {
-            return Err(format!("{}: networks with hysteresis are not built yet", desc.name));
-        }
-        let set = Expr::parse(desc.set.as_deref().unwrap_or(""), &desc.inputs)?;
+        let set = Expr::parse(desc.set.as_deref().unwrap_or(""), &desc.inputs).map_err(|e| format!("{}: {}", desc.name, e))?;
         let output = desc.output.clone().unwrap();
         let mut builder = Builder { desc, devices: Vec::new(), internal: 0, length: library.length };
 
-        // SET AND RESET NETWORKS
-        let stage = if desc.inverted { output.clone() } else { "Z".to_string() };
-        builder.network(Row::N, &set, &stage, VSS);
-        builder.network(Row::P, &set.dual(), VDD, &stage);
-
-        // OUTPUT INVERTER
-        if !desc.inverted {
-            builder.device(Row::N, &stage, &output, VSS);
-            builder.device(Row::P, &stage, &output, VDD);
+        if desc.hysteresis {
+            // Every stack runs from Z outward, so the N and P rows pair up in one Euler path.
+            let feedback = if desc.inverted { FEEDBACK.to_string() } else { output.clone() };
+            let inputs: Vec<Expr> = desc.inputs.iter().map(|i| Expr::Input(i.clone())).collect();
+            // A reset cuts the pull-downs from VSS and pulls Z high.
+            let ground = if desc.reset.is_some() { RESET_NODE } else { VSS };
+            builder.network(Row::N, &set, STAGE, ground);
+            builder.network(Row::P, &Expr::Series(inputs.clone()), STAGE, VDD);
+            let hold1 = Expr::Series(vec![Expr::Input(feedback.clone()), Expr::Parallel(inputs)]);
+            builder.network(Row::N, &hold1, STAGE, ground);
+            if let Some(reset) = &desc.reset {
+                builder.device(Row::N, reset, RESET_NODE, VSS);
+                builder.device(Row::P, reset, STAGE, VDD);
+            }
+            let hold0 = Expr::Series(vec![Expr::Input(feedback.clone()), set.dual()]);
+            builder.network(Row::P, &hold0, STAGE, VDD);
+            builder.device(Row::N, STAGE, &feedback, VSS);
+            builder.device(Row::P, STAGE, &feedback, VDD);
+            if desc.inverted {
+                builder.device(Row::N, &feedback, &output, VSS);
+                builder.device(Row::P, &feedback, &output, VDD);
+            }
+        } else {
+            let stage = if desc.inverted { output.clone() } else { STAGE.to_string() };
+            builder.network(Row::N, &set, &stage, VSS);
+            builder.network(Row::P, &set.dual(), VDD, &stage);
+            if !desc.inverted {
+                builder.device(Row::N, &stage, &output, VSS);
+                builder.device(Row::P, &stage, &output, VDD);
+            }
         }
 
         Ok(Network {
             cell: desc.name.clone(),
-            inputs: desc.inputs.clone(),
+            inputs: desc.inputs.iter().chain(desc.reset.iter()).cloned().collect(),
             output,
             devices: builder.devices,
             model_n: library.nmos.clone(),
@@ -305,6 +332,98 @@ mod tests {
         let ins = inputs(&["A", "B", "C", "D"]);
         assert_eq!(Expr::parse("A", &ins).unwrap().liberty(), "A");
         assert_eq!(Expr::parse("(A | B) & (C | D)", &ins).unwrap().liberty(), "((A|B)&(C|D))");
+    }
+
+    fn gate(set: &str, inputs: &str, inverted: bool, reset: bool) -> Network {
+        let text = format!(
+            "kit = \"ihp-sg13g2\"\nnmos = \"n\"\npmos = \"p\"\nlength = 130\n[[cell]]\nname = \"G\"\nkind = \"logic\"\n\
+             inputs = [{}]\noutput = \"Y\"\nset = \"{}\"\ninverted = {}\nhysteresis = true\n{}nmos_width = 740\npmos_width = 1120\n",
+            inputs,
+            set,
+            inverted,
+            if reset { "reset = \"RESET_B\"\n" } else { "" }
+        );
+        let library = Library::parse(&text).unwrap();
+        Network::build(&library, &library.cells[0]).unwrap()
+    }
+
+    /// Nets joined to `from` through conducting devices, with every gate net's value given.
+    fn reach(network: &Network, from: &str, value: &dyn Fn(&str) -> bool) -> Vec<String> {
+        let mut seen = vec![from.to_string()];
+        let mut grew = true;
+        while grew {
+            grew = false;
+            for d in &network.devices {
+                let on = value(&d.gate) == (d.row == Row::N);
+                for (a, b) in [(0, 1), (1, 0)] {
+                    if on && seen.contains(&d.terminals[a]) && !seen.contains(&d.terminals[b]) {
+                        seen.push(d.terminals[b].clone());
+                        grew = true;
+                    }
+                }
+            }
+        }
+        seen
+    }
+
+    #[test]
+    fn device_counts_of_the_plan() {
+        for (set, inputs, inverted, reset, count) in [
+            ("A & B", "\"A\", \"B\"", false, false, 12),
+            ("A & B", "\"A\", \"B\"", true, false, 14),
+            ("A & B", "\"A\", \"B\"", false, true, 14),
+            ("(A | B) & (C | D)", "\"A\", \"B\", \"C\", \"D\"", false, false, 20),
+            ("(A & (B | C)) | (B & C)", "\"A\", \"B\", \"C\"", false, false, 20),
+            ("A & B & C", "\"A\", \"B\", \"C\"", false, false, 16),
+            ("A & B & C", "\"A\", \"B\", \"C\"", true, true, 20),
+        ] {
+            assert_eq!(gate(set, inputs, inverted, reset).devices.len(), count, "{}", set);
+        }
+    }
+
+    /// Z is pulled low by the set function, high when every input is low, and otherwise
+    /// only towards the value that the output holds; RESET_B low pulls Z high alone.
+    #[test]
+    fn hysteresis_networks_set_reset_and_hold() {
+        for (set, names, inverted, reset) in [
+            ("A & B", vec!["A", "B"], false, false),
+            ("A & B", vec!["A", "B"], true, false),
+            ("A & B", vec!["A", "B"], false, true),
+            ("(A | B) & (C | D)", vec!["A", "B", "C", "D"], false, false),
+            ("(A & (B | C)) | (B & C)", vec!["A", "B", "C"], false, false),
+        ] {
+            let quoted: Vec<String> = names.iter().map(|n| format!("\"{}\"", n)).collect();
+            let network = gate(set, &quoted.join(", "), inverted, reset);
+            let expr = Expr::parse(set, &inputs(&names)).unwrap();
+            for bits in 0..1u32 << names.len() {
+                for held in [false, true] {
+                    for reset_low in if reset { vec![false, true] } else { vec![false] } {
+                        let input = |n: &str| bits >> names.iter().position(|i| *i == n).unwrap() & 1 == 1;
+                        // The inner copy of the output that gates the keepers is held, and is Y itself unless inverted.
+                        let value = |n: &str| match n {
+                            FEEDBACK => held,
+                            "Y" => held != inverted,
+                            "RESET_B" => !reset_low,
+                            STAGE => !held,
+                            other => input(other),
+                        };
+                        let down = reach(&network, STAGE, &value).iter().any(|n| n == VSS);
+                        let up = reach(&network, STAGE, &value).iter().any(|n| n == VDD);
+                        let all_low = names.iter().all(|n| !input(n));
+                        let (want_down, want_up) = if reset_low {
+                            (false, true)
+                        } else if expr.eval(&input) {
+                            (true, false)
+                        } else if all_low {
+                            (false, true)
+                        } else {
+                            (held, !held)
+                        };
+                        assert_eq!((down, up), (want_down, want_up), "{} inputs {:b} held {} reset {}", set, bits, held, reset_low);
+                    }
+                }
+            }
+        }
     }
 
     #[test]

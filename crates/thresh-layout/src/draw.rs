@@ -2,7 +2,7 @@ use crate::{Layer, Rect};
 use std::collections::BTreeSet;
 use thresh_cells::network::{Network, Row, VDD, VSS};
 use thresh_cells::{Kind, Template};
-use thresh_model::{active_y, column, lines, Solution};
+use thresh_model::{active_y, columns, lines, Solution};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Direction {
@@ -20,8 +20,8 @@ pub struct Layout {
     pub height: i64,
     pub site: String,
     pub shapes: BTreeSet<(Layer, Rect)>,
-    /// Metal1 of each net, for pins and obstructions.
-    pub metal: Vec<(String, Rect)>,
+    /// Metal1, Via1 and Metal2 of each net, for pins and obstructions.
+    pub metal: Vec<(String, Layer, Rect)>,
     pub pins: Vec<(String, Direction)>,
     pub labels: Vec<(String, i64, i64)>,
 }
@@ -56,9 +56,13 @@ impl Layout {
     }
 
     fn metal(&mut self, net: &str, r: Rect) {
-        self.add(Layer::Metal1, r);
-        if !self.metal.iter().any(|(n, m)| n == net && *m == r) {
-            self.metal.push((net.to_string(), r));
+        self.wire(net, Layer::Metal1, r);
+    }
+
+    fn wire(&mut self, net: &str, layer: Layer, r: Rect) {
+        self.add(layer, r);
+        if !self.metal.iter().any(|(n, l, m)| n == net && *l == layer && *m == r) {
+            self.metal.push((net.to_string(), layer, r));
         }
     }
 
@@ -70,9 +74,13 @@ impl Layout {
     /// Pin shapes on 8/2 for every labelled net.
     fn finish(&mut self) {
         let pins: Vec<String> = self.pins.iter().map(|(n, _)| n.clone()).collect();
-        for (net, r) in self.metal.clone() {
+        for (net, layer, r) in self.metal.clone() {
             if pins.contains(&net) {
-                self.add(Layer::Metal1Pin, r);
+                match layer {
+                    Layer::Metal1 => self.add(Layer::Metal1Pin, r),
+                    Layer::Metal2 => self.add(Layer::Metal2Pin, r),
+                    _ => {}
+                }
             }
         }
     }
@@ -106,16 +114,8 @@ pub fn draw_logic(t: &Template, network: &Network, solution: &Solution) -> Resul
     let half_metal = t.rule("M1.a").max(t.rule("Cnt.a")) / 2;
     let endcap = t.rule("M1.c1");
     let land = t.landing() / 2;
-    let track = |net: &str| -> Result<i64, String> {
-        let tag = net_tag(net);
-        let chosen: Vec<i64> = (t.tracks.metal1_first..=t.tracks.metal1_last)
-            .filter(|k| solution.values.get(&format!("track_{}_{}", tag, k)) == Some(&1))
-            .collect();
-        match chosen.as_slice() {
-            [k] => Ok(*k),
-            _ => Err(format!("{}: net {} has {} tracks in the solution", network.cell, net, chosen.len())),
-        }
-    };
+    let stub_track = |stub: &str| v(&format!("stk_{}", stub));
+    let landing = |k: i64| (t.track_y(k) - land, t.track_y(k) + land);
 
     // GATE LINES AND CONTACTS
     for (l, line) in lines(network).iter().enumerate() {
@@ -130,9 +130,9 @@ pub fn draw_logic(t: &Template, network: &Network, solution: &Solution) -> Resul
         layout.add(Layer::GatPoly, Rect::new(pad - t.gate_contact.pad / 2, gate_y - pad_margin, pad + t.gate_contact.pad / 2, gate_y + cont + pad_margin));
         contacts(&mut layout, t, pad, &[gate_y]);
 
-        let k = track(&line.gate)?;
-        let (s0, s1) = (t.track_y(k) - land, t.track_y(k) + land);
-        let stub = if k == t.tracks.gate_track {
+        let k = stub_track(&format!("pad{}", l))?;
+        let (s0, s1) = landing(k);
+        let stub = if v(&format!("stg_pad{}", l))? == 1 {
             Rect::new(pad - half_metal, s0, pad + half_metal, s1)
         } else {
             Rect::new(pad - half_metal, s0.min(gate_y - endcap), pad + half_metal, s1.max(gate_y + cont + endcap))
@@ -144,40 +144,66 @@ pub fn draw_logic(t: &Template, network: &Network, solution: &Solution) -> Resul
     for d in &network.devices {
         let (y0, y1) = active_y(t, d.row, d.width);
         layout.add(Layer::Activ, Rect::new(nm(&format!("act_lo_{}", d.name))?, y0, nm(&format!("act_hi_{}", d.name))?, y1));
-        let col = column(t, d.row, d.width)?;
         for term in 0..2 {
             if v(&format!("term_c_{}_{}", d.name, term))? != 1 {
                 continue;
             }
+            let net = &d.terminals[term];
+            let joins_rail = (net == VSS && d.row == Row::N) || (net == VDD && d.row == Row::P);
+            let variants = columns(t, d.row, d.width, joins_rail)?;
+            let picked: Vec<usize> = (0..variants.len())
+                .filter(|i| solution.values.get(&format!("cv_{}_{}_{}", d.name, term, i)) == Some(&1))
+                .collect();
+            let col = match picked.as_slice() {
+                [i] => &variants[*i],
+                _ => return Err(format!("{}: {} terminal {} has {} contact columns in the solution", network.cell, d.name, term, picked.len())),
+            };
             let x = nm(&format!("term_x_{}_{}", d.name, term))?;
             contacts(&mut layout, t, x, &col.contacts);
-            let net = &d.terminals[term];
             let half = t.rails.width / 2;
             let (m0, m1) = if net == VSS {
                 (-half, col.metal_hi)
             } else if net == VDD {
                 (col.metal_lo, t.site.height + half)
             } else {
-                let k = track(net)?;
-                (col.metal_lo.min(t.track_y(k) - land), col.metal_hi.max(t.track_y(k) + land))
+                let (s0, s1) = landing(stub_track(&format!("{}_{}", d.name, term))?);
+                (col.metal_lo.min(s0), col.metal_hi.max(s1))
             };
             layout.metal(net, Rect::new(x - half_metal, m0, x + half_metal, m1));
         }
     }
 
-    // SEGMENTS ON METAL1 TRACKS
+    // PIECES ON METAL1 TRACKS, VIA1 AND METAL2
+    let via = nm("via_size")?;
+    let m2_width = nm("m2_width")?;
     for net in network.nets() {
         if Network::is_rail(&net) {
             continue;
         }
         let tag = net_tag(&net);
-        if solution.values.get(&format!("seg_{}", tag)) == Some(&0) {
-            continue;
+        let m2 = v(&format!("m2_{}", tag))? == 1;
+        let first = solution.values.get(&format!("seg_{}", tag)) != Some(&0);
+        let mut pieces = Vec::new();
+        for (prefix, present) in [("", first), ("2", m2)] {
+            if present {
+                let k = v(&format!("trk{}_{}", prefix, tag))?;
+                let (x0, x1) = (nm(&format!("seg{}_lo_{}", prefix, tag))?, nm(&format!("seg{}_hi_{}", prefix, tag))?);
+                let (s0, s1) = landing(k);
+                layout.metal(&net, Rect::new(x0, s0, x1, s1));
+                pieces.push(k);
+            }
         }
-        let k = track(&net)?;
-        let (x0, x1) = (nm(&format!("seg_lo_{}", tag))?, nm(&format!("seg_hi_{}", tag))?);
-        layout.metal(&net, Rect::new(x0, t.track_y(k) - land, x1, t.track_y(k) + land));
+        if m2 {
+            let x = t.m2_x(v(&format!("m2x_{}", tag))?);
+            for piece in 0..2 {
+                let y = nm(&format!("via_y_{}_{}", tag, piece))?;
+                layout.wire(&net, Layer::Via1, Rect::new(x - via / 2, y, x + via / 2, y + via));
+            }
+            let (y0, y1) = (nm(&format!("m2_lo_{}", tag))?, nm(&format!("m2_hi_{}", tag))?);
+            layout.wire(&net, Layer::Metal2, Rect::new(x - m2_width / 2, y0, x + m2_width / 2, y1));
+        }
         if network.is_pin(&net) {
+            let k = *pieces.first().ok_or_else(|| format!("{}: pin {} has no Metal1 piece", network.cell, net))?;
             let j = (0..)
                 .take_while(|j| solution.values.contains_key(&format!("access_{}_{}", tag, j)))
                 .find(|j| solution.values[&format!("access_{}_{}", tag, j)] == 1)

@@ -28,12 +28,25 @@ pub enum Layer {
     Metal1,
     Metal1Pin,
     Metal1Text,
+    Via1,
+    Metal2,
+    Metal2Pin,
     PSd,
     NWell,
     Boundary,
 }
 
 impl Layer {
+    /// LEF name of a layer that pins and obstructions use.
+    pub fn lef(self) -> Option<&'static str> {
+        match self {
+            Layer::Metal1 => Some("Metal1"),
+            Layer::Via1 => Some("Via1"),
+            Layer::Metal2 => Some("Metal2"),
+            _ => None,
+        }
+    }
+
     pub fn gds(self) -> (i16, i16) {
         match self {
             Layer::Activ => (1, 0),
@@ -42,6 +55,9 @@ impl Layer {
             Layer::Metal1 => (8, 0),
             Layer::Metal1Pin => (8, 2),
             Layer::Metal1Text => (8, 25),
+            Layer::Via1 => (19, 0),
+            Layer::Metal2 => (10, 0),
+            Layer::Metal2Pin => (10, 2),
             Layer::PSd => (14, 0),
             Layer::NWell => (31, 0),
             Layer::Boundary => (189, 4),

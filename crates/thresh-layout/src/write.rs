@@ -52,8 +52,16 @@ fn rect(r: &crate::Rect) -> LefGeometry {
     LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
 }
 
-fn metal1(rects: Vec<LefGeometry>) -> LefLayerGeometries {
-    LefLayerGeometries { layer_name: "Metal1".into(), geometries: rects, ..Default::default() }
+/// Geometries by LEF layer, in the order Metal1, Via1, Metal2.
+fn layers<'a>(shapes: impl Iterator<Item = &'a (String, Layer, crate::Rect)> + Clone) -> Vec<LefLayerGeometries> {
+    let mut out = Vec::new();
+    for layer in [Layer::Metal1, Layer::Via1, Layer::Metal2] {
+        let rects: Vec<LefGeometry> = shapes.clone().filter(|(_, l, _)| *l == layer).map(|(_, _, r)| rect(r)).collect();
+        if !rects.is_empty() {
+            out.push(LefLayerGeometries { layer_name: layer.lef().unwrap().into(), geometries: rects, ..Default::default() });
+        }
+    }
+    out
 }
 
 pub fn lef_macro(layout: &Layout) -> LefMacro {
@@ -72,8 +80,8 @@ pub fn lef_macro(layout: &Layout) -> LefMacro {
     m.site = Some(layout.site.clone());
     let pin_names: Vec<&String> = layout.pins.iter().map(|(n, _)| n).collect();
     for (net, direction) in &layout.pins {
-        let shapes: Vec<LefGeometry> = layout.metal.iter().filter(|(n, _)| n == net).map(|(_, r)| rect(r)).collect();
-        let mut pin = LefPin { name: net.clone(), ports: vec![LefPort { class: None, layers: vec![metal1(shapes)] }], ..Default::default() };
+        let shapes = layers(layout.metal.iter().filter(|(n, _, _)| n == net));
+        let mut pin = LefPin { name: net.clone(), ports: vec![LefPort { class: None, layers: shapes }], ..Default::default() };
         let (dir, use_) = match direction {
             Direction::Input => (LefPinDirection::Input, LefPinUse::Signal),
             Direction::Output => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal),
@@ -87,10 +95,7 @@ pub fn lef_macro(layout: &Layout) -> LefMacro {
         }
         m.pins.push(pin);
     }
-    let obs: Vec<LefGeometry> = layout.metal.iter().filter(|(n, _)| !pin_names.contains(&n)).map(|(_, r)| rect(r)).collect();
-    if !obs.is_empty() {
-        m.obs.push(metal1(obs));
-    }
+    m.obs = layers(layout.metal.iter().filter(|(n, _, _)| !pin_names.contains(&n)));
     m
 }
 

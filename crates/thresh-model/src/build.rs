@@ -1,5 +1,6 @@
 use crate::ir::{Lit, Model, Var};
-use thresh_cells::network::{Network, Row, VDD, VSS};
+use crate::route::ROUTING_GROUPS;
+use thresh_cells::network::{Network, Row};
 use thresh_cells::Template;
 
 /// A gate line: one straight poly line with at most one device in each row.
@@ -20,7 +21,7 @@ impl Line {
 }
 
 /// Contacts of one diffusion column, in nm: contact bottoms and the Metal1 that covers them.
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Column {
     pub contacts: Vec<i64>,
     pub metal_lo: i64,
@@ -37,11 +38,18 @@ pub fn active_y(template: &Template, row: Row, width: i64) -> (i64, i64) {
 
 /// Stacked contacts inside a device's active area that keep their Metal1 M1.b away from the rails.
 pub fn column(template: &Template, row: Row, width: i64) -> Result<Column, String> {
+    Ok(columns(template, row, width, false)?.remove(0))
+}
+
+/// Contact columns a terminal may take: the most contacts, centred, then one contact at the
+/// bottom and one at the top, which leave a Metal1 track free above or below. A column that
+/// joins its own rail needs no M1.b towards it.
+pub fn columns(template: &Template, row: Row, width: i64, joins_rail: bool) -> Result<Vec<Column>, String> {
     let cont = template.rule("Cnt.a");
     let pitch = cont + template.rule("Cnt.b");
     let enclosure = template.rule("Cnt.c");
     let endcap = template.rule("M1.c1");
-    let rail_clear = template.rails.width / 2 + template.rule("M1.b") + endcap;
+    let rail_clear = if joins_rail { 0 } else { template.rails.width / 2 + template.rule("M1.b") + endcap };
     let (y0, y1) = active_y(template, row, width);
     let (lo, hi) = match row {
         Row::N => ((y0 + enclosure).max(rail_clear), y1 - enclosure),
@@ -54,8 +62,17 @@ pub fn column(template: &Template, row: Row, width: i64) -> Result<Column, Strin
     let span = cont + (count - 1) * pitch;
     let grid = template.grid;
     let start = lo + ((hi - lo - span) / 2) / grid * grid;
-    let contacts: Vec<i64> = (0..count).map(|i| start + i * pitch).collect();
-    Ok(Column { metal_lo: start - endcap, metal_hi: start + span + endcap, contacts })
+    let stack = |start: i64, count: i64| Column {
+        contacts: (0..count).map(|i| start + i * pitch).collect(),
+        metal_lo: start - endcap,
+        metal_hi: start + cont + (count - 1) * pitch + endcap,
+    };
+    let mut variants = vec![stack(start, count)];
+    if count > 1 || hi - lo > cont {
+        variants.push(stack(lo, 1));
+        variants.push(stack(hi - cont, 1));
+    }
+    Ok(variants)
 }
 
 /// Pairs the devices of each gate net into straight lines through both windows.
@@ -79,22 +96,6 @@ pub fn lines(network: &Network) -> Vec<Line> {
     lines
 }
 
-/// Vertical span of one Metal1 shape for each track that its net may take.
-#[derive(Debug, Clone)]
-enum Span {
-    Fixed(i64, i64),
-    Track(String, Vec<(i64, i64, i64)>),
-}
-
-#[derive(Debug, Clone)]
-struct Shape {
-    net: String,
-    lo: (Var, i64),
-    hi: (Var, i64),
-    span: Span,
-    exists: Vec<Lit>,
-}
-
 pub struct Builder<'a> {
     pub t: &'a Template,
     pub network: &'a Network,
@@ -104,22 +105,22 @@ pub struct Builder<'a> {
     grid: i64,
 }
 
-fn name(s: &str) -> String {
+pub(crate) fn name(s: &str) -> String {
     s.chars().map(|c| if c.is_ascii_alphanumeric() { c } else { '_' }).collect()
 }
 
 impl<'a> Builder<'a> {
-    fn g(&self, nm: i64) -> i64 {
+    pub(crate) fn g(&self, nm: i64) -> i64 {
         assert!(nm % self.grid == 0, "{} nm is off the grid", nm);
         nm / self.grid
     }
 
     /// Rounds up to the grid.
-    fn g_up(&self, nm: i64) -> i64 {
+    pub(crate) fn g_up(&self, nm: i64) -> i64 {
         (nm + self.grid - 1) / self.grid
     }
 
-    fn var(&self, name: &str) -> Var {
+    pub(crate) fn var(&self, name: &str) -> Var {
         self.m.var(name).unwrap_or_else(|| panic!("no variable {}", name))
     }
 
@@ -137,6 +138,7 @@ impl<'a> Builder<'a> {
             self.row(row);
         }
         self.devices();
+        self.symmetry();
         self.routing()?;
         Ok(self.m)
     }
@@ -188,7 +190,7 @@ impl<'a> Builder<'a> {
     }
 
     /// left(l, k): line l lies left of line k.
-    fn left(&self, l: usize, k: usize) -> Lit {
+    pub(crate) fn left(&self, l: usize, k: usize) -> Lit {
         if l < k {
             self.var(&format!("order_{}_{}", l, k)).lit()
         } else {
@@ -253,7 +255,46 @@ impl<'a> Builder<'a> {
         }
     }
 
-    fn row_lines(&self, row: Row) -> Vec<usize> {
+    /// Lines with the same gate and the same diffusion nets in both rows.
+    pub fn interchangeable(&self, l: usize, k: usize) -> bool {
+        let (a, b) = (&self.lines[l], &self.lines[k]);
+        let same = |x: Option<usize>, y: Option<usize>| match (x, y) {
+            (None, None) => true,
+            (Some(x), Some(y)) => {
+                let (dx, dy) = (&self.network.devices[x], &self.network.devices[y]);
+                let mut tx = dx.terminals.clone();
+                let mut ty = dy.terminals.clone();
+                tx.sort();
+                ty.sort();
+                dx.width == dy.width && tx == ty
+            }
+            _ => false,
+        };
+        a.gate == b.gate && same(a.n, b.n) && same(a.p, b.p)
+    }
+
+    /// Keeps one of each set of mirror and swap images of a placement: interchangeable lines
+    /// in their given order, and the first two lines that have no twin left to right.
+    fn symmetry(&mut self) {
+        let count = self.lines.len();
+        let mut single = Vec::new();
+        for l in 0..count {
+            let twins: Vec<usize> = (0..count).filter(|&k| k != l && self.interchangeable(l, k)).collect();
+            for &k in twins.iter().filter(|&&k| k > l) {
+                let before = self.left(l, k);
+                self.m.or("symmetry", &[], &[before]);
+            }
+            if twins.is_empty() {
+                single.push(l);
+            }
+        }
+        if let [a, b, ..] = single[..] {
+            let before = self.left(a, b);
+            self.m.or("symmetry", &[], &[before]);
+        }
+    }
+
+    pub(crate) fn row_lines(&self, row: Row) -> Vec<usize> {
         (0..self.lines.len()).filter(|&l| self.lines[l].device(row).is_some()).collect()
     }
 
@@ -403,242 +444,19 @@ impl<'a> Builder<'a> {
             }
         }
     }
-
-    fn track_span(&self, k: i64) -> (i64, i64) {
-        let half = self.t.landing() / 2;
-        (self.t.track_y(k) - half, self.t.track_y(k) + half)
-    }
-
-    fn routing(&mut self) -> Result<(), String> {
-        let site = self.g(self.t.site.width);
-        let xmax = self.max_sites * site;
-        let half_metal = self.g(self.t.rule("M1.a").max(self.t.rule("Cnt.a"))) / 2;
-        let m1_b = self.t.rule("M1.b");
-        let width = self.var("width_sites");
-        let tracks: Vec<i64> = (self.t.tracks.metal1_first..=self.t.tracks.metal1_last).collect();
-        let gate_track = self.t.tracks.gate_track;
-        let cont = self.t.gate_contact.cont;
-        let endcap = self.t.rule("M1.c1");
-        let gate_y = self.t.gate_contact_y();
-        let rail_half = self.t.rails.width / 2;
-        let height = self.t.site.height;
-
-        // NETS AND THEIR SEGMENTS
-        let nets: Vec<String> = self.network.nets().into_iter().filter(|n| n != VDD && n != VSS).collect();
-        let mut shapes: Vec<Shape> = Vec::new();
-        let mut stub_length: Vec<(Var, i64)> = Vec::new();
-        for net in &nets {
-            let tag = name(net);
-            let lo = self.m.int(&format!("seg_lo_{}", tag), 0, xmax);
-            let hi = self.m.int(&format!("seg_hi_{}", tag), 0, xmax);
-            let exists = if self.network.contact_free(net) { Some(self.m.bool(&format!("seg_{}", tag))) } else { None };
-            let mut one_hot = Vec::new();
-            let mut spans = Vec::new();
-            for &k in &tracks {
-                let t = self.m.bool(&format!("track_{}_{}", tag, k));
-                one_hot.push((t, 1));
-                let (y0, y1) = self.track_span(k);
-                spans.push((k, y0, y1));
-            }
-            match exists {
-                Some(e) => {
-                    one_hot.push((e, -1));
-                    self.m.linear("track", &[], &one_hot, 0, 0);
-                }
-                None => self.m.linear("track", &[], &one_hot, 1, 1),
-            }
-            let present: Vec<Lit> = exists.map(|e| vec![e.lit()]).unwrap_or_default();
-            self.m.at_least("route", &[], &[(hi, 1), (lo, -1)], 0);
-            let area = self.t.rule("M1.d");
-            let min_length = self.g_up((area + self.t.landing() - 1) / self.t.landing());
-            self.m.at_least("M1.d", &present, &[(hi, 1), (lo, -1)], min_length);
-            self.m.at_least("M1.b", &present, &[(lo, 1)], self.g(m1_b / 2));
-            self.m.at_most("M1.b", &present, &[(hi, 1), (width, -site)], -self.g(m1_b / 2));
-            shapes.push(Shape { net: net.clone(), lo: (lo, 0), hi: (hi, 0), span: Span::Track(net.clone(), spans), exists: present });
-            stub_length.push((lo, -1));
-            stub_length.push((hi, 1));
-
-            // PIN ACCESS FROM A METAL2 TRACK
-            if self.network.is_pin(net) {
-                let reach = self.g(self.t.rule("V1.a") / 2 + self.t.rule("V1.c1"));
-                let mut choice = Vec::new();
-                for j in 0..self.max_sites {
-                    let a = self.m.bool(&format!("access_{}_{}", tag, j));
-                    choice.push((a, 1));
-                    let x = self.g(self.t.m2_x(j));
-                    self.m.at_most("pin_access", &[a.lit()], &[(lo, 1)], x - reach);
-                    self.m.at_least("pin_access", &[a.lit()], &[(hi, 1)], x + reach);
-                    self.m.at_least("pin_access", &[a.lit()], &[(width, 1)], j + 1);
-                }
-                self.m.linear("pin_access", &[], &choice, 1, 1);
-            }
-        }
-        let pins: Vec<String> = nets.iter().filter(|n| self.network.is_pin(n)).cloned().collect();
-        for j in 0..self.max_sites {
-            let users: Vec<(Var, i64)> = pins.iter().map(|n| (self.var(&format!("access_{}_{}", name(n), j)), 1)).collect();
-            if users.len() > 1 {
-                self.m.at_most("pin_access", &[], &users, 1);
-            }
-        }
-
-        // STUBS FROM DIFFUSION CONTACTS
-        for dev in self.network.devices.clone() {
-            let col = column(self.t, dev.row, dev.width)?;
-            for t in 0..2 {
-                let net = dev.terminals[t].clone();
-                let x = self.var(&format!("term_x_{}_{}", dev.name, t));
-                let has = self.var(&format!("term_c_{}_{}", dev.name, t)).lit();
-                let span = if net == VSS {
-                    Span::Fixed(-rail_half, col.metal_hi)
-                } else if net == VDD {
-                    Span::Fixed(col.metal_lo, height + rail_half)
-                } else {
-                    let seg_lo = self.var(&format!("seg_lo_{}", name(&net)));
-                    let seg_hi = self.var(&format!("seg_hi_{}", name(&net)));
-                    self.m.at_most("route", &[has], &[(seg_lo, 1), (x, -1)], -half_metal);
-                    self.m.at_least("route", &[has], &[(seg_hi, 1), (x, -1)], half_metal);
-                    if let Some(e) = self.m.var(&format!("seg_{}", name(&net))) {
-                        self.m.or("route", &[has], &[e.lit()]);
-                    }
-                    let spans: Vec<(i64, i64, i64)> = tracks
-                        .iter()
-                        .map(|&k| {
-                            let (y0, y1) = self.track_span(k);
-                            (k, y0.min(col.metal_lo), y1.max(col.metal_hi))
-                        })
-                        .collect();
-                    for &(k, y0, y1) in &spans {
-                        let t = self.var(&format!("track_{}_{}", name(&net), k));
-                        let (s0, s1) = self.track_span(k);
-                        let extra = (y1 - y0) - (s1 - s0);
-                        stub_length.push((t, self.g_up(extra)));
-                    }
-                    Span::Track(net.clone(), spans)
-                };
-                self.m.at_least("M1.b", &[has], &[(x, 1)], self.g(m1_b / 2) + half_metal);
-                self.m.at_most("M1.b", &[has], &[(x, 1), (width, -site)], -self.g(m1_b / 2) - half_metal);
-                shapes.push(Shape { net, lo: (x, -half_metal), hi: (x, half_metal), span, exists: vec![has] });
-            }
-        }
-
-        // STUBS FROM GATE CONTACTS
-        for (l, line) in self.lines.clone().iter().enumerate() {
-            let pad = self.var(&format!("pad_x_{}", l));
-            let net = &line.gate;
-            let (seg_lo, seg_hi) = (self.var(&format!("seg_lo_{}", name(net))), self.var(&format!("seg_hi_{}", name(net))));
-            let on_gate_track = self.var(&format!("track_{}_{}", name(net), gate_track)).lit();
-            let reach = half_metal + self.g(endcap);
-            self.m.at_most("M1.c1", &[on_gate_track], &[(seg_lo, 1), (pad, -1)], -reach);
-            self.m.at_least("M1.c1", &[on_gate_track], &[(seg_hi, 1), (pad, -1)], reach);
-            self.m.at_most("route", &[], &[(seg_lo, 1), (pad, -1)], -half_metal);
-            self.m.at_least("route", &[], &[(seg_hi, 1), (pad, -1)], half_metal);
-            let (p0, p1) = (gate_y - endcap, gate_y + cont + endcap);
-            let spans: Vec<(i64, i64, i64)> = tracks
-                .iter()
-                .map(|&k| {
-                    let (y0, y1) = self.track_span(k);
-                    if k == gate_track {
-                        (k, y0, y1)
-                    } else {
-                        (k, y0.min(p0), y1.max(p1))
-                    }
-                })
-                .collect();
-            for &(k, y0, y1) in &spans {
-                let t = self.var(&format!("track_{}_{}", name(net), k));
-                let (s0, s1) = self.track_span(k);
-                stub_length.push((t, self.g_up((y1 - y0) - (s1 - s0))));
-            }
-            shapes.push(Shape {
-                net: net.clone(),
-                lo: (pad, -half_metal),
-                hi: (pad, half_metal),
-                span: Span::Track(net.clone(), spans),
-                exists: vec![],
-            });
-        }
-
-        // METAL1 SPACING
-        let rail_top = rail_half;
-        let rail_bottom = height - rail_half;
-        for s in &shapes {
-            if let Span::Track(net, spans) = &s.span {
-                for &(k, y0, y1) in spans {
-                    if y0 - rail_top < m1_b || rail_bottom - y1 < m1_b {
-                        let t = self.var(&format!("track_{}_{}", name(net), k)).lit();
-                        let mut cond = s.exists.clone();
-                        cond.push(t);
-                        self.m.or("M1.b", &cond, &[]);
-                    }
-                }
-            }
-        }
-        let mut pair = 0;
-        for i in 0..shapes.len() {
-            for j in i + 1..shapes.len() {
-                let (a, b) = (&shapes[i], &shapes[j]);
-                if a.net == b.net {
-                    continue;
-                }
-                let cases = conflicts(&a.span, &b.span, m1_b);
-                if cases.is_empty() {
-                    continue;
-                }
-                pair += 1;
-                let order = self.m.bool(&format!("m1_order_{}", pair));
-                for case in cases {
-                    let mut cond: Vec<Lit> = a.exists.iter().chain(b.exists.iter()).copied().collect();
-                    for (net, k) in case {
-                        cond.push(self.var(&format!("track_{}_{}", name(&net), k)).lit());
-                    }
-                    let space = self.g(m1_b);
-                    let mut first = cond.clone();
-                    first.push(order.lit());
-                    self.m.at_least("M1.b", &first, &[(b.lo.0, 1), (a.hi.0, -1)], space + a.hi.1 - b.lo.1);
-                    let mut second = cond;
-                    second.push(order.lit().not());
-                    self.m.at_least("M1.b", &second, &[(a.lo.0, 1), (b.hi.0, -1)], space + b.hi.1 - a.lo.1);
-                }
-            }
-        }
-
-        // OBJECTIVE: SITES, THEN METAL2 SEGMENTS, THEN METAL1 LENGTH
-        let mut bound = 0;
-        for (v, c) in &stub_length {
-            let def = &self.m.vars[v.0];
-            bound += (c * def.hi).max(c * def.lo).abs();
-        }
-        let metal2_segments_max = 0;
-        let weight = (bound + 1) * (metal2_segments_max + 1);
-        let mut objective = vec![(width, weight)];
-        objective.extend(stub_length);
-        self.m.objective = objective;
-        Ok(())
-    }
-}
-
-/// Track choices under which two shapes come closer than `space` in y.
-fn conflicts(a: &Span, b: &Span, space: i64) -> Vec<Vec<(String, i64)>> {
-    let options = |s: &Span| -> Vec<(Option<(String, i64)>, i64, i64)> {
-        match s {
-            Span::Fixed(y0, y1) => vec![(None, *y0, *y1)],
-            Span::Track(net, spans) => spans.iter().map(|&(k, y0, y1)| (Some((net.clone(), k)), y0, y1)).collect(),
-        }
-    };
-    let mut out = Vec::new();
-    for (ta, a0, a1) in options(a) {
-        for (tb, b0, b1) in options(b) {
-            let gap = (b0 - a1).max(a0 - b1);
-            if gap < space {
-                out.push(ta.iter().chain(tb.iter()).cloned().collect());
-            }
-        }
-    }
-    out
 }
 
 pub fn build(t: &Template, network: &Network) -> Result<Model, String> {
     Builder::new(t, network).build()
+}
+
+/// The full model with every routing group dropped by name; its least width is a lower bound.
+pub fn placement(full: &Model) -> Model {
+    let mut model = full.clone();
+    for group in ROUTING_GROUPS {
+        model.drop_group(group);
+    }
+    model
 }
 
 #[cfg(test)]
@@ -664,9 +482,22 @@ mod tests {
     #[test]
     fn every_rule_is_a_named_group() {
         let groups = model("A & B", "\"A\", \"B\"").groups();
-        for rule in ["Gat.b", "Gat.d", "Cnt.b", "Cnt.c", "Cnt.e", "Cnt.f", "Act.b", "pSD.c", "M1.b", "M1.c1", "M1.d", "struct.gate_separation"] {
+        for rule in [
+            "Gat.b", "Gat.d", "Cnt.b", "Cnt.c", "Cnt.e", "Cnt.f", "Act.b", "pSD.c", "M1.b", "M1.c1", "M1.d", "V1.a", "V1.b", "V1.c",
+            "V1.c1", "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d", "struct.gate_separation", "symmetry",
+        ] {
             assert!(groups.iter().any(|g| g == rule), "no group {}", rule);
         }
+    }
+
+    #[test]
+    fn placement_drops_only_the_routing_groups() {
+        let full = model("A & B", "\"A\", \"B\"");
+        let place = placement(&full);
+        assert_eq!(place.vars.len(), full.vars.len());
+        let kept: Vec<String> = full.groups().into_iter().filter(|g| !ROUTING_GROUPS.contains(&g.as_str())).collect();
+        assert_eq!(place.groups(), kept);
+        assert!(place.groups().iter().any(|g| g == "Gat.b") && !place.groups().iter().any(|g| g == "M1.b"));
     }
 
     #[test]

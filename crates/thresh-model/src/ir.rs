@@ -46,6 +46,12 @@ pub struct VarDef {
     pub hi: i64,
 }
 
+impl VarDef {
+    pub fn is_bool(&self) -> bool {
+        self.lo == 0 && self.hi == 1
+    }
+}
+
 #[derive(Debug, Default, Clone)]
 pub struct Model {
     pub cell: String,
@@ -134,11 +140,12 @@ impl Model {
         writeln!(out, "; {}: placement and routing model, written by thresh model", self.cell).unwrap();
         writeln!(out, "(set-option :produce-unsat-cores true)").unwrap();
         writeln!(out, "(set-logic QF_LIA)").unwrap();
+        // 0/1 variables are Bool, which z3 decides in its SAT core.
         for v in &self.vars {
-            writeln!(out, "(declare-const {} Int)", v.name).unwrap();
+            writeln!(out, "(declare-const {} {})", v.name, if v.is_bool() { "Bool" } else { "Int" }).unwrap();
         }
-        for v in &self.vars {
-            writeln!(out, "(assert (! (and (<= {} {}) (<= {} {})) :named domain.{}))", v.lo, v.name, v.name, v.hi, v.name)
+        for v in self.vars.iter().filter(|v| !v.is_bool()) {
+            writeln!(out, "(assert (! (and (<= {} {}) (<= {} {})) :named domain.{}))", smt_int(v.lo), v.name, v.name, smt_int(v.hi), v.name)
                 .unwrap();
         }
         let mut count: BTreeMap<&str, usize> = BTreeMap::new();
@@ -187,7 +194,15 @@ impl Model {
         }
         let parts: Vec<String> = terms
             .iter()
-            .map(|(v, c)| if *c == 1 { self.name(*v).to_string() } else { format!("(* {} {})", smt_int(*c), self.name(*v)) })
+            .map(|(v, c)| {
+                if self.vars[v.0].is_bool() {
+                    format!("(ite {} {} 0)", self.name(*v), smt_int(*c))
+                } else if *c == 1 {
+                    self.name(*v).to_string()
+                } else {
+                    format!("(* {} {})", smt_int(*c), self.name(*v))
+                }
+            })
             .collect();
         if parts.len() == 1 {
             parts[0].clone()
@@ -197,7 +212,11 @@ impl Model {
     }
 
     fn smt_lit(&self, l: Lit) -> String {
-        format!("(= {} {})", self.name(l.var), if l.negated { 0 } else { 1 })
+        if self.vars[l.var.0].is_bool() {
+            if l.negated { format!("(not {})", self.name(l.var)) } else { self.name(l.var).to_string() }
+        } else {
+            format!("(= {} {})", self.name(l.var), if l.negated { 0 } else { 1 })
+        }
     }
 
     // CP-SAT PROTOBUF TEXT
@@ -261,12 +280,23 @@ impl Solution {
         self.values.get(name).copied().ok_or_else(|| format!("solution from {} has no variable '{}'", self.solver, name))
     }
 
+    /// An optimal solution, to draw from.
     pub fn load(path: &std::path::Path) -> Result<Solution, String> {
+        Solution::load_with(path, &["optimal"])
+    }
+
+    /// An optimal solution, or a feasible one whose width alone is proven.
+    pub fn load_width(path: &std::path::Path) -> Result<Solution, String> {
+        Solution::load_with(path, &["optimal", "feasible"])
+    }
+
+    fn load_with(path: &std::path::Path, statuses: &[&str]) -> Result<Solution, String> {
         let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
         let json: serde_json::Value = serde_json::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e))?;
         let field = |key: &str| json.get(key).ok_or_else(|| format!("{}: no '{}'", path.display(), key));
-        if field("status")?.as_str() != Some("optimal") {
-            return Err(format!("{}: status is not optimal", path.display()));
+        let status = field("status")?.as_str().unwrap_or("");
+        if !statuses.contains(&status) {
+            return Err(format!("{}: status is '{}', not {}", path.display(), status, statuses.join(" or ")));
         }
         let solver = field("solver")?.as_str().unwrap_or("").to_string();
         let width_sites = field("width_sites")?.as_i64().ok_or_else(|| format!("{}: width_sites is not an integer", path.display()))?;

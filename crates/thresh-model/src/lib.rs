@@ -1,5 +1,7 @@
 pub mod build;
 pub mod ir;
+pub mod route;
 
-pub use build::{active_y, build, column, lines, Column, Line};
+pub use build::{active_y, build, column, columns, lines, placement, Column, Line};
 pub use ir::{Model, Solution};
+pub use route::ROUTING_GROUPS;

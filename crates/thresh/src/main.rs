@@ -7,7 +7,9 @@ const USAGE: &str = "usage: thresh COMMAND [options] [CELL ...]
 
 commands:
   check                     read template.toml and cells/library.toml
-  model [--fix VAR=N]...    write build/model/CELL.smt2 and CELL.pbtxt
+  model [--fix VAR=N]... [--drop GROUP]...
+                            write build/model/CELL.smt2 and CELL.pbtxt, and the
+                            placement model CELL.place.smt2 and CELL.place.pbtxt
   draw                      write build/gds/CELL.gds and build/lef/CELL.lef
   site                      write the site LEF and OpenROAD tracks
   widths [--allowed N]      compare the widths that z3 and CP-SAT proved
@@ -25,6 +27,7 @@ struct Args {
     library: PathBuf,
     out: PathBuf,
     fixes: Vec<(String, i64)>,
+    drops: Vec<String>,
     allowed: usize,
     cells: Vec<String>,
 }
@@ -38,6 +41,7 @@ fn parse_args() -> Result<Args, String> {
         library: "cells/library.toml".into(),
         out: "build".into(),
         fixes: Vec::new(),
+        drops: Vec::new(),
         allowed: 2,
         cells: Vec::new(),
     };
@@ -54,6 +58,7 @@ fn parse_args() -> Result<Args, String> {
                 let number = number.parse().map_err(|_| format!("--fix {}: {} is not an integer", text, number))?;
                 args.fixes.push((name.to_string(), number));
             }
+            "--drop" => args.drops.push(value("--drop")?),
             "-h" | "--help" => return Err(USAGE.into()),
             flag if flag.starts_with('-') => return Err(format!("unknown option {}\n{}", flag, USAGE)),
             cell => args.cells.push(cell.to_string()),
@@ -91,11 +96,19 @@ fn run(args: Args) -> Result<(), String> {
             for desc in cells_of(&library, &args, &[Kind::Logic])? {
                 let network = Network::build(&library, desc)?;
                 let mut model = thresh_model::build(&template, &network)?;
+                for group in &args.drops {
+                    if model.drop_group(group) == 0 {
+                        return Err(format!("{}: the model has no group '{}'", desc.name, group));
+                    }
+                }
                 for (name, value) in &args.fixes {
                     model.fix(name, *value)?;
                 }
                 write(&dir.join(format!("{}.smt2", desc.name)), &model.to_smt2())?;
                 write(&dir.join(format!("{}.pbtxt", desc.name)), &model.to_pbtxt())?;
+                let place = thresh_model::placement(&model);
+                write(&dir.join(format!("{}.place.smt2", desc.name)), &place.to_smt2())?;
+                write(&dir.join(format!("{}.place.pbtxt", desc.name)), &place.to_pbtxt())?;
                 println!("{}: {} variables, {} constraints in {} groups", desc.name, model.vars.len(), model.constraints.len(), model.groups().len());
             }
         }
@@ -133,13 +146,16 @@ fn run(args: Args) -> Result<(), String> {
         "widths" => {
             let dir = args.out.join("solve");
             let mut disagree = Vec::new();
-            println!("{:<14} {:>4} {:>6}", "cell", "z3", "cpsat");
+            println!("{:<12} {:>5} {:>4} {:<28} {:>5} {:<28}", "cell", "bound", "z3", "proven by", "cpsat", "proven by");
             for desc in cells_of(&library, &args, &[Kind::Logic])? {
-                let z3 = Solution::load(&dir.join(format!("{}.z3.json", desc.name)))?.width_sites;
-                let cpsat = Solution::load(&dir.join(format!("{}.cpsat.json", desc.name)))?.width_sites;
-                println!("{:<14} {:>4} {:>6}", desc.name, z3, cpsat);
-                if z3 != cpsat {
-                    disagree.push(format!("{}: z3 {} sites, cpsat {} sites", desc.name, z3, cpsat));
+                let z3 = Proof::load(&dir.join(format!("{}.z3.json", desc.name)))?;
+                let cpsat = Proof::load(&dir.join(format!("{}.cpsat.json", desc.name)))?;
+                if z3.bound != cpsat.bound {
+                    return Err(format!("{}: placement bounds differ, z3 {} and cpsat {} sites", desc.name, z3.bound, cpsat.bound));
+                }
+                println!("{:<12} {:>5} {:>4} {:<28} {:>5} {:<28}", desc.name, z3.bound, z3.width, z3.proof, cpsat.width, cpsat.proof);
+                if z3.width != cpsat.width {
+                    disagree.push(format!("{}: z3 {} sites, cpsat {} sites", desc.name, z3.width, cpsat.width));
                 }
             }
             for line in &disagree {
@@ -176,6 +192,43 @@ fn run(args: Args) -> Result<(), String> {
         other => return Err(format!("unknown command '{}'\n{}", other, USAGE)),
     }
     Ok(())
+}
+
+/// A width with its proof, as solve/solve_cell.py reports it.
+struct Proof {
+    width: i64,
+    bound: i64,
+    proof: String,
+}
+
+impl Proof {
+    fn load(path: &Path) -> Result<Proof, String> {
+        let solution = Solution::load_width(path)?;
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
+        let json: serde_json::Value = serde_json::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e))?;
+        let bound = json.get("bound").and_then(|b| b.as_i64()).ok_or_else(|| format!("{}: no placement bound", path.display()))?;
+        let proof = json.get("proof").and_then(|p| p.as_str()).ok_or_else(|| format!("{}: no proof", path.display()))?;
+        let below: Vec<i64> = json
+            .get("infeasible_at")
+            .and_then(|p| p.as_array())
+            .ok_or_else(|| format!("{}: no list of infeasible widths", path.display()))?
+            .iter()
+            .map(|w| w.as_i64().ok_or_else(|| format!("{}: an infeasible width is not an integer", path.display())))
+            .collect::<Result<_, _>>()?;
+        if solution.width_sites < bound {
+            return Err(format!("{}: {} sites is below the placement bound of {}", path.display(), solution.width_sites, bound));
+        }
+        if below != (bound..solution.width_sites).collect::<Vec<_>>() {
+            return Err(format!(
+                "{}: {} sites above the bound of {} needs each narrower width proven infeasible, not {:?}",
+                path.display(),
+                solution.width_sites,
+                bound,
+                below
+            ));
+        }
+        Ok(Proof { width: solution.width_sites, bound, proof: proof.to_string() })
+    }
 }
 
 fn main() -> ExitCode {

@@ -35,3 +35,13 @@ inverted = true
 hysteresis = false
 nmos_width = 740
 pmos_width = 1120
+
+[[cell]]
+name = "TH22_X1"
+kind = "logic"
+inputs = ["A", "B"]
+output = "Y"
+set = "A & B"
+hysteresis = true
+nmos_width = 740
+pmos_width = 1120

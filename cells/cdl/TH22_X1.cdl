@@ -1,0 +1,20 @@
+.SUBCKT TH22_X1 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+* pull Z low when A and B are high
+MN_SA Z A sa VSS sg13_lv_nmos w=0.74u l=0.13u
+MN_SB sa B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+* pull Z high when A and B are low
+MP_RA Z A ra VDD sg13_lv_pmos w=1.12u l=0.13u
+MP_RB ra B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+* keep Z low while Y is high and A or B is high
+MN_KY Z Y k1 VSS sg13_lv_nmos w=0.74u l=0.13u
+MN_KA k1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN_KB k1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+* keep Z high while Y is low and A or B is low
+MP_KY Z Y k0 VDD sg13_lv_pmos w=1.12u l=0.13u
+MP_KA k0 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP_KB k0 B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+* output inverter
+MN_O Y Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP_O Y Z VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ENDS

@@ -1,0 +1,79 @@
+"""Least width of one cell with one solver, proven by the placement bound.
+
+The placement model (CELL.place) is the full model without its routing groups, so
+its least width is a lower bound. The full model is then solved at the bound and,
+while it is infeasible, at each next width; every infeasible width is a proof.
+CP-SAT optimises the whole objective at the least width, and its solution is drawn.
+z3 proves the width only: satisfiability at each width, which it decides far faster
+than the optimum.
+"""
+import argparse
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from run_solver import SolveError, non_negative, solve_model, write_report  # noqa: E402
+
+EXTENSIONS = {"z3": ".smt2", "cpsat": ".pbtxt"}
+
+
+def least_width(models, cell, solver, seed=1, rlimit=200000000, conflicts=2000000, widths=32, log=print):
+    """Final report with the bound and the proof of each narrower width. Raises SolveError."""
+    ext = EXTENSIONS[solver]
+    limits = dict(seed=seed, rlimit=rlimit, conflicts=conflicts)
+    start = time.monotonic()
+    try:
+        placement = solve_model(models / f"{cell}.place{ext}", **limits)
+    except SolveError as error:
+        raise SolveError(f"placement model: {error}")
+    bound = placement["width_sites"]
+    log(f"solve_cell: {cell}: {solver}: placement bound {bound} sites")
+    proofs = []
+    width = bound
+    while True:
+        try:
+            report = solve_model(models / f"{cell}{ext}", width=width, proof=True, feasible=solver == "z3", **limits)
+        except SolveError as error:
+            raise SolveError(f"at {width} sites: {error}")
+        if report["status"] != "infeasible":
+            break
+        proofs.append(width)
+        log(f"solve_cell: {cell}: {solver}: infeasible at {width} sites")
+        width += 1
+        if width >= bound + widths:
+            raise SolveError(f"infeasible at every width from {bound} to {width - 1} sites")
+    report["cell"] = cell
+    report["bound"] = bound
+    report["infeasible_at"] = proofs
+    report["proof"] = ("the placement bound" if not proofs
+                       else "infeasible at " + ", ".join(str(w) for w in proofs) + " sites")
+    report["seconds"] = round(time.monotonic() - start, 1)
+    return report
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="solve_cell")
+    parser.add_argument("models", type=Path, help="folder with CELL and CELL.place models")
+    parser.add_argument("cell")
+    parser.add_argument("solver", choices=sorted(EXTENSIONS))
+    parser.add_argument("--out", type=Path, default=Path("build/solve"))
+    parser.add_argument("--rlimit", type=non_negative, default=200000000)
+    parser.add_argument("--conflicts", type=non_negative, default=2000000)
+    parser.add_argument("--seed", type=non_negative, default=1)
+    parser.add_argument("--widths", type=non_negative, default=32, help="widths tried from the bound on")
+    args = parser.parse_args(argv)
+    try:
+        report = least_width(args.models, args.cell, args.solver, args.seed, args.rlimit, args.conflicts, args.widths)
+    except SolveError as error:
+        print(f"solve_cell: {args.cell}: {args.solver}: {error}", file=sys.stderr)
+        return 1
+    path = args.out / f"{args.cell}.{args.solver}.json"
+    write_report(path, report)
+    print(f"solve_cell: {args.cell}: {args.solver}: {report['width_sites']} sites, bound {report['bound']}, "
+          f"proven by {report['proof']}, {report['seconds']} s, wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
