@@ -179,6 +179,9 @@ def write_library(corner, cells, results, kinds, areas, source):
         if kind != "logic":
             lines += physical_cell(name, kind, areas[name])
             continue
+        if name not in cells:
+            # State-holding gates wait for their statetables.
+            continue
         result = results.get(name)
         if result is None:
             raise LibertyError(f"{name}: no characterisation at {corner.name}")

@@ -5,12 +5,13 @@ We track the failures found in the plan and what covers each of them in the proj
 "Design review of the architecture", section Findings, and the plan (ember-thresh architecture) was changed for
 each of them. R13 was found by the first kit-deck run of INV_X1. C1 to C3 come from a second design review of
 the plan. Their fixes are planned but not built, none of them has been simulated, and their severities are our
-own. A finding marked open has no test or run yet. Its cover names the later part of the plan that will provide
+own. S1 to S5 come from the same document, section "Review of the plan changes after the first cells". A
+finding marked open has no test or run yet. Its cover names the later part of the plan that will provide
 one, and that part is listed in ``signoff/pending``.
 
 Signoff runs with ``signoff run signoff/ember_thresh.toml``, in CI through ``make test``. The drc, abutment,
-lvs, pex, lef, original, logic, liberty and arcs checks pass on INV_X1, TAP and FILL1, the only cells built so
-far.
+lvs, pex, lef, original and logic checks pass on INV_X1, TH22_X1, TAP and FILL1, and liberty and arcs on
+INV_X1; TH22_X1's Liberty comes with the statetable characterisation.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +91,9 @@ far.
      - Without Gat.b the solver could abut two series gates into one longer gate. The kit deck does not flag
        that, and only LVS would fail.
      - The structural group ``struct.gate_separation`` keeps distinct gates at least one grid step apart.
-     - The constraint is in the model now. The fault no_poly_spacing, which must fail drc, comes with the
-       first cell that has two gates in series and is open until then.
+     - The fault no_poly_spacing (``tests/faults/no_poly_spacing.patch``) drops Gat.b from the model writers
+       and rebuilds TH22_X1, and ``signoff run`` must see drc fail. ``tests/test_solve.py`` places TH22_X1's
+       series gates 5 nm apart without Gat.b and refuses them 0 nm apart.
    * - R11
      - medium
      - pSD ended at the cell edge 0.27 um from a PMOS window that reached 3.09 um (pSD.i 0.30). The same
@@ -135,3 +137,47 @@ far.
        INV_X1.
      - Open. The last-stage rule of the plan changes with the demonstrator, and a row in ``signoff/pending``
        holds it.
+   * - S1
+     - high
+     - With gate lines on whole columns, dropping Gat.b leaves TH22_X1's series pair one column (0.31 um)
+       apart, so the kit deck passes and the fault no_poly_spacing cannot fail.
+     - No rule value lives in a grid: gate lines, pads and wire ends keep the 5 nm grid, track indices stand
+       only for the template's Metal1 and Metal2 tracks, and every spacing is its own named group.
+     - ``tests/test_solve.py`` places the series pair 5 nm apart without Gat.b and refuses 0 nm
+       (struct.gate_separation). The fault no_poly_spacing in ``signoff run``: its TH22_X1 has two lines
+       0.04 um apart.
+   * - S2
+     - high
+     - The runner ended the build on any infeasible model, so a proof that a narrower width cannot route
+       failed the build, and a limit reached was to count as a disagreement, which let an undecided proof
+       pass.
+     - ``run_solver.py --width W --proof`` reports "infeasible at W sites" as a result; a limit or an unknown
+       result at any width fails; ``thresh widths`` calls only two finished solvers with different widths a
+       disagreement.
+     - ``tests/test_run_solver.py`` (proof at a narrower width, the same width without ``--proof``, limits
+       under ``--proof``) and ``tests/test_solve.py`` (a limit at the bound and at 8 sites, widths tried by
+       count), ``tests/test_widths.py``.
+   * - S3
+     - medium
+     - With the environment outside INV_X4 on Ko of stage 1 and BUF_X2 on the data inputs, the measured
+       loops run through the sampler and the sink: cycles of 8 and 10 gate delays, not 6 and 8.
+     - The FIFOs' own ports are pins of ncl_demo with no cell between, the sampler hangs on them as loads,
+       DONT_BUFFER_PORTS = 1.
+     - Open. The demonstrator's RTL and flow will cover it; row ``plan:review:S3`` in ``signoff/pending``.
+   * - S4
+     - medium
+     - The source-minimum row could not fail: the plan had no case below the minimum, and driven through
+       the sampler a minimum of zero passed.
+     - Drive the FIFO's own pins, and add a case at 0.9 of the minimum that must lose a token.
+     - Open. The token bench will cover it; row ``plan:review:S4`` in ``signoff/pending``.
+   * - S5
+     - medium
+     - A placement model that gives every shared diffusion the contacted pitch sets TH33_X1's bound about
+       one site high; CP-SAT routes at it and calls it optimal, and z3 agrees because it reads the same
+       writer.
+     - The placement model is the full model with the routing groups dropped by name
+       (``thresh_model::placement``), and one small cell is minimised without the bound.
+     - ``tests/test_solve.py`` (the placement model's variables are the full model's and its constraints a
+       subset; NAND2_X1 minimised without the bound reaches the same 4 sites with both solvers), the Rust
+       test ``placement_drops_only_the_routing_groups``, and ``thresh widths``, which fails on a width below
+       its bound.

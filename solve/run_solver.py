@@ -59,7 +59,9 @@ def solve_z3(text, seed, limit, width, feasible=False):
 
     z3.set_param("smt.random_seed", seed)
     if feasible:
-        # Satisfiability only, with 0/1 sums turned into cardinality constraints.
+        # Satisfiability only, with 0/1 sums turned into cardinality constraints; case split 0
+        # was the fastest of the settings we tried on TH22_X1.
+        z3.set_param("smt.case_split", 0)
         solver = z3.Then("simplify", "propagate-values", "lia2card", "smt").solver()
     else:
         solver = z3.Optimize()
@@ -163,7 +165,7 @@ def solve_cpsat(text, seed, limit, width, feasible=False):
     return round(solver.objective_value), values
 
 
-def solve_model(path, seed=1, rlimit=200000000, conflicts=2000000, width=None, proof=False, feasible=False):
+def solve_model(path, seed=1, rlimit=6000000000, conflicts=2000000, width=None, proof=False, feasible=False):
     """Report of one solve. With proof, an infeasible model at `width` is a result; with
     feasible, any solution is, and the objective is not optimised."""
     cell = path.stem
@@ -199,7 +201,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="run_solver")
     parser.add_argument("model", type=Path)
     parser.add_argument("--out", type=Path, default=Path("build/solve"))
-    parser.add_argument("--rlimit", type=non_negative, default=200000000)
+    parser.add_argument("--rlimit", type=non_negative, default=6000000000)
     parser.add_argument("--conflicts", type=non_negative, default=2000000)
     parser.add_argument("--seed", type=non_negative, default=1)
     parser.add_argument("--width", type=non_negative, help="solve at this width in sites only")

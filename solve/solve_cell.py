@@ -18,7 +18,7 @@ from run_solver import SolveError, non_negative, solve_model, write_report  # no
 EXTENSIONS = {"z3": ".smt2", "cpsat": ".pbtxt"}
 
 
-def least_width(models, cell, solver, seed=1, rlimit=200000000, conflicts=2000000, widths=32, log=print):
+def least_width(models, cell, solver, seed=1, rlimit=6000000000, conflicts=2000000, widths=32, log=print):
     """Final report with the bound and the proof of each narrower width. Raises SolveError."""
     ext = EXTENSIONS[solver]
     limits = dict(seed=seed, rlimit=rlimit, conflicts=conflicts)
@@ -58,7 +58,7 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("solver", choices=sorted(EXTENSIONS))
     parser.add_argument("--out", type=Path, default=Path("build/solve"))
-    parser.add_argument("--rlimit", type=non_negative, default=200000000)
+    parser.add_argument("--rlimit", type=non_negative, default=6000000000)
     parser.add_argument("--conflicts", type=non_negative, default=2000000)
     parser.add_argument("--seed", type=non_negative, default=1)
     parser.add_argument("--widths", type=non_negative, default=32, help="widths tried from the bound on")

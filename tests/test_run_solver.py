@@ -37,7 +37,7 @@ def check_failure(result, out, cell, solver, message):
 # OPTIMUM
 def test_pair_optimum(tmp_path):
     widths = {}
-    for model, solver, limit in (("pair.smt2", "z3", 200000000), ("pair.pbtxt", "cpsat", 2000000)):
+    for model, solver, limit in (("pair.smt2", "z3", 6000000000), ("pair.pbtxt", "cpsat", 2000000)):
         result = run(model, tmp_path)
         assert result.returncode == 0, result.stderr
         assert result.stderr == ""

@@ -18,12 +18,12 @@ Kit figures from sg13g2_stdcell_typ_1p20V_25C. Delays in ps, from input 50 % to 
 
 | Input slew (ps) | Load (fF) | INV_X1 rise | INV_X1 fall | inv_1 rise | inv_1 fall | and2_1 rise | and2_1 fall |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 18.6 | 1 | 19.2 | 17.7 | 20.6 | 19.9 | 66.3 | 56.4 |
-| 174 | 39 | 192.2 | 172.6 | 211.2 | 196.2 | 234.0 | 205.0 |
-| 640.8 | 108 | 586.5 | 538.2 | 642.1 | 595.5 | 503.6 | 438.1 |
-| 2507.4 | 300 | 1924.1 | 1790.7 | 2055.4 | 1924.2 | 1202.2 | 1012.9 |
+| 18.6 | 1 | 19.4 | 17.9 | 20.6 | 19.9 | 66.3 | 56.4 |
+| 174 | 39 | 192.4 | 172.8 | 211.2 | 196.2 | 234.0 | 205.0 |
+| 640.8 | 108 | 586.7 | 538.4 | 642.1 | 595.5 | 503.6 | 438.1 |
+| 2507.4 | 300 | 1924.4 | 1790.9 | 2055.4 | 1924.2 | 1202.2 | 1012.9 |
 
-Driven by its twin and loaded by four more (FO4), INV_X1 rises in 58.3 ps and falls in 54.5 ps, against 62.0 and 60.8 ps for sg13g2_inv_1, a ratio of 0.918 on the mean.
+Driven by its twin and loaded by four more (FO4), INV_X1 rises in 58.6 ps and falls in 54.8 ps, against 62.0 and 60.8 ps for sg13g2_inv_1, a ratio of 0.924 on the mean.
 
 Mean leakage is 58.0 pW against 63.0 pW for sg13g2_inv_1.
 
@@ -33,11 +33,11 @@ Kit figures from sg13g2_stdcell_slow_1p08V_125C. Delays in ps, from input 50 % t
 
 | Input slew (ps) | Load (fF) | INV_X1 rise | INV_X1 fall | inv_1 rise | inv_1 fall | and2_1 rise | and2_1 fall |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 18.6 | 1 | 26.3 | 24.4 | 28.2 | 27.6 | 102.8 | 84.0 |
-| 174 | 39 | 262.2 | 237.4 | 286.2 | 268.3 | 345.9 | 306.0 |
-| 640.8 | 108 | 774.1 | 710.2 | 849.7 | 808.8 | 760.4 | 676.7 |
-| 2507.4 | 300 | 2461.1 | 2296.4 | 2697.3 | 2582.2 | 1812.2 | 1590.3 |
+| 18.6 | 1 | 26.8 | 24.8 | 28.2 | 27.6 | 102.8 | 84.0 |
+| 174 | 39 | 262.7 | 237.8 | 286.2 | 268.3 | 345.9 | 306.0 |
+| 640.8 | 108 | 774.6 | 710.5 | 849.7 | 808.8 | 760.4 | 676.7 |
+| 2507.4 | 300 | 2461.6 | 2296.8 | 2697.3 | 2582.2 | 1812.2 | 1590.3 |
 
-Driven by its twin and loaded by four more (FO4), INV_X1 rises in 93.2 ps and falls in 90.0 ps, against 96.4 and 96.9 ps for sg13g2_inv_1, a ratio of 0.947 on the mean.
+Driven by its twin and loaded by four more (FO4), INV_X1 rises in 94.0 ps and falls in 90.7 ps, against 96.4 and 96.9 ps for sg13g2_inv_1, a ratio of 0.955 on the mean.
 
 Mean leakage is 303.5 pW against 306.5 pW for sg13g2_inv_1.

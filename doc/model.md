@@ -1,0 +1,41 @@
+# Constraint model
+
+`thresh model CELL` writes the full model (`CELL.smt2`, `CELL.pbtxt`) and the placement model
+(`CELL.place.smt2`, `CELL.place.pbtxt`) from one Rust description (`crates/thresh-model`: `build.rs` places,
+`route.rs` routes, `ir.rs` writes). Every rule is a constraint group named as in the kit deck; `--drop GROUP`
+takes one out, for tests and the fault no_poly_spacing.
+
+## What the solver chooses
+
+| Part | Variables | Step |
+| --- | --- | --- |
+| gate lines and pads | x of each line and its pad, order of every pair of lines | 5 nm |
+| devices | orientation, active extent, shared diffusion with a neighbour (with or without contact) | 5 nm |
+| contact columns | one of three: the most contacts, centred; one contact at the bottom; one at the top | fixed shapes |
+| trunks | one or two horizontal Metal1 pieces a net, each on a track with its own x extent | track index, 5 nm |
+| stubs | the track, and so the piece, that each contact column and pad reaches by vertical Metal1 | track index |
+| Metal2 | a net with two pieces joins them by one vertical segment on a Metal2 track, Via1 on each piece | Metal2 track, 5 nm |
+| pins | the Metal2 track on which the router reaches each pin, free of other nets' Metal2 | Metal2 track |
+
+A single-contact column leaves a Metal1 track free next to it (track 1 above the NMOS, tracks 6 and 7 above
+a bottom contact in a 1.12 um PMOS). A development run of CP-SAT without them found TH22_X1 infeasible at 8,
+9 and 10 sites.
+
+## Objective and proofs
+
+The objective is the width in sites, then the number of Metal2 segments, then the wire length (Metal1 pieces
+and stubs, Metal2 segments) plus one site's length for each contact left out of a column.
+
+`solve/solve_cell.py` proves the width. The placement model is the full model without the routing groups
+(`ROUTING_GROUPS` in `route.rs`), so its least width is a lower bound. The full model is solved at the bound
+and at each next width while it is infeasible; each infeasible width is a proof. CP-SAT optimises the whole
+objective at the least width and its solution is drawn. z3 decides satisfiability at each width only, which is
+all the width comparison needs.
+
+## Size
+
+Symmetry breaking keeps interchangeable lines (same gate, same diffusion nets) in their given order and puts
+the first two lines that have no twin left to right, which removes the mirror image. Pairs of Metal1 shapes
+that can never come within M1.b in y get no constraint, nor do two contact columns of one row, which a gate or
+an active break (Cnt.f, Act.b) always keeps apart. Shapes of two lines lie in the order of their lines, which
+ties each pair's left-right choice to the line order.
