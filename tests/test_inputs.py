@@ -84,11 +84,11 @@ def test_checked_template_builds(tmp_path, name):
 # LIBRARY
 LIBRARY_CASES = {
     "missing key": (r"^pmos = .*\n", "", ["missing field `pmos`"]),
-    "missing cell key": (r"^pmos_width = .*\n", "", ["cell 'INV_X1'", "missing pmos_width"]),
-    "wrong type": (r"^nmos_width = 740", 'nmos_width = "740"', ["nmos_width", "invalid type"]),
+    "missing cell key": (r"(# sg13g2_inv_1\n)pmos_width = .*\n", r"\1", ["cell 'INV_X1'", "missing pmos_width"]),
+    "wrong type": (r"^nmos_width = 740(?= +# sg13g2_inv_1)", 'nmos_width = "740"', ["nmos_width", "invalid type"]),
     "wrong bool": (r"^hysteresis = false", 'hysteresis = "no"', ["hysteresis", "invalid type"]),
-    "unknown kind": (r'^kind = "logic"', 'kind = "gate"', ["gate", "unknown variant"]),
-    "negative width": (r"^nmos_width = 740", "nmos_width = -740", ["nmos_width must be positive"]),
+    "unknown kind": (r'^kind = "logic"(?=\ninputs = \["A"\])', 'kind = "gate"', ["gate", "unknown variant"]),
+    "negative width": (r"^nmos_width = 740(?= +# sg13g2_inv_1)", "nmos_width = -740", ["nmos_width must be positive"]),
     "unknown key": (r"^hysteresis = false", "hysteresis = false\ndrive = 2", ["unknown field `drive`"]),
     "broken syntax": (r"^\[\[cell\]\]\nname = \"INV_X1\"", '[[cell]\nname = "INV_X1"', ["TOML parse error", "[[cell]"]),
     "nokit": (r'^kit = "ihp-sg13g2"', 'kit = "nokit"', ["unknown kit 'nokit'"]),
@@ -108,8 +108,8 @@ def test_library_refused(tmp_path, name):
 
 
 OFF_GRID = {
-    "nmos_width": (r"^nmos_width = 740", "nmos_width = 743"),
-    "pmos_width": (r"^pmos_width = 1120", "pmos_width = 1122"),
+    "nmos_width": (r"^nmos_width = 740(?= +# sg13g2_inv_1)", "nmos_width = 743"),
+    "pmos_width": (r"(# sg13g2_inv_1\n)pmos_width = 1120", r"\1pmos_width = 1122"),
     "length": (r"^length = 130", "length = 133"),
 }
 
