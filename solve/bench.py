@@ -10,7 +10,7 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -56,8 +56,14 @@ def main(argv=None):
             devices[name] += 1
 
     jobs = [(args.out / "model", cell, solver) for cell in cells for solver in ("cpsat", "z3")]
+    done = {}
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(one, jobs))
+        futures = {pool.submit(one, job): job for job in jobs}
+        for future in as_completed(futures):
+            result = future.result()
+            done[futures[future]] = result
+            print(f"bench: {result[0]} {result[1]}: {result[2]} in {result[6]:.1f} s", file=sys.stderr, flush=True)
+    results = [done[job] for job in jobs]
 
     print(f"{'network':<10} {'devices':>7} {'solver':<6} {'status':<8} {'width':>5} {'bound':>5} {'time s':>7}  proof")
     misses = []

@@ -152,12 +152,11 @@ def solve_cpsat(text, seed, limit, width, feasible=False):
         raise Infeasible()
     if status == cp_model.MODEL_INVALID:
         raise SolveError("invalid model")
-    if status == cp_model.FEASIBLE and feasible:
-        status = cp_model.OPTIMAL
-    if status in (cp_model.FEASIBLE, cp_model.UNKNOWN):
+    found = status == cp_model.OPTIMAL or (feasible and status == cp_model.FEASIBLE)
+    if not found and status in (cp_model.FEASIBLE, cp_model.UNKNOWN):
         raise SolveError(f"conflict limit {limit} reached before the optimum was proved "
                          f"(status {solver.StatusName(status)})")
-    if status != cp_model.OPTIMAL:
+    if not found:
         raise SolveError(f"unexpected status {solver.StatusName(status)}")
 
     solution = solver.response_proto.solution
