@@ -5,6 +5,7 @@ limits; solves run side by side, one a core. A network that is not proven, or ta
 than the goal, is printed as a miss.
 """
 import argparse
+import json
 import os
 import subprocess
 import sys
@@ -13,22 +14,23 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from run_solver import SolveError  # noqa: E402
-from solve_cell import least_width  # noqa: E402
-
 ROOT = Path(__file__).resolve().parents[1]
 GOAL_S = 60
 
 
 def one(job):
-    models, cell, solver = job
+    # A fresh process for each solve, as in the build: z3 keeps terms of earlier solves in its
+    # context, and they change its search.
+    models, out, cell, solver = job
     start = time.monotonic()
-    try:
-        report = least_width(models, cell, solver, log=lambda line: None)
-        return cell, solver, "proven", report["width_sites"], report["bound"], report["proof"], time.monotonic() - start
-    except SolveError as error:
-        return cell, solver, f"failed: {error}", None, None, "", time.monotonic() - start
+    result = subprocess.run([sys.executable, str(ROOT / "solve/solve_cell.py"), str(models), cell, solver, "--out", str(out)],
+                            cwd=ROOT, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    if result.returncode != 0:
+        lines = result.stderr.strip().splitlines() or [f"exit {result.returncode}"]
+        return cell, solver, "failed: " + lines[-1].split(f"{solver}: ", 1)[-1], None, None, "", seconds
+    report = json.loads((out / f"{cell}.{solver}.json").read_text())
+    return cell, solver, "proven", report["width_sites"], report["bound"], report["proof"], seconds
 
 
 def main(argv=None):
@@ -55,7 +57,7 @@ def main(argv=None):
         elif line.startswith("M"):
             devices[name] += 1
 
-    jobs = [(args.out / "model", cell, solver) for cell in cells for solver in ("cpsat", "z3")]
+    jobs = [(args.out / "model", args.out / "solve", cell, solver) for cell in cells for solver in ("cpsat", "z3")]
     done = {}
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         futures = {pool.submit(one, job): job for job in jobs}

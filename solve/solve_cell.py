@@ -4,8 +4,8 @@ The placement model (CELL.place) is the full model without its routing groups, s
 its least width is a lower bound. The full model is then solved at the bound and,
 while it is infeasible, at each next width; every infeasible width is a proof.
 CP-SAT optimises the whole objective at the least width, and its solution is drawn.
-z3 proves the width only: satisfiability at each width, which it decides far faster
-than the optimum.
+z3 proves the widths only, by satisfiability at each width, the bound too, which it
+decides far faster than an optimum.
 """
 import argparse
 import sys
@@ -18,31 +18,42 @@ from run_solver import SolveError, non_negative, solve_model, write_report  # no
 EXTENSIONS = {"z3": ".smt2", "cpsat": ".pbtxt"}
 
 
+def sweep(path, first, count, feasible, limits, log, what=""):
+    """The first width from `first` on at which the model is feasible, and the infeasible ones below it."""
+    proofs = []
+    width = first
+    while True:
+        try:
+            report = solve_model(path, width=width, proof=True, feasible=feasible, **limits)
+        except SolveError as error:
+            raise SolveError(f"{what}at {width} sites: {error}")
+        if report["status"] != "infeasible":
+            return report, proofs
+        proofs.append(width)
+        log(width)
+        width += 1
+        if width >= first + count:
+            raise SolveError(f"{what}infeasible at every width from {first} to {width - 1} sites")
+
+
 def least_width(models, cell, solver, seed=1, rlimit=6000000000, conflicts=2000000, widths=32, log=print):
     """Final report with the bound and the proof of each narrower width. Raises SolveError."""
     ext = EXTENSIONS[solver]
     limits = dict(seed=seed, rlimit=rlimit, conflicts=conflicts)
     start = time.monotonic()
-    try:
-        placement = solve_model(models / f"{cell}.place{ext}", **limits)
-    except SolveError as error:
-        raise SolveError(f"placement model: {error}")
+    place = models / f"{cell}.place{ext}"
+    if solver == "z3":
+        # z3 proves the bound as the full width: infeasible below, feasible at it.
+        placement, _ = sweep(place, 1, widths, True, limits, lambda width: None, "placement model: ")
+    else:
+        try:
+            placement = solve_model(place, **limits)
+        except SolveError as error:
+            raise SolveError(f"placement model: {error}")
     bound = placement["width_sites"]
     log(f"solve_cell: {cell}: {solver}: placement bound {bound} sites")
-    proofs = []
-    width = bound
-    while True:
-        try:
-            report = solve_model(models / f"{cell}{ext}", width=width, proof=True, feasible=solver == "z3", **limits)
-        except SolveError as error:
-            raise SolveError(f"at {width} sites: {error}")
-        if report["status"] != "infeasible":
-            break
-        proofs.append(width)
-        log(f"solve_cell: {cell}: {solver}: infeasible at {width} sites")
-        width += 1
-        if width >= bound + widths:
-            raise SolveError(f"infeasible at every width from {bound} to {width - 1} sites")
+    report, proofs = sweep(models / f"{cell}{ext}", bound, widths, solver == "z3", limits,
+                           lambda width: log(f"solve_cell: {cell}: {solver}: infeasible at {width} sites"))
     report["cell"] = cell
     report["bound"] = bound
     report["infeasible_at"] = proofs
