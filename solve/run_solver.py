@@ -57,14 +57,17 @@ def solve_z3(text, seed, limit, width, feasible=False):
     names = list(sorts)
     check_width(names)
 
+    # A fresh context for each solve: terms left from an earlier solve in the same process
+    # change z3's search, and so whether a proof fits the rlimit.
+    ctx = z3.Context()
     z3.set_param("smt.random_seed", seed)
+    # Case split 0 was the fastest of the settings we tried on TH22_X1's satisfiability checks.
+    z3.set_param("smt.case_split", 0 if feasible else 1)
     if feasible:
-        # Satisfiability only, with 0/1 sums turned into cardinality constraints; case split 0
-        # was the fastest of the settings we tried on TH22_X1.
-        z3.set_param("smt.case_split", 0)
-        solver = z3.Then("simplify", "propagate-values", "lia2card", "smt").solver()
+        # Satisfiability only, with 0/1 sums turned into cardinality constraints.
+        solver = z3.Then("simplify", "propagate-values", "lia2card", "smt", ctx=ctx).solver()
     else:
-        solver = z3.Optimize()
+        solver = z3.Optimize(ctx=ctx)
         solver.set("random_seed", seed)
     solver.set("rlimit", limit)
     try:
@@ -79,7 +82,7 @@ def solve_z3(text, seed, limit, width, feasible=False):
         if len(objectives) > 1:
             raise SolveError(f"model has {len(objectives)} objectives")
     if width is not None:
-        solver.add(z3.Int("width_sites") == width)
+        solver.add(z3.Int("width_sites", ctx) == width)
 
     result = solver.check()
     reason = solver.reason_unknown()
@@ -94,9 +97,9 @@ def solve_z3(text, seed, limit, width, feasible=False):
     values = {}
     for name, sort in sorts.items():
         if sort == "Bool":
-            values[name] = int(z3.is_true(model.eval(z3.Bool(name), model_completion=True)))
+            values[name] = int(z3.is_true(model.eval(z3.Bool(name, ctx), model_completion=True)))
         else:
-            values[name] = model.eval(z3.Int(name), model_completion=True).as_long()
+            values[name] = model.eval(z3.Int(name, ctx), model_completion=True).as_long()
     objective = None if feasible else model.eval(solver.objectives()[0], model_completion=True).as_long()
     return objective, values
 
