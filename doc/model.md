@@ -29,8 +29,9 @@ and stubs, Metal2 segments) plus one site's length for each contact left out of 
 `solve/solve_cell.py` proves the width. The placement model is the full model without the routing groups
 (`ROUTING_GROUPS` in `route.rs`), so its least width is a lower bound. The full model is solved at the bound
 and at each next width while it is infeasible; each infeasible width is a proof. CP-SAT optimises the whole
-objective at the least width and its solution is drawn. z3 decides satisfiability at each width only, which is
-all the width comparison needs.
+objective at the least width and its solution is drawn. z3 decides satisfiability at each width only, the
+bound's too (from one site up), which is all the width comparison needs; each z3 solve runs in a fresh context,
+because terms left from an earlier solve changed its search enough to miss the rlimit.
 
 ## Size
 

@@ -27,13 +27,14 @@ Width: 0.52 + 0.13 + 4 x 0.51 + 0.31 + 0.52 = 3.52 um, which rounds up to 8 site
 | Width | Sites | Proven by |
 | --- | --- | --- |
 | hand, placement rules only | 8 | the Euler path above |
-| placement bound (z3 and CP-SAT) | 8 | optimum of the placement model |
+| placement bound (z3 and CP-SAT) | 8 | least feasible width of the placement model |
 | CP-SAT, routed | 10 | placement bound 8; 8 and 9 sites infeasible |
 | z3, routed | 10 | placement bound 8; 8 and 9 sites infeasible |
 
-Figures from `make` (`thresh widths`), run of 22 December 2026. The hand width equals the bound. The routed
-cell is 2 sites wider, 4.80 x 3.36 um = 16.13 um2, against 6.24 x 3.78 um = 23.59 um2 for a C-element of
-sg13g2_o21ai_1 and two sg13g2_nand2_1.
+Figures from `thresh widths` in the rebuild step of `.ci/run` on a clean clone, 22 December 2026, where
+`solve/solve_cell.py` took 52 s with CP-SAT and 261 s with z3 on one worker each. The hand width equals the
+bound. The routed cell is 2 sites wider, 4.80 x 3.36 um = 16.13 um2, against 6.24 x 3.78 um = 23.59 um2
+for a C-element of sg13g2_o21ai_1 and two sg13g2_nand2_1.
 
 ## Why routing costs two sites
 
