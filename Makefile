@@ -8,19 +8,18 @@ JOBS := $(shell nproc)
 
 CELLS_OF = $(shell $(PYTHON) -c 'import tomllib; print(*[c["name"] for c in tomllib.load(open("cells/library.toml", "rb"))["cell"] if c["kind"] in "$(1)".split()])')
 LOGIC := $(call CELLS_OF,logic)
-# Combinational cells; the characteriser does not measure state-holding gates yet.
-COMB := $(shell $(PYTHON) -c 'import tomllib; print(*[c["name"] for c in tomllib.load(open("cells/library.toml", "rb"))["cell"] if c["kind"] == "logic" and not c.get("hysteresis")])')
+HOLDING := $(shell $(PYTHON) -c 'import tomllib; print(*[c["name"] for c in tomllib.load(open("cells/library.toml", "rb"))["cell"] if c.get("hysteresis")])')
 CELLS := $(call CELLS_OF,logic tap fill)
 INPUTS := template.toml cells/library.toml
 CHAR := $(wildcard char/*.py)
-EXTRACTED := $(foreach c,$(COMB),build/extracted/$(c).spice)
+EXTRACTED := $(foreach c,$(LOGIC),build/extracted/$(c).spice)
 CONFIG := signoff/ember_thresh.toml
 
 export THRESH
 export SOLVER_PYTHON := $(abspath $(VPY))
 
 .SECONDARY:
-.PHONY: all setup library views test unit rebuild second-opinions template-rows widths signoff bench-char bench-solve clean
+.PHONY: all setup library views test unit rebuild second-opinions sizing sizing-check template-rows widths signoff bench-char bench-solve clean
 
 all: setup library
 
@@ -43,8 +42,9 @@ build/model/%.smt2 build/model/%.pbtxt build/model/%.place.smt2 build/model/%.pl
 
 SOLVE := solve/solve_cell.py solve/run_solver.py $(STAMP)
 
+# z3 may stop at its rlimit; thresh widths then wants the cell's row in signoff/pending
 build/solve/%.z3.json: build/model/%.smt2 $(SOLVE)
-	$(VPY) solve/solve_cell.py build/model $* z3 --out build/solve
+	$(VPY) solve/solve_cell.py build/model $* z3 --out build/solve --undecided-report
 
 build/solve/%.cpsat.json: build/model/%.pbtxt $(SOLVE)
 	$(VPY) solve/solve_cell.py build/model $* cpsat --out build/solve
@@ -59,11 +59,11 @@ build/lef/ThreshSite.lef build/flow/make_tracks.tcl &: template.toml $(THRESH)
 	$(THRESH) site
 
 # CHARACTERISATION AND VIEWS
-$(EXTRACTED) &: $(foreach c,$(COMB),build/gds/$(c).gds cells/cdl/$(c).cdl) $(CONFIG)
-	signoff extract $(CONFIG) $(COMB)
+$(EXTRACTED) &: $(foreach c,$(LOGIC),build/gds/$(c).gds cells/cdl/$(c).cdl) $(CONFIG)
+	signoff extract $(CONFIG) $(LOGIC)
 
 build/char/done: $(EXTRACTED) $(CHAR) $(STAMP) $(THRESH) signoff/ember_thresh.limits.toml
-	$(VPY) -m char.characterise $(COMB)
+	$(VPY) -m char.characterise $(LOGIC)
 	touch $@
 
 build/views/done: build/char/done $(foreach c,$(CELLS),build/gds/$(c).gds)
@@ -86,6 +86,7 @@ test: setup
 	$(STEP) unit $(MAKE) --no-print-directory unit
 	$(STEP) rebuild $(MAKE) --no-print-directory rebuild
 	$(STEP) second-opinions $(MAKE) --no-print-directory second-opinions
+	$(STEP) sizing-check $(MAKE) --no-print-directory sizing-check
 	$(STEP) template-rows $(MAKE) --no-print-directory template-rows
 	$(STEP) signoff $(MAKE) --no-print-directory signoff
 	@echo "== signoff/pending"
@@ -104,11 +105,18 @@ rebuild:
 second-opinions: library
 	$(VPY) -m char.second_opinion
 
+sizing-check: library
+	$(VPY) -m char.sizing --check --lib build/lib $(HOLDING)
+
+# The sizing study of one gate on its schematic, e.g. make sizing CELL=TH22_X1
+sizing: setup
+	$(VPY) -m char.sizing $(CELL)
+
 bench-solve: setup
 	$(VPY) solve/bench.py
 
 bench-char: library
-	$(VPY) -m char.bench $(COMB)
+	$(VPY) -m char.bench $(LOGIC)
 
 template-rows: setup
 	$(PYTHON_EXE) tests/cases/template_rows/build.py

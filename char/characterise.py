@@ -16,14 +16,18 @@ ROOT = Path(__file__).resolve().parents[1]
 SLEWS_NS = [0.0186, 0.174, 0.6408, 1.263, 2.5074]
 LOADS_PF = [0.001, 0.039, 0.108, 0.18, 0.3]
 SEARCH_POINTS = [(0, 0), (4, 4)]
+STAGE, FEEDBACK = "z", "fb"   # inner nets of the hold loop, as the networks and the CDL name them
 SLEW_SHARE = 0.6            # 20 to 80 % of a straight ramp
 SETTLED = 0.01              # of VDD, at the end of every window
 
-# Each window outlasts the ramp by this much, so a slow output settles before the next edge
+# Each window outlasts the ramp by this much, so a slow output settles before the window ends
 SETTLE_NS = 1.0
 SETTLE_NS_PER_PF = 40.0
-START_NS = 0.1
+MOVE_NS = 0.05              # inputs leave the preset vector for the arc's start state
+MOVE_RAMP_NS = 0.02
+START_NS = 0.3              # the measured edge
 STEP_NS_PER_PF = 4.0        # the largest step follows the slower of input ramp and output edge
+MAX_STEP_NS = 0.002         # a 40 ps output edge at the least load still takes 20 steps
 
 
 class CharError(Exception):
@@ -42,92 +46,126 @@ def node(port):
     return port.lower()
 
 
+def start_state(arc):
+    return dict(arc.side, **{arc.pin: int(arc.input_edge == "fall")})
+
+
 # DECKS
-def circuit(cell, corner, netlist, sources):
+def circuit(cell, corner, netlist, sources, extra=()):
     ports = spice.subckt_ports(netlist, cell.name)
     lines = [f"* {cell.name} at {corner.name}", spice.header(corner), f'.include "{netlist}"',
              f"xdut {' '.join(node(p) for p in ports)} {cell.name}",
              "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
     lines += sources
     lines.append(f"cload {node(cell.output)} 0 1f")
+    lines += list(extra)
     lines.append(".option method=gear reltol=1e-4")
     return lines
 
 
-def grid_deck(cell, corner, netlist, pin, side, points):
-    """One transient per point: the pin rises at START, falls one window later."""
-    sources = [f"v{node(name)} {node(name)} 0 {corner.vdd if level else 0:g}" for name, level in side]
-    sources.append(f"v{node(pin)} {node(pin)} 0 pwl(0 0 {{t1}} 0 {{t1+ramp}} {{vdd}} "
-                   f"{{t2}} {{vdd}} {{t2+ramp}} 0)")
+def grid_deck(cell, corner, netlist, arc, points):
+    """One transient per point: the inputs go from a vector that stores the arc's starting output to the
+    arc's start state, and then the measured pin ramps at START."""
+    before = 1 if arc.output_edge == "fall" else 0
+    preset = cell.preset(before)
+    start = start_state(arc)
+    sources = []
+    for name in cell.inputs:
+        first, second = corner.vdd * preset[name], corner.vdd * start[name]
+        wave = f"0 {first:g} {MOVE_NS:g}n {first:g} {MOVE_NS + MOVE_RAMP_NS:g}n {second:g}"
+        if name == arc.pin:
+            wave += f" {{t1}} {second:g} {{t1+ramp}} {corner.vdd - second:g}"
+        sources.append(f"v{node(name)} {node(name)} 0 pwl({wave})")
     lines = circuit(cell, corner, netlist, sources)
-    lines.append(".param t1=0.1n ramp=0.1n t2=10n")
+    lines.append(f".param t1={START_NS:g}n ramp=0.1n")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for i, j in points:
         slew, load = SLEWS_NS[i], LOADS_PF[j]
         ramp, window = ramp_ns(slew), window_ns(slew, load)
-        stop = START_NS + 2.01 * window
-        step = min(max(max(ramp, STEP_NS_PER_PF * load) / 50, 0.0002), 0.02)
-        lines += [f"alterparam ramp={ramp:.6g}n", f"alterparam t1={START_NS:g}n",
-                  f"alterparam t2={START_NS + window:.6g}n", "reset",
+        stop = START_NS + 1.01 * window
+        step = min(max(max(ramp, STEP_NS_PER_PF * load) / 50, 0.0002), MAX_STEP_NS)
+        lines += [f"alterparam ramp={ramp:.6g}n", "reset",
                   f"alter cload = {load:g}p",
                   f"tran {step / 5:.6g}n {stop:.6g}n 0 {step:.6g}n",
-                  f"wrdata p{i}{j}.txt v({node(pin)}) v({node(cell.output)}) i(vvdd) i(v{node(pin)})",
+                  f"wrdata p{i}{j}.txt v({node(arc.pin)}) v({node(cell.output)}) i(vvdd) i(v{node(arc.pin)})",
                   "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def leakage_deck(cell, corner, netlist, states):
+def nodeset(cell, corner, netlist, output):
+    """Both nodes of the hold loop at the stored level; the output alone would not pick the side of
+    an inverted gate's loop."""
+    levels = {node(cell.output): output}
+    if cell.hysteresis:
+        inner = spice.subckt_nets(netlist, cell.name)
+        loop = {STAGE: output if cell.inverted else 1 - output}
+        if cell.inverted:
+            loop[FEEDBACK] = 1 - output
+        for name, level in loop.items():
+            if name not in inner:
+                raise CharError(f"{netlist}: no net {name} in the hold loop of {cell.name}")
+            levels[f"xdut.{name}"] = level
+    return ".nodeset " + " ".join(f"v({name})={corner.vdd * level:g}" for name, level in levels.items())
+
+
+def leakage_deck(cell, corner, netlist, states, output):
+    """Operating points of the states with one output level; a nodeset picks the stored level."""
     sources = [f"v{node(name)} {node(name)} 0 0" for name in cell.inputs]
-    lines = circuit(cell, corner, netlist, sources)
+    lines = circuit(cell, corner, netlist, sources, [nodeset(cell, corner, netlist, output)])
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, (values, _) in enumerate(states):
-        lines += [f"alter v{node(name)} dc = {corner.vdd if level else 0:g}" for name, level in values.items()]
+    for index, (values, level) in enumerate(states):
+        if level != output:
+            continue
+        lines += [f"alter v{node(name)} dc = {corner.vdd if bit else 0:g}" for name, bit in values.items()]
         currents = " ".join(f"i(v{node(name)})" for name in cell.inputs)
-        lines += ["op", f"wrdata s{index}.txt i(vvdd) {currents}", "destroy all"]
+        lines += ["op", f"wrdata s{index}.txt i(vvdd) v({node(cell.output)}) {currents}", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 # MEASUREMENTS
-def measure_point(path, cell, corner, pin, slew, load):
+def rail_check(path, level, expected, vdd, what):
+    if abs(level - expected * vdd) > SETTLED * vdd:
+        raise CharError(f"{path}: output at {level:.4g} V {what}, not within {SETTLED:.0%} of "
+                        f"{'VDD' if expected else 'VSS'}")
+
+
+def measure_point(path, cell, corner, arc, slew, load):
     table = spice.read_table(path)
     try:
         times = table["time"]
-        vin = table[f"v({node(pin)})"]
+        vin = table[f"v({node(arc.pin)})"]
         vout = table[f"v({node(cell.output)})"]
         supply = table["i(vvdd)"]
-        source = table[f"i(v{node(pin)})"]
+        source = table[f"i(v{node(arc.pin)})"]
     except KeyError as error:
         raise CharError(f"{path}: no column {error}")
     vdd = corner.vdd
-    ramp, window = ramp_ns(slew) * 1e-9, window_ns(slew, load) * 1e-9
-    edges = {}
-    for number, input_edge in enumerate(("rise", "fall")):
-        start = START_NS * 1e-9 + number * window
-        end = start + window
-        rising_in = input_edge == "rise"
-        before = value_at(times, vout, start)
-        settled = value_at(times, vout, end)
-        rising_out = settled > before
-        for label, level in (("start", before), ("end", settled)):
-            if min(level, vdd - level) > SETTLED * vdd:
-                raise CharError(f"{path}: output at {level:.4g} V at the {label} of the input {input_edge}, "
-                                f"not within {SETTLED:.0%} of a rail")
-        if abs(settled - before) < 0.5 * vdd:
-            raise CharError(f"{path}: the output does not switch on the input {input_edge}")
-        half = crossing(times, vin, vdd / 2, rising_in, start)
-        edges[input_edge] = {
-            "output_edge": "rise" if rising_out else "fall",
-            "delay_ns": (crossing(times, vout, vdd / 2, rising_out, start) - half) * 1e9,
-            "transition_ns": transition(times, vout, vdd, rising_out, start) * 1e9,
-            "supply_energy_pj": -vdd * integrate(times, supply, start, end) * 1e12,
-            "input_charge_pc": (-1 if rising_in else 1) * integrate(times, source, start, end) * 1e12,
-            "window_ns": window * 1e9,
-        }
-        if edges[input_edge]["input_charge_pc"] <= 0:
-            raise CharError(f"{path}: input {pin} gave back charge on its {input_edge}")
-    return edges
+    window = window_ns(slew, load) * 1e-9
+    start = START_NS * 1e-9
+    end = start + window
+    rising_in = arc.input_edge == "rise"
+    rising_out = arc.output_edge == "rise"
+    before, settled = value_at(times, vout, start), value_at(times, vout, end)
+    for label, level in (("start", before), ("end", settled)):
+        if min(level, vdd - level) > SETTLED * vdd:
+            raise CharError(f"{path}: output at {level:.4g} V at the {label} of the input {arc.input_edge}, "
+                            f"not within {SETTLED:.0%} of a rail")
+    if abs(settled - before) < 0.5 * vdd:
+        raise CharError(f"{path}: the output does not switch on the input {arc.input_edge}")
+    rail_check(path, before, 0 if rising_out else 1, vdd, f"before the input {arc.input_edge}")
+    half = crossing(times, vin, vdd / 2, rising_in, start)
+    edge = {
+        "delay_ns": (crossing(times, vout, vdd / 2, rising_out, start) - half) * 1e9,
+        "transition_ns": transition(times, vout, vdd, rising_out, start) * 1e9,
+        "supply_energy_pj": -vdd * integrate(times, supply, start, end) * 1e12,
+        "input_charge_pc": (-1 if rising_in else 1) * integrate(times, source, start, end) * 1e12,
+        "window_ns": window * 1e9,
+    }
+    if edge["input_charge_pc"] <= 0:
+        raise CharError(f"{path}: input {arc.pin} gave back charge on its {arc.input_edge}")
+    return edge
 
 
 def measure_leakage(folder, cell, corner, states):
@@ -136,7 +174,11 @@ def measure_leakage(folder, cell, corner, states):
     for index, (values, output) in enumerate(states):
         path = Path(folder) / f"s{index}.txt"
         table = spice.read_table(path)
-        levels = {"vdd": corner.vdd, **{node(name): corner.vdd * level for name, level in values.items()}}
+        level = table.get(f"v({node(cell.output)})")
+        if level is None or len(level) != 1:
+            raise CharError(f"{path}: no operating point of the output")
+        rail_check(path, level[0], output, corner.vdd, f"in state {function.when(values)}")
+        levels = {"vdd": corner.vdd, **{node(name): corner.vdd * bit for name, bit in values.items()}}
         power = 0.0
         for source, volts in levels.items():
             current = table.get(f"i(v{source})")
@@ -149,22 +191,20 @@ def measure_leakage(folder, cell, corner, states):
 
 # JOBS
 class Job:
-    def __init__(self, cell, corner, netlist, folder, pin=None, side=(), points=()):
+    def __init__(self, cell, corner, netlist, folder, arc=None, points=()):
         self.cell, self.corner, self.netlist, self.folder = cell, corner, netlist, Path(folder)
-        self.pin, self.side, self.points = pin, side, list(points)
+        self.arc, self.points = arc, list(points)
 
     def __call__(self):
-        if self.pin is None:
+        if self.arc is None:
             states = self.cell.states()
-            spice.run(leakage_deck(self.cell, self.corner, self.netlist, states), self.folder, "leakage")
+            for output in sorted({level for _, level in states}):
+                spice.run(leakage_deck(self.cell, self.corner, self.netlist, states, output), self.folder,
+                          f"leakage{output}")
             return measure_leakage(self.folder, self.cell, self.corner, states)
-        deck = grid_deck(self.cell, self.corner, self.netlist, self.pin, self.side, self.points)
-        spice.run(deck, self.folder, "grid")
-        results = {}
-        for i, j in self.points:
-            results[(i, j)] = measure_point(self.folder / f"p{i}{j}.txt", self.cell, self.corner, self.pin,
-                                            SLEWS_NS[i], LOADS_PF[j])
-        return results
+        spice.run(grid_deck(self.cell, self.corner, self.netlist, self.arc, self.points), self.folder, "grid")
+        return {(i, j): measure_point(self.folder / f"p{i}{j}.txt", self.cell, self.corner, self.arc,
+                                      SLEWS_NS[i], LOADS_PF[j]) for i, j in self.points}
 
 
 def run_jobs(jobs, workers):
@@ -173,89 +213,90 @@ def run_jobs(jobs, workers):
         return [future.result() for future in futures]
 
 
-def side_name(side):
-    return "".join(f"{name}{level}" for name, level in side) or "none"
+def arc_name(arc):
+    side = "".join(f"{name}{level}" for name, level in arc.side) or "none"
+    return f"{arc.pin}_{arc.input_edge}_{side}"
+
+
+def choose(candidates, delays):
+    """The slowest side state of each input edge from the summed search delays."""
+    chosen = {}
+    for key, arcs in candidates.items():
+        if len(arcs) == 1:
+            chosen[key] = arcs[0]
+            continue
+        missing = [arc_name(arc) for arc in arcs if arc not in delays]
+        if missing:
+            raise CharError(f"side state {', '.join(missing)} was not measured")
+        chosen[key] = slowest({arc: delays[arc] for arc in arcs})
+    return chosen
 
 
 def characterise(cell, corners, netlist, folder, workers):
     """Characterises one cell at every corner; returns a result for each corner."""
-    if cell.hysteresis:
-        raise CharError(f"{cell.name}: state-holding cells are not characterised yet")
-    arcs = cell.arcs()
     candidates = {}
-    for arc in arcs:
-        candidates.setdefault((arc.pin, arc.input_edge), []).append(arc.side)
+    for arc in cell.arcs():
+        candidates.setdefault((arc.pin, arc.input_edge), []).append(arc)
 
     # SIDE-STATE SEARCH AND LEAKAGE
-    jobs, searched = [], {}
+    jobs = []
     for corner in corners:
         here = Path(folder) / corner.name
-        for (pin, _), sides in candidates.items():
-            for side in sides:
-                if len(sides) > 1 and (corner.name, pin, side) not in searched:
-                    searched[(corner.name, pin, side)] = len(jobs)
-                    jobs.append(Job(cell, corner, netlist, here / f"search_{pin}_{side_name(side)}", pin, side,
-                                    SEARCH_POINTS))
+        for arcs in candidates.values():
+            if len(arcs) > 1:
+                jobs += [Job(cell, corner, netlist, here / f"search_{arc_name(arc)}", arc, SEARCH_POINTS)
+                         for arc in arcs]
         jobs.append(Job(cell, corner, netlist, here / "leakage"))
     first = run_jobs(jobs, workers)
-    leakage = {job.corner.name: result for job, result in zip(jobs, first) if job.pin is None}
-
+    leakage = {job.corner.name: result for job, result in zip(jobs, first) if job.arc is None}
     chosen = {}
     for corner in corners:
-        for (pin, input_edge), sides in candidates.items():
-            if len(sides) == 1:
-                chosen[(corner.name, pin, input_edge)] = sides[0]
-                continue
-            totals = {side: sum(first[searched[(corner.name, pin, side)]][point][input_edge]["delay_ns"]
-                                for point in SEARCH_POINTS) for side in sides}
-            chosen[(corner.name, pin, input_edge)] = slowest(totals)
+        delays = {job.arc: sum(result[point]["delay_ns"] for point in SEARCH_POINTS)
+                  for job, result in zip(jobs, first) if job.arc is not None and job.corner is corner}
+        for key, arc in choose(candidates, delays).items():
+            chosen[(corner.name, *key)] = arc
 
     # FULL GRID, ONE JOB A SLEW
     jobs = []
     for corner in corners:
         here = Path(folder) / corner.name
-        for pin, side in sorted(set((p, s) for (c, p, _), s in chosen.items() if c == corner.name)):
+        for (name, _, _), arc in sorted(chosen.items()):
+            if name != corner.name:
+                continue
             for i in range(len(SLEWS_NS)):
                 points = [(i, j) for j in range(len(LOADS_PF))]
-                jobs.append(Job(cell, corner, netlist, here / f"grid_{pin}_{side_name(side)}_{i}", pin, side,
-                                points))
+                jobs.append(Job(cell, corner, netlist, here / f"grid_{arc_name(arc)}_{i}", arc, points))
     measured = {}
     for job, result in zip(jobs, run_jobs(jobs, workers)):
-        measured.setdefault((job.corner.name, job.pin, job.side), {}).update(result)
+        measured.setdefault((job.corner.name, job.arc), {}).update(result)
 
-    return {corner.name: assemble(cell, corner, arcs, chosen, measured, leakage[corner.name])
-            for corner in corners}
+    return {corner.name: assemble(cell, corner, chosen, measured, leakage[corner.name]) for corner in corners}
 
 
-def assemble(cell, corner, arcs, chosen, measured, leakage):
-    leak = {tuple(sorted(entry["state"].items())): entry["power_pw"] for entry in leakage}
+def assemble(cell, corner, chosen, measured, leakage):
+    leak = {(tuple(sorted(entry["state"].items())), entry["output"]): entry["power_pw"] for entry in leakage}
     out = {"cell": cell.name, "corner": corner.__dict__, "slews_ns": SLEWS_NS, "loads_pf": LOADS_PF,
            "arcs": [], "leakage": leakage}
-    for (name, pin, input_edge), side in sorted(chosen.items()):
+    for (name, pin, input_edge), arc in sorted(chosen.items()):
         if name != corner.name:
             continue
-        points = measured[(name, pin, side)]
-        after = dict(side, **{pin: int(input_edge == "rise")})
-        leak_pw = leak[tuple(sorted(after.items()))]
+        points = measured.get((name, arc))
+        if points is None:
+            raise CharError(f"{cell.name} at {name}: arc {arc_name(arc)} was not measured")
+        after = dict(start_state(arc), **{pin: int(input_edge == "rise")})
+        leak_pw = leak[(tuple(sorted(after.items())), int(arc.output_edge == "rise"))]
         tables = {key: [[None] * len(LOADS_PF) for _ in SLEWS_NS]
                   for key in ("delay_ns", "transition_ns", "supply_energy_pj", "energy_pj", "capacitance_pf")}
-        output_edges = set()
-        for (i, j), edges in points.items():
-            edge = edges[input_edge]
-            output_edges.add(edge["output_edge"])
-            load_energy = LOADS_PF[j] * corner.vdd ** 2 if edge["output_edge"] == "rise" else 0.0
+        for (i, j), edge in points.items():
+            load_energy = LOADS_PF[j] * corner.vdd ** 2 if arc.output_edge == "rise" else 0.0
             leak_energy = leak_pw * 1e-12 * edge["window_ns"] * 1e-9 * 1e12
             tables["delay_ns"][i][j] = edge["delay_ns"]
             tables["transition_ns"][i][j] = edge["transition_ns"]
             tables["supply_energy_pj"][i][j] = edge["supply_energy_pj"]
             tables["energy_pj"][i][j] = edge["supply_energy_pj"] - leak_energy - load_energy
             tables["capacitance_pf"][i][j] = edge["input_charge_pc"] / corner.vdd
-        expected = {a.output_edge for a in arcs if a.pin == pin and a.input_edge == input_edge}
-        if output_edges != expected:
-            raise CharError(f"{cell.name} at {corner.name}: input {pin} {input_edge} moved the output "
-                            f"{'/'.join(sorted(output_edges))}, the function says {'/'.join(sorted(expected))}")
-        out["arcs"].append({"pin": pin, "input_edge": input_edge, "output_edge": expected.pop(),
-                            "side": dict(side), **tables})
+        out["arcs"].append({"pin": pin, "input_edge": input_edge, "output_edge": arc.output_edge,
+                            "side": dict(arc.side), "held": arc.held, **tables})
     return out
 
 

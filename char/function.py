@@ -30,26 +30,59 @@ class Cell:
     hysteresis: bool
     set_text: str
     set_true: frozenset
+    reset_true: frozenset
+    load: str | None = None
+    load_note: str | None = None
+
+    def bits(self, values):
+        return sum(1 << index for index, name in enumerate(self.inputs) if values[name])
+
+    def vector(self, bits):
+        return {name: bits >> index & 1 for index, name in enumerate(self.inputs)}
 
     def set(self, values):
-        bits = sum(1 << index for index, name in enumerate(self.inputs) if values[name])
-        return bits in self.set_true
+        return self.bits(values) in self.set_true
 
     def output_after(self, values, previous):
+        bits = self.bits(values)
+        if bits in self.set_true:
+            return 1 ^ self.inverted
+        if bits in self.reset_true:
+            return 0 ^ self.inverted
         if not self.hysteresis:
-            return int(self.set(values)) ^ self.inverted
-        if self.set(values):
-            inner = 1
-        elif not any(values.values()):
-            inner = 0
-        else:
-            inner = previous ^ self.inverted
-        return inner ^ self.inverted
+            raise FunctionError(f"{self.name}: input vector {bits} is neither set nor reset")
+        return previous
 
     def liberty_function(self):
         if self.hysteresis:
-            raise FunctionError(f"{self.name}: a state-holding cell needs a statetable, which is not written yet")
+            return "IQ"
         return "!" + self.set_text if self.inverted else self.set_text
+
+    def statetable(self):
+        """Rows of (input levels, next IQ) over every input vector; IQ is the output's own level."""
+        if not self.hysteresis:
+            raise FunctionError(f"{self.name}: a combinational cell has no statetable")
+        both = self.set_true & self.reset_true
+        if both:
+            raise FunctionError(f"{self.name}: input vector {min(both)} both sets and resets the gate")
+        rows = []
+        for bits in range(1 << len(self.inputs)):
+            levels = ["H" if bits >> index & 1 else "L" for index in range(len(self.inputs))]
+            if bits in self.set_true or bits in self.reset_true:
+                rows.append((levels, "H" if (bits in self.set_true) ^ self.inverted else "L"))
+            else:
+                rows.append((levels, "N"))
+        return rows
+
+    def preset(self, output):
+        """An input vector that forces the output to the given level: most inputs high to set, fewest to reset."""
+        setting = (output == 1) ^ self.inverted
+        vectors = self.set_true if setting else self.reset_true
+        if not vectors:
+            raise FunctionError(f"{self.name}: no input vector gives output {output}")
+        ones = lambda bits: bin(bits).count("1")
+        pick = max(vectors, key=lambda b: (ones(b), -b)) if setting else min(vectors, key=lambda b: (ones(b), b))
+        return self.vector(pick)
 
     def states(self):
         """Every stable (inputs, output) pair."""
@@ -103,15 +136,11 @@ def parse(text):
         for entry in data["cells"]:
             cells[entry["name"]] = Cell(entry["name"], tuple(entry["inputs"]), entry["output"],
                                         bool(entry["inverted"]), bool(entry["hysteresis"]),
-                                        entry["set"], frozenset(entry["set_true"]))
+                                        entry["set"], frozenset(entry["set_true"]), frozenset(entry["reset_true"]),
+                                        entry.get("load"), entry.get("load_note"))
     except (ValueError, KeyError, TypeError) as error:
         raise FunctionError(f"garbled cell functions from thresh: {error!r}")
     return cells
-
-
-def combinational():
-    """The cells that the characteriser measures; state-holding gates come with statetables."""
-    return {name: cell for name, cell in load().items() if not cell.hysteresis}
 
 
 def load(names=()):

@@ -14,6 +14,7 @@ TABLES = [("cell_rise", "rise", "delay_ns"), ("rise_transition", "rise", "transi
 MAX_TRANSITION_NS = 2.5074
 MAX_CAPACITANCE_PF = 0.3
 FO4_STEPS = 50
+STATE = "IQ"
 
 
 class LibertyError(Exception):
@@ -112,13 +113,18 @@ def logic_cell(cell, area, result):
     name = cell.name
     slews, loads = result["slews_ns"], result["loads_pf"]
     leakage = result["leakage"]
-    if len(leakage) != 2 ** len(cell.inputs):
-        raise LibertyError(f"{name}: {len(leakage)} leakage states, {2 ** len(cell.inputs)} expected")
+    states = cell.states()
+    found = sorted((tuple(sorted(e["state"].items())), e["output"]) for e in leakage)
+    if found != sorted((tuple(sorted(values.items())), output) for values, output in states):
+        raise LibertyError(f"{name}: {len(leakage)} leakage states do not match the {len(states)} stable states")
     lines = [f"  cell ({name}) {{", f"    area : {number(area)};",
              f"    cell_leakage_power : {number(sum(e['power_pw'] for e in leakage) / len(leakage))};"]
     for entry in leakage:
+        held = (entry["output"], cell.output) if cell.hysteresis else ()
         lines += ["    leakage_power () {", f"      value : {number(entry['power_pw'])};",
-                  f'      when : "{function.when(entry["state"])}";', "    }"]
+                  f'      when : "{function.when(entry["state"], *held)}";', "    }"]
+    if cell.hysteresis:
+        lines += statetable(cell)
 
     # INPUT PINS
     arcs = {(a["pin"], a["output_edge"]): a for a in result["arcs"]}
@@ -142,8 +148,10 @@ def logic_cell(cell, area, result):
 
     # OUTPUT PIN
     lines += [f"    pin ({cell.output}) {{", "      direction : output;",
-              f'      function : "{cell.liberty_function()}";',
-              f"      max_capacitance : {MAX_CAPACITANCE_PF:g};"]
+              f'      function : "{cell.liberty_function()}";']
+    if cell.hysteresis:
+        lines.append(f'      internal_node : "{STATE}";')
+    lines.append(f"      max_capacitance : {MAX_CAPACITANCE_PF:g};")
     for pin in cell.inputs:
         lines += ["      timing () {", f'        related_pin : "{pin}";',
                   f"        timing_sense : {cell.sense(pin)};", "        timing_type : combinational;"]
@@ -160,6 +168,16 @@ def logic_cell(cell, area, result):
                            arcs[(pin, edge)]["energy_pj"], 8)
         lines.append("      }")
     return lines + ["    }", "  }"]
+
+
+def statetable(cell):
+    """Set vectors give the output's set level, reset vectors its reset level, the rest hold."""
+    try:
+        rows = cell.statetable()
+    except function.FunctionError as error:
+        raise LibertyError(str(error))
+    table = ", ".join(f"{' '.join(levels)} : - : {level}" for levels, level in rows)
+    return [f'    statetable ("{" ".join(cell.inputs)}", "{STATE}") {{', f'      table : "{table}";', "    }"]
 
 
 def lef_area(path):
@@ -180,8 +198,7 @@ def write_library(corner, cells, results, kinds, areas, source):
             lines += physical_cell(name, kind, areas[name])
             continue
         if name not in cells:
-            # State-holding gates wait for their statetables.
-            continue
+            raise LibertyError(f"{name}: no cell function")
         result = results.get(name)
         if result is None:
             raise LibertyError(f"{name}: no characterisation at {corner.name}")
@@ -340,6 +357,43 @@ def fo4(library, cell, pin, output):
     return {"load": load, "rise": rise, "fall": fall, "rise_slew": rise_slew, "fall_slew": fall_slew}
 
 
+LOAD_TERM = re.compile(r"^(\d+) ([A-Za-z]\w*)\.([A-Za-z]\w*)$|^(\d+(?:\.\d+)?) fF$")
+REFERENCE = ("INV_X1", "A", "Y")
+
+
+def load_pf(library, text, cell="cell"):
+    """Capacitance of a stated load, "N CELL.PIN" and "W fF" terms joined by +."""
+    if not text:
+        raise LibertyError(f"{cell}: no stated load")
+    total = 0.0
+    for term in text.split("+"):
+        match = LOAD_TERM.match(term.strip())
+        if not match:
+            raise LibertyError(f"{cell}: load term {term.strip()!r} is neither 'N CELL.PIN' nor 'W fF'")
+        if match.group(4) is not None:
+            total += float(match.group(4)) * 1e-3
+        else:
+            total += int(match.group(1)) * pin_capacitance(library, match.group(2), match.group(3))
+    return total
+
+
+def stated_point(library, cell, pin):
+    """Delays at the cell's stated load, driven at the FO4 slews of the reference inverter."""
+    load = load_pf(library, cell.load, cell.name)
+    reference = fo4(library, *REFERENCE)
+    sense = cell.sense(pin)
+    if sense == "non_unate":
+        raise LibertyError(f"{cell.name}: input {pin} is not unate, so it has no stated point")
+    slews = {"rise": reference["rise_slew"], "fall": reference["fall_slew"]}
+    flip = {"rise": "fall", "fall": "rise"}
+    point = {"load": load}
+    for edge in ("rise", "fall"):
+        slew = slews[edge] if sense == "positive_unate" else slews[flip[edge]]
+        point[edge] = interpolate(lookup(library, cell.name, cell.output, pin, f"cell_{edge}"), slew, load)
+        point[f"{edge}_input_slew"] = slew
+    return point
+
+
 # COMMAND
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="char.liberty")
@@ -349,7 +403,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         kinds = {c["name"]: c["kind"] for c in tomllib.loads((ROOT / "cells/library.toml").read_text())["cell"]}
-        cells = function.combinational()
+        cells = function.load()
         areas = {name: lef_area(ROOT / args.lef / f"{name}.lef") for name in kinds}
         out = ROOT / args.out
         out.mkdir(parents=True, exist_ok=True)

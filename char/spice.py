@@ -78,8 +78,29 @@ def subckt_ports(netlist, cell):
     return match.group(1).split()
 
 
-def run(deck, folder, name):
-    """Runs one deck on one thread in its own folder and returns the log."""
+def subckt_nets(netlist, cell):
+    """Every net named on a device or capacitor line of the cell, in lower case."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise SpiceError(f"{cell}: no extracted netlist: {error}")
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise SpiceError(f"{netlist}: no .subckt {cell}")
+    nets = set()
+    for line in match.group(0).splitlines()[1:-1]:
+        fields = [field for field in line.split() if "=" not in field]
+        if not fields:
+            continue
+        if fields[0][0].upper() in "XM":
+            nets.update(field.lower() for field in fields[1:-1])
+        elif fields[0][0].upper() in "CR":
+            nets.update(field.lower() for field in fields[1:3])
+    return nets
+
+
+def run(deck, folder, name, timeout=None):
+    """Runs one deck on one thread in its own folder and returns the log; a run past timeout seconds fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     osdi = sorted((kit() / "osdi").glob("*.osdi"))
@@ -90,9 +111,11 @@ def run(deck, folder, name):
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                                capture_output=True, text=True)
+                                capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError:
         raise SpiceError("ngspice is not installed")
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{folder / name}.sp: ngspice ran past {timeout:g} s")
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if FAILURES.search(line.strip())]

@@ -12,12 +12,10 @@ BLOCK = re.compile(rf"^[ \t]*{re.escape(MARK)}.*?^[ \t]*endspecify[ \t]*\n", re.
 
 
 def specify(cell, library, library_name):
-    """Path delays at the FO4 point of the typical corner."""
-    lines = [f"  {MARK} from {library_name} at the FO4 point; do not edit.", "  specify"]
+    """Path delays at the cell's stated load of the typical corner."""
+    lines = [f"  {MARK} from {library_name} at {cell.load}; do not edit.", "  specify"]
     for pin in cell.inputs:
-        if cell.sense(pin) != "negative_unate" or len(cell.inputs) != 1:
-            raise liberty.LibertyError(f"{cell.name}: the FO4 point is defined for inverters only so far")
-        point = liberty.fo4(library, cell.name, pin, cell.output)
+        point = liberty.stated_point(library, cell, pin)
         lines.append(f"    ({pin} => {cell.output}) = ({point['rise']:.3f}, {point['fall']:.3f});")
     return "\n".join(lines + ["  endspecify", ""])
 
@@ -49,7 +47,7 @@ def main(argv=None):
         library = liberty.read(ROOT / args.lib / name)
         out = ROOT / args.out
         out.mkdir(parents=True, exist_ok=True)
-        for cell in function.combinational().values():
+        for cell in function.load().values():
             source = ROOT / args.models / f"{cell.name}.v"
             try:
                 text = source.read_text()

@@ -13,6 +13,10 @@ class SolveError(Exception):
     pass
 
 
+class LimitReached(SolveError):
+    pass
+
+
 class Infeasible(Exception):
     pass
 
@@ -89,7 +93,7 @@ def solve_z3(text, seed, limit, width, feasible=False):
     if result == z3.unsat:
         raise Infeasible()
     if "resource" in reason or "canceled" in reason:
-        raise SolveError(f"rlimit {limit} reached before the {'result' if feasible else 'optimum'} was proved")
+        raise LimitReached(f"rlimit {limit} reached before the {'result' if feasible else 'optimum'} was proved")
     if result != z3.sat:
         raise SolveError(f"unknown result ({reason})")
 
@@ -157,7 +161,7 @@ def solve_cpsat(text, seed, limit, width, feasible=False):
         raise SolveError("invalid model")
     found = status == cp_model.OPTIMAL or (feasible and status == cp_model.FEASIBLE)
     if not found and status in (cp_model.FEASIBLE, cp_model.UNKNOWN):
-        raise SolveError(f"conflict limit {limit} reached before the optimum was proved "
+        raise LimitReached(f"conflict limit {limit} reached before the optimum was proved "
                          f"(status {solver.StatusName(status)})")
     if not found:
         raise SolveError(f"unexpected status {solver.StatusName(status)}")

@@ -13,9 +13,17 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from run_solver import SolveError, non_negative, solve_model, write_report  # noqa: E402
+from run_solver import LimitReached, SolveError, non_negative, solve_model, write_report  # noqa: E402
 
 EXTENSIONS = {"z3": ".smt2", "cpsat": ".pbtxt"}
+
+
+class Undecided(SolveError):
+    """A limit reached at one width, with the widths proven infeasible before it."""
+
+    def __init__(self, message, width, proofs, bound=None):
+        super().__init__(message)
+        self.width, self.proofs, self.bound = width, proofs, bound
 
 
 def sweep(path, first, count, feasible, limits, log, what=""):
@@ -25,6 +33,8 @@ def sweep(path, first, count, feasible, limits, log, what=""):
     while True:
         try:
             report = solve_model(path, width=width, proof=True, feasible=feasible, **limits)
+        except LimitReached as error:
+            raise Undecided(f"{what}at {width} sites: {error}", width, proofs)
         except SolveError as error:
             raise SolveError(f"{what}at {width} sites: {error}")
         if report["status"] != "infeasible":
@@ -52,8 +62,12 @@ def least_width(models, cell, solver, seed=1, rlimit=6000000000, conflicts=20000
             raise SolveError(f"placement model: {error}")
     bound = placement["width_sites"]
     log(f"solve_cell: {cell}: {solver}: placement bound {bound} sites")
-    report, proofs = sweep(models / f"{cell}{ext}", bound, widths, solver == "z3", limits,
-                           lambda width: log(f"solve_cell: {cell}: {solver}: infeasible at {width} sites"))
+    try:
+        report, proofs = sweep(models / f"{cell}{ext}", bound, widths, solver == "z3", limits,
+                               lambda width: log(f"solve_cell: {cell}: {solver}: infeasible at {width} sites"))
+    except Undecided as error:
+        error.bound = bound
+        raise
     report["cell"] = cell
     report["bound"] = bound
     report["infeasible_at"] = proofs
@@ -73,13 +87,25 @@ def main(argv=None):
     parser.add_argument("--conflicts", type=non_negative, default=2000000)
     parser.add_argument("--seed", type=non_negative, default=1)
     parser.add_argument("--widths", type=non_negative, default=32, help="widths tried from the bound on")
+    parser.add_argument("--undecided-report", action="store_true",
+                        help="a limit writes an undecided report and exits 0; thresh widths judges it")
     args = parser.parse_args(argv)
+    path = args.out / f"{args.cell}.{args.solver}.json"
     try:
         report = least_width(args.models, args.cell, args.solver, args.seed, args.rlimit, args.conflicts, args.widths)
+    except Undecided as error:
+        print(f"solve_cell: {args.cell}: {args.solver}: {error}", file=sys.stderr)
+        if not args.undecided_report:
+            return 1
+        write_report(path, {"cell": args.cell, "solver": args.solver, "status": "undecided",
+                            "undecided_at": error.width, "bound": error.bound, "infeasible_at": error.proofs,
+                            "reason": str(error), "seed": args.seed,
+                            "limit": args.rlimit if args.solver == "z3" else args.conflicts})
+        print(f"solve_cell: {args.cell}: {args.solver}: undecided at {error.width} sites, wrote {path}")
+        return 0
     except SolveError as error:
         print(f"solve_cell: {args.cell}: {args.solver}: {error}", file=sys.stderr)
         return 1
-    path = args.out / f"{args.cell}.{args.solver}.json"
     write_report(path, report)
     print(f"solve_cell: {args.cell}: {args.solver}: {report['width_sites']} sites, bound {report['bound']}, "
           f"proven by {report['proof']}, {report['seconds']} s, wrote {path}")

@@ -69,14 +69,27 @@ def test_slowest_refuses_empty_and_missing():
 
 # FUNCTIONS AND ARC EDGES
 def cells_json(*entries):
-    return json.dumps({"cells": [dict(zip(("name", "inputs", "output", "inverted", "hysteresis", "set", "set_true"), e))
-                                 for e in entries]})
+    found = []
+    for entry in entries:
+        cell = dict(zip(("name", "inputs", "output", "inverted", "hysteresis", "set", "set_true", "reset_true"),
+                        entry))
+        if "reset_true" not in cell:
+            every = range(1 << len(cell["inputs"]))
+            cell["reset_true"] = [0] if cell["hysteresis"] else [b for b in every if b not in cell["set_true"]]
+        found.append(cell)
+    return json.dumps({"cells": found})
 
 
 CELLS = function.parse(cells_json(
     ("INV", ["A"], "Y", True, False, "A", [1]),
     ("AND2", ["A", "B"], "Y", False, False, "(A&B)", [3]),
+    ("TH22", ["A", "B"], "Y", False, True, "(A&B)", [3]),
     ("TH22N", ["A", "B"], "Y", True, True, "(A&B)", [3]),
+    # 2 of 3, and (A|B)&(C|D), each with hysteresis
+    ("TH23", ["A", "B", "C"], "Y", False, True, "((A&B)|(A&C)|(B&C))", [3, 5, 6, 7]),
+    ("TH24COMP", ["A", "B", "C", "D"], "Y", False, True, "((A|B)&(C|D))", [5, 6, 7, 9, 10, 11, 13, 14, 15]),
+    # RESET_B is bit 2: set only with it high, reset with every input low or with it low
+    ("TH22R", ["A", "B", "RESET_B"], "Y", False, True, "(A&B)", [7], [0, 1, 2, 3, 4]),
 ))
 
 
@@ -100,6 +113,53 @@ def test_inverted_c_element_data_arc_is_a_fall():
     assert null and all(a.output_edge == "rise" for a in null)
 
 
+def test_c_element_statetable_holds_when_the_inputs_disagree():
+    assert CELLS["TH22"].statetable() == [(["L", "L"], "L"), (["H", "L"], "N"), (["L", "H"], "N"), (["H", "H"], "H")]
+    assert CELLS["TH22N"].statetable()[0] == (["L", "L"], "H")
+    assert CELLS["TH22N"].statetable()[3] == (["H", "H"], "L")
+    assert CELLS["TH22"].liberty_function() == "IQ"
+
+
+def test_reset_pin_rows():
+    rows = dict((" ".join(levels), level) for levels, level in CELLS["TH22R"].statetable())
+    assert rows["H H H"] == "H" and rows["H H L"] == "L" and rows["H L H"] == "N" and rows["L L H"] == "L"
+
+
+def test_statetable_refuses_overlapping_set_and_reset():
+    cell = function.parse(cells_json(("BAD", ["A", "B"], "Y", False, True, "(A&B)", [3], [0, 3])))["BAD"]
+    with pytest.raises(function.FunctionError, match="vector 3 both sets and resets"):
+        cell.statetable()
+    with pytest.raises(liberty.LibertyError, match="both sets and resets"):
+        liberty.statetable(cell)
+
+
+def test_leakage_states_hold_both_stored_values():
+    states = CELLS["TH22"].states()
+    assert len(states) == 6
+    assert ({"A": 1, "B": 0}, 0) in states and ({"A": 1, "B": 0}, 1) in states
+
+
+@pytest.mark.parametrize("name", ["TH22", "TH22N", "TH23", "TH24COMP", "TH22R"])
+def test_preset_walk_keeps_the_stored_value(name):
+    """Every input moves at once from the preset to the start state; no vector in between may change the output."""
+    cell = CELLS[name]
+    for arc in cell.arcs():
+        before = 1 if arc.output_edge == "fall" else 0
+        preset, start = cell.preset(before), characterise.start_state(arc)
+        assert cell.output_after(preset, 1 - before) == before
+        moving = [pin for pin in cell.inputs if preset[pin] != start[pin]]
+        for mask in range(1 << len(moving)):
+            between = dict(preset, **{pin: start[pin] for k, pin in enumerate(moving) if mask >> k & 1})
+            assert cell.output_after(between, before) == before, (arc, between)
+
+
+def test_threshold_gate_side_states():
+    data = {a.side for a in CELLS["TH23"].arcs() if a.pin == "A" and a.input_edge == "rise"}
+    assert data == {(("B", 1), ("C", 0)), (("B", 0), ("C", 1))}
+    null = {a.side for a in CELLS["TH23"].arcs() if a.pin == "A" and a.input_edge == "fall"}
+    assert null == {(("B", 0), ("C", 0))}
+
+
 def test_garbled_function_json_fails():
     with pytest.raises(function.FunctionError, match="garbled"):
         function.parse('{"cells": [{"name": "INV"}]}')
@@ -113,12 +173,13 @@ mode = os.environ["FAKE_MODE"]
 if mode == "error":
     print("Error: unknown subckt inv_x1")
     sys.exit(1)
+stored = re.search(r"\\.nodeset v\\(y\\)=(\\S+)", deck)
 for name in re.findall(r"wrdata (\\S+)", deck):
     if mode == "none":
         continue
     with open(name, "w") as out:
         if name.startswith("s"):
-            out.write(" i(vvdd) i(va)\\n -3e-11 1e-11\\n")
+            out.write(f" i(vvdd) v(y) i(va)\\n -3e-11 {stored.group(1)} 1e-11\\n")
             continue
         out.write(" time v(a) v(y) i(vvdd) i(va)\\n")
         if mode == "garbled":
@@ -155,7 +216,8 @@ def fake_ngspice(tmp_path, monkeypatch):
 ])
 def test_grid_job_fails_clearly(fake_ngspice, tmp_path, monkeypatch, mode, message):
     monkeypatch.setenv("FAKE_MODE", mode)
-    job = characterise.Job(CELLS["INV"], TT, fake_ngspice, tmp_path / "run", "A", (), [(0, 0)])
+    rise = next(a for a in CELLS["INV"].arcs() if a.input_edge == "rise")
+    job = characterise.Job(CELLS["INV"], TT, fake_ngspice, tmp_path / "run", rise, [(0, 0)])
     with pytest.raises((spice.SpiceError, characterise.CharError, MeasureError), match=message):
         job()
 
@@ -179,10 +241,13 @@ def write_waveform(path, vin, vout):
     return path
 
 
+INV_RISE = next(a for a in CELLS["INV"].arcs() if a.input_edge == "rise")
+
+
 def test_failed_measure_when_the_input_never_crosses(tmp_path):
     path = write_waveform(tmp_path / "p00.txt", lambda t: 0.0, lambda t: 0.0 if 0.5e-9 < t < 1.6e-9 else 1.2)
     with pytest.raises(MeasureError, match="no rising crossing of 0.6 V"):
-        characterise.measure_point(path, CELLS["INV"], TT, "A", 0.0186, 0.001)
+        characterise.measure_point(path, CELLS["INV"], TT, INV_RISE, 0.0186, 0.001)
 
 
 def test_output_stuck_between_rails_fails(tmp_path):
@@ -190,7 +255,7 @@ def test_output_stuck_between_rails_fails(tmp_path):
         return 1.2 if 0.2e-9 < t < 1.2e-9 else 0.0
     path = write_waveform(tmp_path / "p00.txt", vin, lambda t: 1.2 - 0.4 * (vin(t) > 0))
     with pytest.raises(characterise.CharError, match="not within 1% of a rail"):
-        characterise.measure_point(path, CELLS["INV"], TT, "A", 0.0186, 0.001)
+        characterise.measure_point(path, CELLS["INV"], TT, INV_RISE, 0.0186, 0.001)
 
 
 # LIBERTY WRITER
@@ -248,9 +313,9 @@ def test_garbled_liberty_fails():
         liberty.parse("library (x) { cell (INV) { area : 1.0 }")
 
 
-def linear_inverter():
+def linear_inverter(name="I"):
     # transition fixed at 0.1 ns and delay = 0.01 + 2 * load, so FO4 delay = 0.01 + 8 * capacitance
-    lines = ["library (l) {", "cell (I) {", "pin (A) { capacitance : 0.004; }", "pin (Y) {",
+    lines = ["library (l) {", f"cell ({name}) {{", "pin (A) { capacitance : 0.004; }", "pin (Y) {",
              'timing () { related_pin : "A";']
     for kind, values in (("cell_rise", lambda s, c: 0.01 + 2 * c), ("cell_fall", lambda s, c: 0.01 + 2 * c),
                          ("rise_transition", lambda s, c: 0.1), ("fall_transition", lambda s, c: 0.1)):
@@ -291,10 +356,25 @@ def test_specify_goes_before_endmodule_and_is_replaced():
     assert second.count("endspecify") == 1
 
 
-def test_specify_delays_are_the_fo4_point():
-    cell = function.parse(cells_json(("I", ["A"], "Y", True, False, "A", [1])))["I"]
-    block = verilog.specify(cell, linear_inverter(), "l.lib")
+def test_specify_delays_of_an_inverter_at_four_of_its_own_inputs_are_fo4():
+    entry = json.loads(cells_json(("INV_X1", ["A"], "Y", True, False, "A", [1])))
+    entry["cells"][0]["load"] = "4 INV_X1.A"
+    cell = function.parse(json.dumps(entry))["INV_X1"]
+    block = verilog.specify(cell, linear_inverter("INV_X1"), "l.lib")
     assert "(A => Y) = (0.042, 0.042);" in block
+
+
+@pytest.mark.parametrize("text, capacitance", [("4 INV_X1.A", 0.016), ("8 INV_X1.A + 10 fF", 0.042),
+                                               ("2.5 fF", 0.0025)])
+def test_stated_loads(text, capacitance):
+    assert liberty.load_pf(linear_inverter("INV_X1"), text) == pytest.approx(capacitance)
+
+
+@pytest.mark.parametrize("text, message", [(None, "no stated load"), ("4 INV_X1", "neither"),
+                                           ("4 INV_X1.A +", "neither"), ("4 NAND9.A", "0 groups cell NAND9")])
+def test_garbled_or_missing_load_fails(text, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.load_pf(linear_inverter("INV_X1"), text)
 
 
 def test_specify_refuses_a_hand_written_block():
@@ -307,3 +387,50 @@ def test_thresh_gives_the_inverter_function():
     cells = function.load(["INV_X1"])
     assert cells["INV_X1"].liberty_function() == "!A"
     assert cells["INV_X1"].set_true == frozenset({1})
+
+
+# SIDE-STATE SEARCH
+def th23_data_arcs():
+    return [a for a in CELLS["TH23"].arcs() if a.pin == "A" and a.input_edge == "rise"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_search_picks_the_slowest_side_state_in_either_order(order):
+    arcs = th23_data_arcs()
+    if order:
+        arcs = arcs[::-1]
+    delays = {arcs[0]: 0.31, arcs[1]: 0.29}
+    chosen = characterise.choose({("A", "rise"): arcs}, delays)
+    assert chosen[("A", "rise")] == arcs[0]
+    delays = {arcs[0]: 0.29, arcs[1]: 0.31}
+    assert characterise.choose({("A", "rise"): arcs}, delays)[("A", "rise")] == arcs[1]
+
+
+def test_a_side_state_missing_from_the_search_fails():
+    arcs = th23_data_arcs()
+    with pytest.raises(characterise.CharError, match=r"side state A_rise_B\dC\d was not measured"):
+        characterise.choose({("A", "rise"): arcs}, {arcs[0]: 0.3})
+
+
+def test_an_arc_missing_from_the_grid_fails():
+    arc = next(a for a in CELLS["TH22"].arcs() if a.pin == "A" and a.input_edge == "rise")
+    leakage = [{"state": values, "output": output, "power_pw": 1.0} for values, output in CELLS["TH22"].states()]
+    with pytest.raises(characterise.CharError, match="arc A_rise_B1 was not measured"):
+        characterise.assemble(CELLS["TH22"], TT, {("tt", "A", "rise"): arc}, {}, leakage)
+
+
+def test_leakage_nodeset_names_the_hold_loop(tmp_path):
+    netlist = tmp_path / "TH22N.spice"
+    netlist.write_text(".subckt TH22N A B Y VDD VSS\nX0 fb z VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+                       "X1 Y fb VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    line = characterise.nodeset(CELLS["TH22N"], TT, netlist, 0)
+    assert line == ".nodeset v(y)=0 v(xdut.z)=0 v(xdut.fb)=1.2"
+    netlist.write_text(".subckt TH22N A B Y VDD VSS\nX1 Y q VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    with pytest.raises(characterise.CharError, match="no net z in the hold loop"):
+        characterise.nodeset(CELLS["TH22N"], TT, netlist, 0)
+
+
+def test_held_state_at_the_wrong_level_fails(tmp_path):
+    (tmp_path / "s0.txt").write_text(" i(vvdd) v(y) i(va) i(vb)\n -1e-10 1.19 0 0\n")
+    with pytest.raises(characterise.CharError, match="not within 1% of VSS"):
+        characterise.measure_leakage(tmp_path, CELLS["TH22"], TT, [({"A": 1, "B": 0}, 0)])

@@ -145,6 +145,15 @@ def test_a_limit_reached_at_any_width_fails(tmp_path, solver, limit, where):
     assert not list((tmp_path / "solve").glob("*.json"))
 
 
+def test_a_z3_limit_can_leave_an_undecided_report(tmp_path):
+    models = model(tmp_path, "TH22_X1")
+    result = run(DRIVER, models, "TH22_X1", "z3", "--out", tmp_path / "solve", "--rlimit", "1", "--undecided-report")
+    assert result.returncode == 0, result.stderr
+    found = report(tmp_path / "solve/TH22_X1.z3.json")
+    assert (found["status"], found["undecided_at"], found["bound"]) == ("undecided", 1, None)
+    assert "limit" in found["reason"]
+
+
 def test_missing_model_fails(tmp_path):
     result = run(DRIVER, tmp_path, "TH22_X1", "cpsat", "--out", tmp_path / "solve")
     assert result.returncode == 1

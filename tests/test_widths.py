@@ -18,8 +18,8 @@ def solution(path, solver, width, status="optimal", bound=None, below=None):
                                 "bound": bound, "infeasible_at": below, "proof": proof}))
 
 
-def rerun(tmp_path):
-    return subprocess.run([THRESH, "widths", "--out", str(tmp_path / "build"), "INV_X1"], cwd=ROOT,
+def rerun(tmp_path, *options):
+    return subprocess.run([THRESH, "widths", "--out", str(tmp_path / "build"), *options, "INV_X1"], cwd=ROOT,
                           capture_output=True, text=True)
 
 
@@ -113,3 +113,59 @@ def test_report_without_a_proof_fails(tmp_path):
     del data["proof"]
     path.write_text(json.dumps(data))
     assert "no proof" in rerun(tmp_path).stderr
+
+
+# UNDECIDED BY Z3
+def undecided(path, **fields):
+    path.write_text(json.dumps({"cell": "INV_X1", "solver": "z3", "status": "undecided", "undecided_at": 3,
+                                "bound": 3, "infeasible_at": [], "reason": "rlimit 1 reached", **fields}))
+
+
+def pending(tmp_path, *rows):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{row}  reason\n" for row in rows))
+    return str(path)
+
+
+def test_undecided_with_its_row_is_open(tmp_path):
+    widths(tmp_path, 3, 3)
+    undecided(tmp_path / "build/solve/INV_X1.z3.json")
+    run = rerun(tmp_path, "--pending", pending(tmp_path, "plan:model:z3:INV_X1"))
+    assert run.returncode == 0, run.stderr
+    assert "undecided at 3 sites (open)" in run.stdout
+
+
+def test_undecided_without_its_row_fails(tmp_path):
+    widths(tmp_path, 3, 3)
+    undecided(tmp_path / "build/solve/INV_X1.z3.json")
+    run = rerun(tmp_path, "--pending", pending(tmp_path, "plan:model:z3:INV_X2", "plan:model:widths"))
+    assert run.returncode == 1
+    assert "no row plan:model:z3:INV_X1" in run.stderr
+
+
+def test_row_of_a_decided_cell_fails(tmp_path):
+    widths(tmp_path, 3, 3)
+    run = rerun(tmp_path, "--pending", pending(tmp_path, "plan:model:z3:INV_X1"))
+    assert run.returncode == 1
+    assert "must go" in run.stderr
+
+
+def test_undecided_cpsat_or_garbled_undecided_fails(tmp_path):
+    widths(tmp_path, 3, 3)
+    rows = pending(tmp_path, "plan:model:z3:INV_X1")
+    undecided(tmp_path / "build/solve/INV_X1.z3.json", undecided_at=None)
+    run = rerun(tmp_path, "--pending", rows)
+    assert run.returncode == 1
+    assert "names no width" in run.stderr
+    solution(tmp_path / "build/solve/INV_X1.z3.json", "z3", 3)
+    undecided(tmp_path / "build/solve/INV_X1.cpsat.json", solver="cpsat")
+    run = rerun(tmp_path, "--pending", pending(tmp_path))
+    assert run.returncode == 1
+    assert "status is 'undecided'" in run.stderr
+
+
+def test_missing_pending_list_fails(tmp_path):
+    widths(tmp_path, 3, 3)
+    run = rerun(tmp_path, "--pending", str(tmp_path / "nothing"))
+    assert run.returncode == 1
+    assert "nothing" in run.stderr

@@ -39,6 +39,10 @@ pub struct CellDesc {
     pub reset: Option<String>,
     pub nmos_width: Option<i64>,
     pub pmos_width: Option<i64>,
+    /// Load of the specify delays and the datasheet's sizing point, for char/.
+    pub load: Option<String>,
+    /// Where the stated load comes from, for the datasheet.
+    pub load_note: Option<String>,
     pub sites: Option<i64>,
 }
 
@@ -188,16 +192,19 @@ mod tests {
 
     #[test]
     fn refuses_bad_gates_naming_the_cell() {
-        let negative = edited("set = \"A & B\"", "set = \"A & !B\"").unwrap_err();
+        let negative = edited("set = \"A & B\"\ninverted = false", "set = \"A & !B\"\ninverted = false").unwrap_err();
         assert!(negative.contains("cell 'TH22_X1'") && negative.contains("not a positive function"), "{}", negative);
-        let unknown = edited("set = \"A & B\"", "set = \"A & C\"").unwrap_err();
+        let unknown = edited("set = \"A & B\"\ninverted = false", "set = \"A & C\"\ninverted = false").unwrap_err();
         assert!(unknown.contains("cell 'TH22_X1'") && unknown.contains("'C', which is not an input"), "{}", unknown);
         let single = edited("set = \"A\"\ninverted = true\nhysteresis = false", "set = \"A\"\ninverted = true\nhysteresis = true")
             .unwrap_err();
         assert!(single.contains("cell 'INV_X1'") && single.contains("hysteresis needs at least two inputs"), "{}", single);
         let reset = edited("hysteresis = false", "hysteresis = false\nreset = \"RESET_B\"").unwrap_err();
         assert!(reset.contains("cell 'INV_X1'") && reset.contains("a reset needs hysteresis"), "{}", reset);
-        let taken = edited("inputs = [\"A\", \"B\"]\noutput = \"Y\"\nset = \"A & B\"", "inputs = [\"A\", \"Z\"]\noutput = \"Y\"\nset = \"A & Z\"")
+        let taken = edited(
+            "inputs = [\"A\", \"B\"]\noutput = \"Y\"\nset = \"A & B\"\ninverted = false",
+            "inputs = [\"A\", \"Z\"]\noutput = \"Y\"\nset = \"A & Z\"\ninverted = false",
+        )
             .unwrap_err();
         assert!(taken.contains("cell 'TH22_X1'") && taken.contains("'Z' is taken"), "{}", taken);
     }

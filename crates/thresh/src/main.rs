@@ -12,7 +12,10 @@ commands:
                             placement model CELL.place.smt2 and CELL.place.pbtxt
   draw                      write build/gds/CELL.gds and build/lef/CELL.lef
   site                      write the site LEF and OpenROAD tracks
-  widths [--allowed N]      compare the widths that z3 and CP-SAT proved
+  widths [--allowed N] [--pending FILE]
+                            compare the widths that z3 and CP-SAT proved; a cell
+                            that z3 left undecided needs a row plan:model:z3:CELL
+                            in FILE (signoff/pending)
   netlist                   print the transistor networks as SPICE
   function                  print each logic cell's function as JSON
 
@@ -26,6 +29,7 @@ struct Args {
     template: PathBuf,
     library: PathBuf,
     out: PathBuf,
+    pending: PathBuf,
     fixes: Vec<(String, i64)>,
     drops: Vec<String>,
     allowed: usize,
@@ -40,6 +44,7 @@ fn parse_args() -> Result<Args, String> {
         template: "template.toml".into(),
         library: "cells/library.toml".into(),
         out: "build".into(),
+        pending: "signoff/pending".into(),
         fixes: Vec::new(),
         drops: Vec::new(),
         allowed: 2,
@@ -51,6 +56,7 @@ fn parse_args() -> Result<Args, String> {
             "--template" => args.template = value("--template")?.into(),
             "--library" => args.library = value("--library")?.into(),
             "--out" => args.out = value("--out")?.into(),
+            "--pending" => args.pending = value("--pending")?.into(),
             "--allowed" => args.allowed = value("--allowed")?.parse().map_err(|_| "--allowed needs a count")?,
             "--fix" => {
                 let text = value("--fix")?;
@@ -145,11 +151,32 @@ fn run(args: Args) -> Result<(), String> {
         }
         "widths" => {
             let dir = args.out.join("solve");
+            let open = open_rows(&args.pending, "plan:model:z3:")?;
             let mut disagree = Vec::new();
+            let mut undecided = Vec::new();
             println!("{:<12} {:>5} {:>4} {:<28} {:>5} {:<28}", "cell", "bound", "z3", "proven by", "cpsat", "proven by");
             for desc in cells_of(&library, &args, &[Kind::Logic])? {
-                let z3 = Proof::load(&dir.join(format!("{}.z3.json", desc.name)))?;
                 let cpsat = Proof::load(&dir.join(format!("{}.cpsat.json", desc.name)))?;
+                let z3_path = dir.join(format!("{}.z3.json", desc.name));
+                let listed = open.contains(&desc.name);
+                if let Some(width) = Proof::undecided(&z3_path)? {
+                    if !listed {
+                        return Err(format!(
+                            "{}: z3 is undecided at {} sites and {} has no row plan:model:z3:{}",
+                            desc.name,
+                            width,
+                            args.pending.display(),
+                            desc.name
+                        ));
+                    }
+                    println!("{:<12} {:>5} {:>4} {:<28} {:>5} {:<28}", desc.name, cpsat.bound, "-", format!("undecided at {} sites (open)", width), cpsat.width, cpsat.proof);
+                    undecided.push(desc.name.clone());
+                    continue;
+                }
+                let z3 = Proof::load(&z3_path)?;
+                if listed {
+                    return Err(format!("{}: z3 decided the width, so the row plan:model:z3:{} must go", desc.name, desc.name));
+                }
                 if z3.bound != cpsat.bound {
                     return Err(format!("{}: placement bounds differ, z3 {} and cpsat {} sites", desc.name, z3.bound, cpsat.bound));
                 }
@@ -160,6 +187,9 @@ fn run(args: Args) -> Result<(), String> {
             }
             for line in &disagree {
                 println!("disagree: {}", line);
+            }
+            if !undecided.is_empty() {
+                println!("undecided by z3, open in {}: {}", args.pending.display(), undecided.join(", "));
             }
             if disagree.len() > args.allowed {
                 return Err(format!("{} cells disagree, at most {} may", disagree.len(), args.allowed));
@@ -174,17 +204,28 @@ fn run(args: Args) -> Result<(), String> {
             let mut cells = Vec::new();
             for desc in cells_of(&library, &args, &[Kind::Logic])? {
                 let set = Expr::parse(desc.set.as_deref().unwrap_or(""), &desc.inputs)?;
-                let set_true: Vec<u32> = (0..1u32 << desc.inputs.len())
-                    .filter(|bits| set.eval(&|name: &str| bits >> desc.inputs.iter().position(|i| i == name).unwrap() & 1 == 1))
-                    .collect();
+                let pins: Vec<String> = desc.inputs.iter().chain(desc.reset.iter()).cloned().collect();
+                let level = |bits: u32, name: &str| bits >> pins.iter().position(|p| p == name).unwrap() & 1 == 1;
+                let released = |bits: u32| desc.reset.as_deref().map_or(true, |r| level(bits, r));
+                let vectors = 0..1u32 << pins.len();
+                let set_true: Vec<u32> = vectors.clone().filter(|&bits| set.eval(&|name: &str| level(bits, name)) && released(bits)).collect();
+                // NULL on every input, or the active-low reset asserted
+                let reset_true: Vec<u32> = if desc.hysteresis {
+                    vectors.filter(|&bits| !released(bits) || desc.inputs.iter().all(|i| !level(bits, i))).collect()
+                } else {
+                    vectors.filter(|bits| !set_true.contains(bits)).collect()
+                };
                 cells.push(serde_json::json!({
                     "name": desc.name,
-                    "inputs": desc.inputs,
+                    "inputs": pins,
                     "output": desc.output,
                     "inverted": desc.inverted,
                     "hysteresis": desc.hysteresis,
                     "set": set.liberty(),
                     "set_true": set_true,
+                    "reset_true": reset_true,
+                    "load": desc.load,
+                    "load_note": desc.load_note,
                 }));
             }
             println!("{}", serde_json::to_string_pretty(&serde_json::json!({ "cells": cells })).map_err(|e| e.to_string())?);
@@ -201,7 +242,31 @@ struct Proof {
     proof: String,
 }
 
+/// Cells named by the open rows of the pending list that start with `prefix`.
+fn open_rows(path: &Path, prefix: &str) -> Result<Vec<String>, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
+    Ok(text
+        .lines()
+        .filter_map(|line| line.split_whitespace().next())
+        .filter_map(|key| key.strip_prefix(prefix))
+        .map(str::to_string)
+        .collect())
+}
+
 impl Proof {
+    /// The width at which a solver stopped at its limit, if its report says so.
+    fn undecided(path: &Path) -> Result<Option<i64>, String> {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
+        let json: serde_json::Value = serde_json::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e))?;
+        if json.get("status").and_then(|s| s.as_str()) != Some("undecided") {
+            return Ok(None);
+        }
+        json.get("undecided_at")
+            .and_then(|w| w.as_i64())
+            .map(Some)
+            .ok_or_else(|| format!("{}: an undecided report names no width", path.display()))
+    }
+
     fn load(path: &Path) -> Result<Proof, String> {
         let solution = Solution::load_width(path)?;
         let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
