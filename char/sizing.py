@@ -13,6 +13,8 @@ from char.measure import MeasureError, crossing
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "ss"
 BALANCE = 1.10              # slower of DATA and NULL over the faster
+TRIP_SHARE = 0.7            # a firing input must flip Z by this share of its swing against the keeper
+DC_STEP = 0.001             # of VDD
 NMOS_NM = [740, 770]        # from INV_X1's widths to the windows
 PMOS_NM = [1120, 1190, 1260, 1330, 1400]
 MOVE_NS = 0.1
@@ -134,6 +136,83 @@ def pick(rows):
     return best
 
 
+# KEEPER MARGIN
+def keeper_netlist(text, cell):
+    """The gate's subcircuit with its hold devices gated by a node KEEP instead of the fed-back output."""
+    feedback = "FB" if cell.inverted else cell.output
+    lines, inside = [], False
+    for line in text.splitlines():
+        if line.startswith(".SUBCKT"):
+            inside = line.split()[1] == cell.name
+            if inside:
+                line += " KEEP"
+        elif inside and line.startswith("X"):
+            fields = line.split()
+            if fields[2] == feedback and cell.output not in (fields[1], fields[3]):
+                fields[2] = "KEEP"
+                line = " ".join(fields)
+        lines.append(line)
+    if not any("KEEP" in line for line in lines if not line.startswith(".SUBCKT")):
+        raise SizingError(f"{cell.name}: no hold device gated by {feedback}")
+    return "\n".join(lines) + "\n"
+
+
+def keeper_deck(cell, corner, text, pin, data):
+    """Z against one firing input swept in DC, the keeper held at the level of the state being left."""
+    vdd = corner.vdd
+    ports = list(cell.inputs) + [cell.output]
+    nets = {name: name.lower() for name in cell.inputs}
+    nets[cell.output] = "y"
+    others = [f"v{name.lower()} {name.lower()} 0 {vdd if data else 0:g}" for name in cell.inputs if name != pin]
+    return "\n".join([
+        f"* keeper margin of {cell.name}, input {pin}, {'DATA' if data else 'NULL'}", spice.header(corner),
+        keeper_netlist(text, cell), "vvdd vdd 0 {vdd}", f"vkeep keep 0 {0 if data else vdd:g}",
+        f"x0 {' '.join(nets[p] for p in ports)} vdd 0 keep {cell.name}", *others, f"vin {pin.lower()} 0 0",
+        ".control", "set wr_singlescale", "set wr_vecnames", f"dc vin 0 {vdd:g} {DC_STEP * vdd:g}",
+        "wrdata dc.txt v(x0.z)", "quit", ".endc", ".end", ""])
+
+
+def trip(levels, stage, vdd):
+    """Input level at which Z first crosses VDD/2."""
+    for k in range(1, len(levels)):
+        before, after = stage[k - 1] - vdd / 2, stage[k] - vdd / 2
+        if before == 0:
+            return levels[k - 1]
+        if before * after < 0:
+            return levels[k - 1] + (levels[k] - levels[k - 1]) * before / (before - after)
+    raise SizingError("Z never crosses VDD/2 over the sweep")
+
+
+def keeper_ok(level, vdd, data):
+    """A rising DATA input must trip Z below TRIP_SHARE of VDD, a falling NULL input above the rest."""
+    return level <= TRIP_SHARE * vdd if data else level >= (1 - TRIP_SHARE) * vdd
+
+
+def keeper(names, folder):
+    cells = function.load(names)
+    ok = True
+    for corner in spice.load_corners():
+        for cell in cells.values():
+            if not cell.hysteresis:
+                raise SizingError(f"{cell.name} is not a state-holding gate")
+            text = netlists(folder / cell.name, {})
+            for pin in cell.inputs:
+                for data in (True, False):
+                    here = folder / cell.name / corner.name / f"{pin}_{'data' if data else 'null'}"
+                    spice.run(keeper_deck(cell, corner, text, pin, data), here, "keeper")
+                    table = spice.read_table(here / "dc.txt")
+                    try:
+                        level = trip(table["v-sweep"], table["v(x0.z)"], corner.vdd)
+                    except KeyError as error:
+                        raise SizingError(f"{here}: no column {error}")
+                    good = keeper_ok(level, corner.vdd, data)
+                    ok &= good
+                    print(f"  {'pass' if good else 'FAIL'} {cell.name} at {corner.name}, {pin} "
+                          f"{'rising (DATA)' if data else 'falling (NULL)'} against the keeper: Z trips at "
+                          f"{level / corner.vdd:.3f} VDD (bound {TRIP_SHARE if data else 1 - TRIP_SHARE:g})")
+    return ok
+
+
 def extracted_balance(library, cell):
     """Slowest DATA and NULL delays over the inputs at the stated load, from the Liberty of the extracted cell."""
     data_edge, null_edge = ("fall", "rise") if cell.inverted else ("rise", "fall")
@@ -169,7 +248,8 @@ def main(argv=None):
     try:
         if args.check:
             ok = check(args.cell, args.lib)
-            print("sizing: " + ("every cell balanced" if ok else "UNBALANCED"))
+            ok &= keeper(args.cell, ROOT / args.out / "keeper")
+            print("sizing: " + ("every cell balanced, every input wins" if ok else "FAILED"))
             return 0 if ok else 1
         if len(args.cell) != 1:
             raise SizingError("the sweep takes one cell")

@@ -5,13 +5,15 @@ We track the failures found in the plan and what covers each of them in the proj
 "Design review of the architecture", section Findings, and the plan (ember-thresh architecture) was changed for
 each of them. R13 was found by the first kit-deck run of INV_X1. C1 to C3 come from a second design review of
 the plan. Their fixes are planned but not built, none of them has been simulated, and their severities are our
-own. S1 to S5 come from the same document, section "Review of the plan changes after the first cells". A
+own. S1 to S5 come from the same document, section "Review of the plan changes after the first cells". T1 to
+T8 come from our own review of the plan changes for the state-holding models (role widths, sizing, statetable,
+arc measurement, stated loads and widths that z3 leaves undecided), by an engineer who had no part in them. A
 finding marked open has no test or run yet. Its cover names the later part of the plan that will provide
 one, and that part is listed in ``signoff/pending``.
 
 Signoff runs with ``signoff run signoff/ember_thresh.toml``, in CI through ``make test``. The drc, abutment,
-lvs, pex, lef, original and logic checks pass on INV_X1, TH22_X1, TAP and FILL1, and liberty and arcs on
-INV_X1; TH22_X1's Liberty comes with the statetable characterisation.
+lvs, pex, lef, original and logic checks pass on INV_X1, TH22_X1, TH22N_X1, TAP and FILL1, and liberty and arcs on
+INV_X1, TH22_X1 and TH22N_X1.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +61,8 @@ INV_X1; TH22_X1's Liberty comes with the statetable characterisation.
        widely, and the speedup would have measured gate sizing.
      - An inverter output stage on every gate. Both completion gates are sized at the Ko load with the same
        drive.
-     - Open. The sizing study of the completion gates and the ``fifo_cycle`` bench at tt and ss will cover it.
+     - TH22N_X1 is sized at the Ko load (``doc/sizing.md``). Open for TH33NR_X1 and for the ``fifo_cycle``
+       bench at tt and ss.
    * - R6
      - medium
      - ``tapcell -distance 36`` puts a tap every 72 um in the inner rows and none in the first 36 um of odd
@@ -78,7 +81,7 @@ INV_X1; TH22_X1's Liberty comes with the statetable characterisation.
        fall.
      - The characteriser takes each arc's output edge from the cell function (``char/function.py``), and
        ``tests/test_char.py`` shows that an inverted C-element's DATA arc is a falling output. Signoff liberty
-       and arcs on TH22N_X1 and TH33NR_X1 will cover the built cells and are open until then.
+       and arcs pass on TH22N_X1, whose DATA arc is measured as a fall. TH33NR_X1 is not built yet.
    * - R9
      - medium
      - Without the reset pull-up the output never crossed its threshold, and signoff voided the run. One row
@@ -181,3 +184,64 @@ INV_X1; TH22_X1's Liberty comes with the statetable characterisation.
        subset; NAND2_X1 minimised without the bound reaches the same 4 sites with both solvers), the Rust
        test ``placement_drops_only_the_routing_groups``, and ``thresh widths``, which fails on a width below
        its bound.
+   * - T1
+     - high
+     - Role widths put a 0.31 um hold device beside TH22_X1's 0.74 um set stack in one diffusion. Each device
+       draws its own active, and Gat.d was a constraint only between split diffusions, so the narrow gate ran
+       0.04 um from the wide active. A CP-SAT run of TH22_X1 with 0.32 um hold devices gave 11 sites, and the
+       kit deck flagged Gat.d on it.
+     - Role widths were dropped. Every device of a row takes the row's width, and the sizing study sweeps the
+       two row widths.
+     - Open for widened stacks beside narrow devices, row ``plan:model:width_steps``.
+   * - T2
+     - high
+     - A rule that picks the least output stage reaching 10 % gives TH33NR_X1 a 0.31/0.55 um output (DATA
+       741 ps, NULL 758 ps at the Ko load, ss), far too weak for its reset row (0.108 V from VDD 200 ps after
+       RESET_B). The plan gives both completion gates the same drive.
+     - No device of an X1 gate is narrower than INV_X1's. TH33NR_X1's drive must match TH22N_X1 and meet the
+       reset row.
+     - TH22N_X1 is sized under the X1 floor (``doc/sizing.md``). Open for TH33NR_X1, row
+       ``plan:cells:TH33NR_X1``.
+   * - T3
+     - high
+     - A nodeset on the output cannot pick the stored side of TH22N_X1, whose output lies outside the loop of Z
+       and FB. At A = 1, B = 0 the operating point settled at the metastable point either way.
+     - The leakage decks set the output and both loop nodes to the stored levels, and fail if the output ends
+       elsewhere.
+     - ``tests/test_char.py`` (the nodeset names the loop, a netlist without Z fails, a held state at the wrong
+       rail fails). TH22N_X1's six leakage states in the build and signoff arcs.
+   * - T4
+     - medium
+     - "An input always wins against the hold path" could not fail: the firing input turns the hold path off,
+       and with hold devices four times the stacks every arc still ends at its rail.
+     - With the keeper gated by a held node at the old level, a DC sweep of each firing input must flip Z below
+       0.7 VDD (DATA) or above 0.3 VDD (NULL), at tt and ss.
+     - ``make sizing-check`` in CI, ``tests/test_sizing.py`` at and past both bounds.
+   * - T5
+     - medium
+     - Judged on a schematic, the 10 % balance of TH22_X1 was 1.146 with the kit's default diffusion against
+       1.09 on the extracted cell.
+     - Candidates are ranked on the schematic and the balance is judged on the extracted cell's Liberty at ss.
+       Ties go to the first pair listed.
+     - ``make sizing-check`` in CI, ``tests/test_sizing.py``.
+   * - T6
+     - medium
+     - Letting a z3 limit pass reverses S2, and an undecided cell counted nowhere.
+     - A z3 limit writes an undecided report. ``thresh widths`` then needs the cell's row
+       ``plan:model:z3:CELL`` in ``signoff/pending`` and fails on a row whose cell z3 has decided. An undecided
+       cell never counts as agreeing, and CP-SAT's limit still ends the build.
+     - ``tests/test_widths.py`` (row present, row missing, stale row, garbled report, undecided CP-SAT),
+       ``tests/test_solve.py``. Row ``plan:model:z3:TH22N_X1``.
+   * - T7
+     - low
+     - An input edge that leaves the output still draws energy (TH22_X1, under 1 fJ at tt) that no table holds.
+     - Switching energy stays on the output pin for each related pin.
+     - Open, row ``plan:views:input_energy``.
+   * - T8
+     - low
+     - The walk from the preset vector to an arc's start state was not defined, and a walk through 0000 would
+       reset TH24COMP_X1 before its NULL arc.
+     - The preset sets with the most inputs high and resets with the fewest, and the inputs then move away
+       from it together, so no vector on the way crosses the stored level for a positive set function.
+     - ``tests/test_char.py`` walks every arc of TH22, TH22N, TH23, TH24COMP and TH22R through all vectors
+       between preset and start state.

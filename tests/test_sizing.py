@@ -1,6 +1,6 @@
 import pytest
 
-from char import liberty, sizing
+from char import function, liberty, sizing
 
 
 def row(data, null, total=10000):
@@ -35,3 +35,35 @@ def test_library_with_changes_only_the_named_cell():
     assert "nmos_width = 770" in th22 and "pmos_width = 1400" in th22
     inverter = text[text.index('name = "INV_X1"'):text.index('name = "TH22_X1"')]
     assert "nmos_width = 740" in inverter and "pmos_width = 1120" in inverter
+
+
+# KEEPER MARGIN
+@pytest.mark.parametrize("level, data, ok", [(0.84, True, True), (0.8401, True, False),
+                                             (0.3601, False, True), (0.3599, False, False)])
+def test_keeper_bound_just_past_the_limit(level, data, ok):
+    assert sizing.keeper_ok(level, 1.2, data) is ok
+
+
+@pytest.mark.parametrize("stage, level", [([1.2, 1.0, 0.2, 0.0], 0.5), ([0.0, 0.2, 1.0, 1.2], 0.5)])
+def test_trip_of_a_falling_or_rising_stage(stage, level):
+    assert sizing.trip([0.0, 0.4, 0.6, 1.2], stage, 1.2) == pytest.approx(level)
+
+
+def test_trip_without_a_crossing_fails():
+    with pytest.raises(sizing.SizingError, match="never crosses"):
+        sizing.trip([0.0, 0.6, 1.2], [1.2, 1.1, 0.9], 1.2)
+
+
+def test_keeper_netlist_regates_only_the_hold_devices():
+    cells = function.load(["TH22N_X1"])
+    text = sizing.netlists(sizing.ROOT / "build/sizing/test", {})
+    regated = sizing.keeper_netlist(text, cells["TH22N_X1"])
+    assert regated.count(" KEEP ") == 2
+    assert "MN6 Y FB VSS" in regated
+
+
+def test_keeper_netlist_without_hold_devices_fails():
+    cells = function.load(["TH22_X1"])
+    with pytest.raises(sizing.SizingError, match="no hold device"):
+        sizing.keeper_netlist(".SUBCKT TH22_X1 A B Y VDD VSS\nXMN0 Z A VSS VSS sg13_lv_nmos w=1u l=1u\n.ENDS\n",
+                              cells["TH22_X1"])

@@ -22,29 +22,69 @@ step compares the datasheets.
 ## Measurements
 
 The grid is 5 input slews by 5 loads taken from the kit's 7 x 7 index values. The input is a straight ramp from
-an ideal source, whose 20 to 80 % time is the index slew, and the load is a capacitor. One transient per grid
-point raises the input and, one window later, lowers it. The window is the ramp plus 1 ns plus 40 ns per pF of
-load, and each window must end with the output within 1 % of a rail, so a slow cell fails the run instead of
-giving a short delay. The largest time step follows the slower of the ramp and the output edge (4 ns per pF),
-one fiftieth of it, between 0.2 and 20 ps. One ngspice run covers the five loads of one slew.
+an ideal source, whose 20 to 80 % time is the index slew, and the load is a capacitor. Every arc and grid point
+is its own transient. The inputs start at a preset vector that forces the output level the arc starts from, move
+together to the arc's start state at 0.05 ns (a 20 ps ramp), and the measured input ramps at 0.3 ns. The window
+after that edge is the ramp plus 1 ns plus 40 ns per pF of load. The output must sit within 1 % of its starting
+rail at the edge and within 1 % of the other rail at the end of the window, so a slow cell or a lost state fails
+the run instead of giving a short delay. The largest time step is one fiftieth of the slower of the ramp and the
+output edge (4 ns per pF), between 0.2 and 2 ps. One ngspice run covers the five loads of one slew.
+
+The preset vector sets a state-holding gate with the most inputs high and resets it with the fewest. Every input
+that moves to the start state then moves away from the preset, so for a positive set function no vector on the
+way sets or resets the gate against the stored level. `tests/test_char.py` walks every arc of TH22, TH22N,
+TH23, TH24COMP and TH22R through all vectors between preset and start state. A combinational cell starts at its
+start state.
 
 | Figure | Definition |
 | --- | --- |
 | delay | input 50 % to output 50 % |
 | transition | output 20 to 80 %, with `slew_derate_from_library` 1 |
-| pin capacitance | charge from the input source over the whole window, over VDD; `capacitance` is the mean over the grid, the ranges its extremes |
+| pin capacitance | charge from the input source over the window, over VDD; `capacitance` is the mean over the grid of both edges, the ranges their extremes |
 | internal energy | energy from VDD over the window, less the leakage of the final state and, for an output rise, the load's C V² |
-| leakage | power from every source at the operating point of each input state, the input's gate current included |
+| leakage | power from every source at the operating point of each stable state, the input's gate current included |
 
 The energy definition is the one that signoff's arcs check uses. At small loads and fast inputs the energy of an
-output fall is slightly negative (down to -0.55 fJ at tt), because the rising input pushes charge into VDD
-through the PMOS gate capacitance. The same charge is drawn again on the input fall, so the sum of rise and fall
-is the energy of a cycle beyond C V².
+output fall is slightly negative, because the rising input pushes charge into VDD through the PMOS gate
+capacitance. The same charge is drawn again on the input fall, so the sum of rise and fall is the energy of a
+cycle beyond C V². Input edges that leave the output still are not measured, so an input pin has no
+internal_power of its own (`plan:views:input_energy`).
 
 The output edge of an arc is found from the cell function, not assumed from the pin (design review R8). For each
-input and edge the characteriser lists the side states that let the input move the output. Where there is
-more than one, each is simulated at two grid points (the fastest and the slowest corner of the grid), and the
-whole grid is then measured in the slowest. INV_X1 has one side state.
+input and edge the characteriser lists the side states, with the stored level, that let the input move the
+output: a DATA arc starts from NULL with the other inputs at a level that lets the input fire, a NULL arc from
+DATA. Where there is more than one side state, each is simulated at two grid points (the fastest and the slowest
+corner of the grid), their delays are summed, and the whole grid is then measured in the slowest. TH23_X1's
+A-rise arc, for example, has the side states B1 C0 and B0 C1. INV_X1, TH22_X1 and TH22N_X1 have one side state
+for each arc.
+
+## State-holding gates
+
+A state-holding gate gets a statetable over every input vector. Set vectors give IQ the output's set level,
+reset vectors its reset level (every input low, or RESET_B low), and every other vector holds (`N`). IQ is the
+output pin's own level, so TH22N_X1's set rows give `L`; the output pin has `function : "IQ"` and
+`internal_node : "IQ"`. `thresh function` gives the set and reset vectors from the cell description, and the
+writer refuses a vector that both sets and resets. The timing groups have no `when`, because each arc is
+measured in its slowest side state.
+
+There is one `leakage_power` for each stable state, that is each input vector with each output level the
+statetable lets it hold (six for a two-input C-element), with the output pin in its `when` as the kit's latches
+have it. An operating point of a held state must be steered to the stored side of the loop. A nodeset on the
+output alone is not enough for an inverted gate, whose output lies outside the loop of Z and FB, so the
+characteriser sets the output and both loop nodes (`xdut.z`, and `xdut.fb` where the gate is inverted) to the
+stored levels, and fails the run if the output settles anywhere else.
+
+## Stated loads
+
+Each logic cell states a load in `cells/library.toml`, as `N CELL.PIN` terms and a wire in fF joined by `+`. The
+specify delays (tt) and the datasheet's first table are taken at that load, with each input driven at the FO4
+slew of INV_X1 of the same edge. An inverter at four of its own inputs is therefore at its FO4 point.
+
+| Cell | Stated load |
+| --- | --- |
+| INV_X1 | 4 INV_X1.A |
+| TH22_X1 | 4 INV_X1.A |
+| TH22N_X1 | 8 TH22_X1.B + 10 fF, the Ko load until TH22R_X1 exists |
 
 ## Run time
 

@@ -33,6 +33,12 @@ objective at the least width and its solution is drawn. z3 decides satisfiabilit
 bound's too (from one site up), which is all the width comparison needs; each z3 solve runs in a fresh context,
 because terms left from an earlier solve changed its search enough to miss the rlimit.
 
+A CP-SAT limit ends the build, because its solution is drawn. A z3 limit writes an undecided report instead
+(`--undecided-report`, design review T6), and `thresh widths` then requires the row `plan:model:z3:CELL` in
+`signoff/pending`, prints the cell as open, and never counts it as agreeing. A row for a cell that z3 has
+decided fails the same check, so the row goes once z3 proves the width. In the build of this issue z3 stops
+on TH22N_X1 while proving 10 sites infeasible, where CP-SAT proves 11 sites from a bound of 10.
+
 ## Size
 
 Symmetry breaking keeps interchangeable lines (same gate, same diffusion nets) in their given order and puts
