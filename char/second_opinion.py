@@ -52,6 +52,8 @@ PRESET_NS = 5.0
 HOLD_RAMP_NS = 0.02
 HOLD_STEP_NS = 0.5
 HOLD_SHARE = 0.10
+HOLD_SETTLE_NS = 10.0       # Z is judged after the feedthrough of the input edge has died down
+HOLD_STAGE_SHARE = 0.01     # a TH22_X1 without its keeper drifts Z by 6 to 10 % of VDD in 1 us at ss
 HOLD_CASES = [(0, {"A": 1, "B": 0}), (0, {"A": 0, "B": 1}), (1, {"A": 1, "B": 0}), (1, {"A": 0, "B": 1})]
 
 # TH22_X1 ENERGY
@@ -176,7 +178,7 @@ def hold_deck(corner, netlists):
                          {"A": "a", "B": "b"}, C_ELEMENT_CAPACITORS_PF[0])
     lines += [f"v{name.lower()} {name.lower()} 0 {pwl(first, steps[name], HOLD_RAMP_NS)}" for name in C_INPUTS]
     lines.append(".option method=gear")
-    return "\n".join(lines + control(HOLD_STEP_NS, stop, "hold.txt", ["v(a)", "v(b)", "v(out)"]))
+    return "\n".join(lines + control(HOLD_STEP_NS, stop, "hold.txt", ["v(a)", "v(b)", "v(out)", "v(xdut.z)"]))
 
 
 # DELAY
@@ -267,19 +269,27 @@ def hold_deviations(path, column, windows, vdd):
 
 
 def hold_opinion(corner, netlists, folder):
+    """Y and the inner node Z must both stay at their levels. Y alone hides a missing keeper, because Z
+    drifts slowly and the output inverter squares it up; Z alone would be judged on the edge's feedthrough."""
     spice.run(hold_deck(corner, netlists), folder, "hold", RUN_TIMEOUT_S)
     _, windows, _ = hold_windows()
-    windows = [(start * 1e-9, end * 1e-9, level) for start, end, level in windows]
-    deviations = hold_deviations(Path(folder) / "hold.txt", "v(out)", windows, corner.vdd)
+    seconds = [(start * 1e-9, end * 1e-9, level) for start, end, level in windows]
+    stage = [(start + HOLD_SETTLE_NS * 1e-9, end, 1 - level) for start, end, level in seconds]
+    path = Path(folder) / "hold.txt"
+    found = {"Y": hold_deviations(path, "v(out)", seconds, corner.vdd),
+             "Z": hold_deviations(path, "v(xdut.z)", stage, corner.vdd)}
     ok = True
-    for (held, vector), deviation in zip(HOLD_CASES, deviations):
-        passed = deviation <= HOLD_SHARE
-        inputs = ", ".join(f"{name} = {level}" for name, level in vector.items())
-        print(f"  {'pass' if passed else 'FAIL'} {corner.name} Y = {held} held for {HOLD_NS / 1000:g} us with "
-              f"{inputs}: worst deviation {deviation * corner.vdd * 1000:.3g} mV, {deviation:.3%} of VDD "
-              f"(bound {HOLD_SHARE:.0%})")
-        ok &= passed
-    print(f"  {corner.name}: worst deviation of the held output {max(deviations):.3%} of VDD")
+    for node, deviations in found.items():
+        for (held, vector), deviation in zip(HOLD_CASES, deviations):
+            bound = HOLD_STAGE_SHARE if node == "Z" else HOLD_SHARE
+            passed = deviation <= bound
+            inputs = ", ".join(f"{name} = {level}" for name, level in vector.items())
+            settle = f", from {HOLD_SETTLE_NS:g} ns on" if node == "Z" else ""
+            print(f"  {'pass' if passed else 'FAIL'} {corner.name} {node} held for {HOLD_NS / 1000:g} us{settle} from "
+                  f"Y = {held} with {inputs}: worst deviation {deviation * corner.vdd * 1000:.3g} mV, "
+                  f"{deviation:.3%} of VDD (bound {bound:.0%})")
+            ok &= passed
+        print(f"  {corner.name}: worst deviation of the held {node} {max(deviations):.3%} of VDD")
     return ok
 
 

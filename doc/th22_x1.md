@@ -99,9 +99,11 @@ vector Y must stay within 10 % of VDD of its rail for 1 us after the input moves
 | Y = 1 | A = 1, B = 0 | 9.5 mV, 0.88 % of VDD |
 | Y = 1 | A = 0, B = 1 | 15.6 mV, 1.44 % of VDD |
 
-The worst deviation is the feedthrough of the input edge. From 10 ns on, Y stays within 1 uV of its rail. Note that
-this check cannot tell a missing keeper. With the two keeper devices gated by Y taken out of the netlist, Z drifted
-by at most 0.16 V in 1 us at ss and Y still stayed within 1.2 % of its rail.
+The worst deviation is the feedthrough of the input edge. From 10 ns on, Y stays within 1 uV of its rail. Y alone
+cannot tell a missing keeper. With the two keeper devices gated by Y taken out of the netlist, Y still stayed
+within 1.2 % of its rail while Z drifted by 64 to 110 mV (6 to 10 % of VDD) in 1 us at ss. The check therefore
+also bounds the inner node Z from 10 ns after the input edge to 1 % of VDD. With the keeper, Z stays within
+0.013 mV there; without it, all four cases fail.
 
 Beyond the load's C V² the output rise draws only the charge of Y's own capacitance (output drains, keeper gates
 and wire), about 7 fF, because Z is discharged into VSS. This puts the ratio at 1.022 to 1.024, against 1.010 for
