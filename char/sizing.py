@@ -15,6 +15,8 @@ CORNER = "ss"
 BALANCE = 1.10              # slower of DATA and NULL over the faster
 TRIP_SHARE = 0.7            # a firing input must flip Z by this share of its swing against the keeper
 DC_STEP = 0.001             # of VDD
+RAMP_NS = 1000.0            # slow enough to be a second DC sweep
+OPINION = (0.95, 1.05)
 NMOS_NM = [740, 770]        # from INV_X1's widths to the windows
 PMOS_NM = [1120, 1190, 1260, 1330, 1400]
 MOVE_NS = 0.1
@@ -157,8 +159,9 @@ def keeper_netlist(text, cell):
     return "\n".join(lines) + "\n"
 
 
-def keeper_deck(cell, corner, text, pin, data):
-    """Z against one firing input swept in DC, the keeper held at the level of the state being left."""
+def keeper_deck(cell, corner, text, pin, data, ramp_ns=None):
+    """Z against one firing input swept in DC, the keeper held at the level of the state being left; with
+    a ramp time, the same sweep as a slow transient."""
     vdd = corner.vdd
     ports = list(cell.inputs) + [cell.output]
     nets = {name: name.lower() for name in cell.inputs}
@@ -167,9 +170,11 @@ def keeper_deck(cell, corner, text, pin, data):
     return "\n".join([
         f"* keeper margin of {cell.name}, input {pin}, {'DATA' if data else 'NULL'}", spice.header(corner),
         keeper_netlist(text, cell), "vvdd vdd 0 {vdd}", f"vkeep keep 0 {0 if data else vdd:g}",
-        f"x0 {' '.join(nets[p] for p in ports)} vdd 0 keep {cell.name}", *others, f"vin {pin.lower()} 0 0",
-        ".control", "set wr_singlescale", "set wr_vecnames", f"dc vin 0 {vdd:g} {DC_STEP * vdd:g}",
-        "wrdata dc.txt v(x0.z)", "quit", ".endc", ".end", ""])
+        f"x0 {' '.join(nets[p] for p in ports)} vdd 0 keep {cell.name}", *others,
+        f"vin {pin.lower()} 0 " + (f"pwl(0 0 {ramp_ns:g}n {vdd:g})" if ramp_ns else "0"),
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"tran {ramp_ns / 2000:g}n {ramp_ns:g}n" if ramp_ns else f"dc vin 0 {vdd:g} {DC_STEP * vdd:g}",
+        f"wrdata dc.txt v({pin.lower()}) v(x0.z)", "quit", ".endc", ".end", ""])
 
 
 def trip(levels, stage, vdd):
@@ -186,6 +191,27 @@ def trip(levels, stage, vdd):
 def keeper_ok(level, vdd, data):
     """A rising DATA input must trip Z below TRIP_SHARE of VDD, a falling NULL input above the rest."""
     return level <= TRIP_SHARE * vdd if data else level >= (1 - TRIP_SHARE) * vdd
+
+
+def keeper_opinion(cell, corner, folder):
+    """The DC trip of one DATA input against a 1 us ramp of the same circuit, which must agree within 5 %."""
+    text = netlists(folder, {})
+    pin = cell.inputs[0]
+    levels = {}
+    for name, ramp in (("dc", None), ("ramp", RAMP_NS)):
+        here = folder / f"opinion_{name}"
+        spice.run(keeper_deck(cell, corner, text, pin, True, ramp), here, "keeper")
+        table = spice.read_table(here / "dc.txt")
+        try:
+            levels[name] = trip(table[f"v({pin.lower()})"], table["v(x0.z)"], corner.vdd)
+        except KeyError as error:
+            raise SizingError(f"{here}: no column {error}")
+    ratio = levels["dc"] / levels["ramp"]
+    good = OPINION[0] <= ratio <= OPINION[1]
+    print(f"  {'pass' if good else 'FAIL'} {cell.name} at {corner.name}, {pin} rising: DC trip "
+          f"{levels['dc'] / corner.vdd:.3f} VDD against {levels['ramp'] / corner.vdd:.3f} VDD from a "
+          f"{RAMP_NS / 1000:g} us ramp, ratio {ratio:.3f} (bounds {OPINION[0]:g} to {OPINION[1]:g})")
+    return good
 
 
 def keeper(names, folder):
@@ -249,6 +275,9 @@ def main(argv=None):
         if args.check:
             ok = check(args.cell, args.lib)
             ok &= keeper(args.cell, ROOT / args.out / "keeper")
+            first = function.load(args.cell[:1])[args.cell[0]]
+            corner = {c.name: c for c in spice.load_corners()}["tt"]
+            ok &= keeper_opinion(first, corner, ROOT / args.out / "keeper" / first.name / "tt")
             print("sizing: " + ("every cell balanced, every input wins" if ok else "FAILED"))
             return 0 if ok else 1
         if len(args.cell) != 1:

@@ -66,4 +66,5 @@ turns its own hold path off once it completes, and every arc ends at its rail by
 therefore also bounds how hard the input fights the hold path on the way (design review T4). With the hold
 devices gated by a node held at the level of the state being left, a DC sweep of each firing input must flip Z
 below 0.7 VDD for a rising input and above 0.3 VDD for a falling one, at tt and ss. Both gates trip between
-0.498 and 0.511 VDD on every input at both corners.
+0.498 and 0.511 VDD on every input at both corners. As a second opinion the same circuit is run as a 1 us
+transient ramp of TH22_X1's A at tt, whose trip (0.510 VDD) must lie within 5 % of the DC sweep's (0.508 VDD).
