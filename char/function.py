@@ -143,9 +143,10 @@ def parse(text):
     return cells
 
 
-def load(names=()):
+def load(names=(), library=None):
     thresh = os.environ.get("THRESH", str(ROOT / "target" / "release" / "thresh"))
-    result = subprocess.run([thresh, "function", *names], cwd=ROOT, capture_output=True, text=True)
+    options = ["--library", str(library)] if library else []
+    result = subprocess.run([thresh, "function", *options, *names], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise FunctionError(result.stderr.strip() or f"{thresh} function failed")
     return parse(result.stdout)

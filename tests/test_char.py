@@ -434,3 +434,16 @@ def test_held_state_at_the_wrong_level_fails(tmp_path):
     (tmp_path / "s0.txt").write_text(" i(vvdd) v(y) i(va) i(vb)\n -1e-10 1.19 0 0\n")
     with pytest.raises(characterise.CharError, match="not within 1% of VSS"):
         characterise.measure_leakage(tmp_path, CELLS["TH22"], TT, [({"A": 1, "B": 0}, 0)])
+
+
+# STATETABLES OF THE PLAN'S OTHER GATES
+def test_statetables_of_the_scaling_networks():
+    cells = function.load(library=function.ROOT / "tests/cases/scaling/library.toml")
+    holding = {name: cell for name, cell in cells.items() if cell.hysteresis}
+    assert {"TH22R", "TH24COMP", "TH23", "TH33", "TH33NR"} <= set(holding)
+    for cell in holding.values():
+        text = "\n".join(liberty.statetable(cell))
+        assert text.count(" : - : ") == 2 ** len(cell.inputs)
+    rows = dict((" ".join(levels), level) for levels, level in holding["TH33NR"].statetable())
+    assert holding["TH33NR"].inputs == ("A", "B", "C", "RESET_B")
+    assert (rows["H H H H"], rows["H H H L"], rows["L L L H"], rows["H L L H"]) == ("L", "H", "H", "N")
