@@ -17,6 +17,7 @@ TRIP_SHARE = 0.7            # a firing input must flip Z by this share of its sw
 DC_STEP = 0.001             # of VDD
 RAMP_NS = 1000.0            # slow enough to be a second DC sweep
 OPINION = (0.95, 1.05)
+OPINION_CORNER = "tt"
 NMOS_NM = [740, 770]        # from INV_X1's widths to the windows
 PMOS_NM = [1120, 1190, 1260, 1330, 1400]
 MOVE_NS = 0.1
@@ -263,6 +264,51 @@ def check(names, lib):
     return ok
 
 
+def device_counts(text, name):
+    count = {"N": 0, "P": 0}
+    inside = False
+    for line in text.splitlines():
+        if line.startswith(".SUBCKT"):
+            inside = line.split()[1] == name
+        elif inside and line.startswith("X"):
+            count["N" if "nmos" in line else "P"] += 1
+    return count
+
+
+def study(name, lib, workers, out):
+    """Prints the sweep of one gate's row widths and the pair that the sizing rule picks."""
+    cells = function.load()
+    if name not in cells:
+        raise SizingError(f"no logic cell {name}")
+    cell = cells[name]
+    corner = {c.name: c for c in spice.load_corners()}[CORNER]
+    library = liberty.read(ROOT / lib / f"{corner.library_name}.lib")
+    reference = liberty.fo4(library, *liberty.REFERENCE)
+    slews = {"rise": reference["rise_slew"], "fall": reference["fall_slew"]}
+    grid = [(n, p) for n in NMOS_NM for p in PMOS_NM]
+    folder = out / name
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(measure, cell, cells, corner, slews, {name: size}, folder / f"n{size[0]}_p{size[1]}")
+                   for size in grid]
+        results = [future.result() for future in futures]
+    count = device_counts(netlists(folder, {}), name)
+    rows = [{"nmos_nm": n, "pmos_nm": p, "total_nm": count["N"] * n + count["P"] * p,
+             "data_ps": data, "null_ps": null} for (n, p), (data, null) in zip(grid, results)]
+    print(f"sizing: {name} at {corner.name}, load {cell.load}, input slews {slews['rise'] * 1000:.1f} ps "
+          f"rise and {slews['fall'] * 1000:.1f} ps fall (FO4 of INV_X1 in {lib})")
+    print("| N (nm) | P (nm) | Total width (um) | DATA (ps) | NULL (ps) | Slower / faster |")
+    print("| --- | --- | --- | --- | --- | --- |")
+    for row in rows:
+        print(f"| {row['nmos_nm']} | {row['pmos_nm']} | {row['total_nm'] / 1000:.2f} | {row['data_ps']:.1f} | "
+              f"{row['null_ps']:.1f} | {balanced(row['data_ps'], row['null_ps']):.3f} |")
+    best = pick(rows)
+    if best is None:
+        raise SizingError(f"{name}: no width pair balances DATA and NULL within {BALANCE:g}")
+    now = {c["name"]: c for c in tomllib.loads((ROOT / "cells/library.toml").read_text())["cell"]}[name]
+    print(f"sizing: least total width within {BALANCE:g}: N {best['nmos_nm']} nm, P {best['pmos_nm']} nm; "
+          f"library.toml has N {now['nmos_width']} nm, P {now['pmos_width']} nm")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="char.sizing")
     parser.add_argument("cell", nargs="+")
@@ -276,51 +322,13 @@ def main(argv=None):
             ok = check(args.cell, args.lib)
             ok &= keeper(args.cell, ROOT / args.out / "keeper")
             first = function.load(args.cell[:1])[args.cell[0]]
-            corner = {c.name: c for c in spice.load_corners()}["tt"]
-            ok &= keeper_opinion(first, corner, ROOT / args.out / "keeper" / first.name / "tt")
+            corner = {c.name: c for c in spice.load_corners()}[OPINION_CORNER]
+            ok &= keeper_opinion(first, corner, ROOT / args.out / "keeper" / first.name / corner.name)
             print("sizing: " + ("every cell balanced, every input wins" if ok else "FAILED"))
             return 0 if ok else 1
         if len(args.cell) != 1:
             raise SizingError("the sweep takes one cell")
-        args.cell = args.cell[0]
-        cells = function.load()
-        if args.cell not in cells:
-            raise SizingError(f"no logic cell {args.cell}")
-        cell = cells[args.cell]
-        corner = {c.name: c for c in spice.load_corners()}[CORNER]
-        library = liberty.read(ROOT / args.lib / f"{corner.library_name}.lib")
-        reference = liberty.fo4(library, *liberty.REFERENCE)
-        slews = {"rise": reference["rise_slew"], "fall": reference["fall_slew"]}
-        described = {c["name"]: c for c in tomllib.loads((ROOT / "cells/library.toml").read_text())["cell"]}
-        grid = [(n, p) for n in NMOS_NM for p in PMOS_NM]
-        folder = ROOT / args.out / cell.name
-        with ThreadPoolExecutor(max_workers=args.workers) as pool:
-            futures = [pool.submit(measure, cell, cells, corner, slews, {cell.name: size},
-                                   folder / f"n{size[0]}_p{size[1]}") for size in grid]
-            results = [future.result() for future in futures]
-        text = netlists(folder, {})
-        count = {"N": 0, "P": 0}
-        inside = False
-        for line in text.splitlines():
-            if line.startswith(".SUBCKT"):
-                inside = line.split()[1] == cell.name
-            elif inside and line.startswith("X"):
-                count["N" if "nmos" in line else "P"] += 1
-        rows = [{"nmos_nm": n, "pmos_nm": p, "total_nm": count["N"] * n + count["P"] * p,
-                 "data_ps": data, "null_ps": null} for (n, p), (data, null) in zip(grid, results)]
-        print(f"sizing: {cell.name} at {corner.name}, load {cell.load}, input slews {slews['rise'] * 1000:.1f} ps "
-              f"rise and {slews['fall'] * 1000:.1f} ps fall (FO4 of INV_X1 in {args.lib})")
-        print("| N (nm) | P (nm) | Total width (um) | DATA (ps) | NULL (ps) | Slower / faster |")
-        print("| --- | --- | --- | --- | --- | --- |")
-        for row in rows:
-            print(f"| {row['nmos_nm']} | {row['pmos_nm']} | {row['total_nm'] / 1000:.2f} | {row['data_ps']:.1f} | "
-                  f"{row['null_ps']:.1f} | {balanced(row['data_ps'], row['null_ps']):.3f} |")
-        best = pick(rows)
-        if best is None:
-            raise SizingError(f"{cell.name}: no width pair balances DATA and NULL within {BALANCE:g}")
-        now = described[cell.name]
-        print(f"sizing: least total width within {BALANCE:g}: N {best['nmos_nm']} nm, P {best['pmos_nm']} nm; "
-              f"library.toml has N {now['nmos_width']} nm, P {now['pmos_width']} nm")
+        study(args.cell[0], args.lib, args.workers, ROOT / args.out)
     except (SizingError, MeasureError, liberty.LibertyError, spice.SpiceError, function.FunctionError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
