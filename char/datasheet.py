@@ -89,12 +89,17 @@ def sheet(cell, corners, libraries, kits):
     lines.append(f"| {cell.output} | output | " + " | ".join("" for _ in corners) + " |")
 
     # STATED LOAD
-    data, null = ("fall", "rise") if cell.inverted else ("rise", "fall")
+    if cell.hysteresis:
+        data, null = ("fall", "rise") if cell.inverted else ("rise", "fall")
+        heads = [f"DATA (output {data})", f"NULL (output {null})", "NULL / DATA"]
+    else:
+        data, null = "rise", "fall"
+        heads = ["Output rise", "Output fall", "Fall / rise"]
     lines += ["", "## At the stated load", "",
               f"The specify delays of the Verilog model are the tt row. The load is {cell.load}"
               + (f" ({cell.load_note})" if cell.load_note else "")
               + ", and each input is driven at the FO4 slew of INV_X1 of its own edge. Delays in ps.", "",
-              "| Corner | Input | Load (fF) | DATA (output " + data + ") | NULL (output " + null + ") | NULL / DATA |",
+              "| Corner | Input | Load (fF) | " + " | ".join(heads) + " |",
               "| --- | --- | --- | --- | --- | --- |"]
     for corner in corners:
         for name in cell.inputs:

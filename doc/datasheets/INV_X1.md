@@ -18,10 +18,10 @@ Every figure of this sheet is read from the Liberty files of `make` (char/charac
 
 The specify delays of the Verilog model are the tt row. The load is 4 INV_X1.A, and each input is driven at the FO4 slew of INV_X1 of its own edge. Delays in ps.
 
-| Corner | Input | Load (fF) | DATA (output fall) | NULL (output rise) | NULL / DATA |
+| Corner | Input | Load (fF) | Output rise | Output fall | Fall / rise |
 | --- | --- | --- | --- | --- | --- |
-| tt | A | 12.21 | 54.9 | 58.7 | 1.069 |
-| ss | A | 11.74 | 90.8 | 94.0 | 1.035 |
+| tt | A | 12.21 | 58.7 | 54.9 | 0.936 |
+| ss | A | 11.74 | 94.0 | 90.8 | 0.966 |
 
 ## Delays at tt (1.2 V, 25 C)
 
