@@ -89,14 +89,19 @@ slew of INV_X1 of the same edge. An inverter at four of its own inputs is theref
 ## Run time
 
 `make bench-char` runs the characteriser for each cell, alone per corner and for both corners together, once on
-all cores and once under `taskset -c 0,1` with two workers. It is a benchmark and not a timed test. It last ran
-with INV_X1 alone, before arcs moved to one transient each and the step cap fell from 20 to 2 ps:
+all cores and once under `taskset -c 0,1` with two workers. It is a benchmark and not a timed test. Run in the
+clean clone of this issue's last CI run, on the 8-core machine, it printed:
 
 | Cell | Corner | 8 cores (s) | 2 cores (s) |
 | --- | --- | --- | --- |
-| INV_X1 | tt | 1.1 | 2.2 |
-| INV_X1 | ss | 1.2 | 2.2 |
-| INV_X1 | both | 1.6 | 2.7 |
+| INV_X1 | tt | 2.2 | 4.4 |
+| INV_X1 | ss | 2.1 | 4.4 |
+| INV_X1 | both | 3.2 | 8.8 |
+| TH22_X1 | tt | 9.7 | 29.3 |
+| TH22_X1 | ss | 10.7 | 28.9 |
+| TH22_X1 | both | 17.0 | 60.8 |
+| TH22N_X1 | tt | 13.1 | 36.1 |
+| TH22N_X1 | ss | 11.9 | 36.7 |
+| TH22N_X1 | both | 21.8 | 65.1 |
 
-It has not been run since. In the clean-clone CI of this issue on 8 cores the rebuild step printed 3.1 s for
-INV_X1, 16.0 s for TH22_X1 and 19.4 s for TH22N_X1, both corners together.
+The 2 ps step cap, which the arcs check needed at small loads, sets most of this time.
