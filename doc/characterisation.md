@@ -103,5 +103,3 @@ clean clone of this issue's last CI run, on the 8-core machine, it printed:
 | TH22N_X1 | tt | 13.1 | 36.1 |
 | TH22N_X1 | ss | 11.9 | 36.7 |
 | TH22N_X1 | both | 21.8 | 65.1 |
-
-The 2 ps step cap, which the arcs check needed at small loads, sets most of this time.
