@@ -40,9 +40,6 @@ class Cell:
     def vector(self, bits):
         return {name: bits >> index & 1 for index, name in enumerate(self.inputs)}
 
-    def set(self, values):
-        return self.bits(values) in self.set_true
-
     def output_after(self, values, previous):
         bits = self.bits(values)
         if bits in self.set_true:
