@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT_PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
 KIT_CELLS = [("sg13g2_inv_1", "A", "Y"), ("sg13g2_and2_1", "A", "X")]
 KIT_C_ELEMENT = ["sg13g2_o21ai_1", "sg13g2_nand2_1", "sg13g2_nand2_1"]
+KIT_TWINS = {"BUF_X2": ("sg13g2_buf_2", "A", "X")}   # same function and devices; others are set beside inv_1
 ROW_UM = 3.36
 KIT_ROW_UM = 3.78
 POINTS = [(0.0186, 0.001), (0.174, 0.039), (0.6408, 0.108), (2.5074, 0.3)]
@@ -70,8 +71,9 @@ def sheet(cell, corners, libraries, kits):
                   f"C-element of kit cells (sg13g2_o21ai_1 and two sg13g2_nand2_1, {element / KIT_ROW_UM:.2f} um wide "
                   "on the kit's 3.78 um row)."]
     else:
+        twin = KIT_TWINS.get(cell.name, KIT_CELLS[0])[0]
         lines += [f"It is {width:.2f} um wide on the 3.36 um row, {area:.4f} um2 against "
-                  f"{kit_area(kit, ['sg13g2_inv_1']):.4f} um2 for sg13g2_inv_1 on the kit's 3.78 um row."]
+                  f"{kit_area(kit, [twin]):.4f} um2 for {twin} on the kit's 3.78 um row."]
     lines += [
         "",
         "Every figure of this sheet is read from the Liberty files of `make` (char/characterise.py on the netlist "
@@ -107,6 +109,17 @@ def sheet(cell, corners, libraries, kits):
             lines.append(f"| {corner.name} | {name} | {point['load'] * 1000:.2f} | {ps(point[data])} | "
                          f"{ps(point[null])} | {point[null] / point[data]:.3f} |")
 
+    if cell.name in KIT_TWINS:
+        twin, twin_in, twin_out = KIT_TWINS[cell.name]
+        lines += ["", f"{twin} at the same load and input slews, from the kit's Liberty of each corner:", "",
+                  "| Corner | Output rise | Output fall |", "| --- | --- | --- |"]
+        for corner in corners:
+            point = liberty.stated_point(libraries[corner.name], cell, pin)
+            kit = kits[corner.name][1]
+            values = [liberty.interpolate(liberty.lookup(kit, twin, twin_out, twin_in, f"cell_{edge}"),
+                                          point[f"{edge}_input_slew"], point["load"]) for edge in ("rise", "fall")]
+            lines.append(f"| {corner.name} | {ps(values[0])} | {ps(values[1])} |")
+
     for corner in corners:
         ours, (kit_name, kit) = libraries[corner.name], kits[corner.name]
         lines += ["", f"## Delays at {corner.name} ({corner.vdd:g} V, {corner.temp:g} C)", "",
@@ -124,8 +137,9 @@ def sheet(cell, corners, libraries, kits):
                           f"and falls in {ps(mine['fall'])} ps, against {ps(theirs['rise'])} and {ps(theirs['fall'])} ps "
                           f"for sg13g2_inv_1, a ratio of {mean / kit_mean:.3f} on the mean."]
         leak = float(ours.one("cell", cell.name).attributes["cell_leakage_power"])
-        kit_leak = float(kit.one("cell", "sg13g2_inv_1").attributes["cell_leakage_power"])
-        lines += ["", f"Mean leakage is {leak:.1f} pW against {kit_leak:.1f} pW for sg13g2_inv_1."]
+        twin = KIT_TWINS.get(cell.name, KIT_CELLS[0])[0]
+        kit_leak = float(kit.one("cell", twin).attributes["cell_leakage_power"])
+        lines += ["", f"Mean leakage is {leak:.1f} pW against {kit_leak:.1f} pW for {twin}."]
     return "\n".join(lines) + "\n"
 
 

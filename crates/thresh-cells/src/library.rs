@@ -39,6 +39,9 @@ pub struct CellDesc {
     pub reset: Option<String>,
     pub nmos_width: Option<i64>,
     pub pmos_width: Option<i64>,
+    /// Total widths of the inverter that drives the output pin; wider than a window means fingers.
+    pub output_nmos_width: Option<i64>,
+    pub output_pmos_width: Option<i64>,
     /// Load of the specify delays and the datasheet's sizing point, for char/.
     pub load: Option<String>,
     /// Where the stated load comes from, for the datasheet.
@@ -64,7 +67,7 @@ impl Library {
             return Err(format!("length = {} is off the {} nm grid", self.length, grid));
         }
         for cell in &self.cells {
-            for (key, width) in [("nmos_width", cell.nmos_width), ("pmos_width", cell.pmos_width)] {
+            for (key, width) in cell.widths() {
                 if let Some(w) = width {
                     if w % grid != 0 {
                         return Err(format!("cell '{}': {} = {} is off the {} nm grid", cell.name, key, w, grid));
@@ -101,6 +104,15 @@ impl Library {
 }
 
 impl CellDesc {
+    pub fn widths(&self) -> [(&'static str, Option<i64>); 4] {
+        [
+            ("nmos_width", self.nmos_width),
+            ("pmos_width", self.pmos_width),
+            ("output_nmos_width", self.output_nmos_width),
+            ("output_pmos_width", self.output_pmos_width),
+        ]
+    }
+
     fn validate(&self) -> Result<(), String> {
         match self.kind {
             Kind::Logic => {
@@ -139,11 +151,26 @@ impl CellDesc {
                         _ => {}
                     }
                 }
+                match (self.output_nmos_width, self.output_pmos_width) {
+                    (None, None) => {}
+                    (Some(n), Some(p)) => {
+                        if n <= 0 || p <= 0 {
+                            return Err("output widths must be positive".into());
+                        }
+                        if self.inverted && !self.hysteresis {
+                            return Err("the set network drives the output of a single-stage cell, which has no output stage widths".into());
+                        }
+                    }
+                    _ => return Err("output_nmos_width and output_pmos_width go together".into()),
+                }
                 if self.sites.is_some() {
                     return Err("sites is set by the solver for a logic cell".into());
                 }
             }
             Kind::Tap | Kind::Fill => {
+                if self.widths().iter().any(|(_, w)| w.is_some()) {
+                    return Err("a tap or fill cell has no devices to size".into());
+                }
                 if self.set.is_some() || !self.inputs.is_empty() || self.output.is_some() {
                     return Err("a tap or fill cell has no function or pins".into());
                 }
@@ -182,7 +209,7 @@ mod tests {
     fn refuses_bad_cells() {
         let kit = edited("kit = \"ihp-sg13g2\"", "kit = \"nokit\"").unwrap_err();
         assert!(kit.contains("nokit"), "{}", kit);
-        let set = edited("set = \"A\"", "set = \"A | C\"").unwrap_err();
+        let set = edited("set = \"A\"\ninverted = true", "set = \"A | C\"\ninverted = true").unwrap_err();
         assert!(set.contains("'C'"), "{}", set);
         let pins = edited("name = \"TAP\"\nkind = \"tap\"", "name = \"TAP\"\nkind = \"tap\"\noutput = \"Y\"").unwrap_err();
         assert!(pins.contains("no function or pins"), "{}", pins);
@@ -199,7 +226,7 @@ mod tests {
         let single = edited("set = \"A\"\ninverted = true\nhysteresis = false", "set = \"A\"\ninverted = true\nhysteresis = true")
             .unwrap_err();
         assert!(single.contains("cell 'INV_X1'") && single.contains("hysteresis needs at least two inputs"), "{}", single);
-        let reset = edited("hysteresis = false", "hysteresis = false\nreset = \"RESET_B\"").unwrap_err();
+        let reset = edited("inverted = true\nhysteresis = false", "inverted = true\nhysteresis = false\nreset = \"RESET_B\"").unwrap_err();
         assert!(reset.contains("cell 'INV_X1'") && reset.contains("a reset needs hysteresis"), "{}", reset);
         let taken = edited(
             "inputs = [\"A\", \"B\"]\noutput = \"Y\"\nset = \"A & B\"\ninverted = false",
@@ -207,5 +234,23 @@ mod tests {
         )
             .unwrap_err();
         assert!(taken.contains("cell 'TH22_X1'") && taken.contains("'Z' is taken"), "{}", taken);
+    }
+
+    #[test]
+    fn output_widths_go_with_an_output_stage() {
+        let buffer = Library::parse(TEXT).unwrap();
+        let buffer = buffer.cell("BUF_X2").unwrap();
+        assert_eq!((buffer.output_nmos_width, buffer.output_pmos_width), (Some(1480), Some(2240)));
+        let single = edited("load = \"4 INV_X1.A\"\n\n[[cell]]\nname = \"BUF_X2\"", "output_nmos_width = 1480\noutput_pmos_width = 2240\nload = \"4 INV_X1.A\"\n\n[[cell]]\nname = \"BUF_X2\"")
+            .unwrap_err();
+        assert!(single.contains("cell 'INV_X1'") && single.contains("no output stage widths"), "{}", single);
+        let alone = edited("output_pmos_width = 2240\n", "").unwrap_err();
+        assert!(alone.contains("cell 'BUF_X2'") && alone.contains("go together"), "{}", alone);
+        let zero = edited("output_pmos_width = 2240", "output_pmos_width = 0").unwrap_err();
+        assert!(zero.contains("must be positive"), "{}", zero);
+        let tap = edited("name = \"TAP\"\nkind = \"tap\"", "name = \"TAP\"\nkind = \"tap\"\noutput_nmos_width = 740").unwrap_err();
+        assert!(tap.contains("no devices to size"), "{}", tap);
+        let grid = edited("output_nmos_width = 1480", "output_nmos_width = 1482").unwrap().check_grid(5).unwrap_err();
+        assert!(grid.contains("output_nmos_width = 1482 is off the 5 nm grid"), "{}", grid);
     }
 }

@@ -157,10 +157,27 @@ impl Builder<'_> {
     }
 
     fn device(&mut self, row: Row, gate: &str, a: &str, b: &str) {
+        let width = match row {
+            Row::N => self.desc.nmos_width.unwrap(),
+            Row::P => self.desc.pmos_width.unwrap(),
+        };
+        self.sized(row, gate, a, b, width);
+    }
+
+    /// A device of the inverter that drives the output pin.
+    fn output_device(&mut self, row: Row, gate: &str, a: &str, b: &str) {
+        let width = match row {
+            Row::N => self.desc.output_nmos_width.or(self.desc.nmos_width).unwrap(),
+            Row::P => self.desc.output_pmos_width.or(self.desc.pmos_width).unwrap(),
+        };
+        self.sized(row, gate, a, b, width);
+    }
+
+    fn sized(&mut self, row: Row, gate: &str, a: &str, b: &str, width: i64) {
         let count = self.devices.iter().filter(|d| d.row == row).count();
-        let (prefix, width) = match row {
-            Row::N => ("MN", self.desc.nmos_width.unwrap()),
-            Row::P => ("MP", self.desc.pmos_width.unwrap()),
+        let prefix = match row {
+            Row::N => "MN",
+            Row::P => "MP",
         };
         self.devices.push(Device {
             name: format!("{}{}", prefix, count),
@@ -225,19 +242,22 @@ impl Network {
             }
             let hold0 = Expr::Series(vec![Expr::Input(feedback.clone()), set.dual()]);
             builder.network(Row::P, &hold0, STAGE, VDD);
-            builder.device(Row::N, STAGE, &feedback, VSS);
-            builder.device(Row::P, STAGE, &feedback, VDD);
             if desc.inverted {
-                builder.device(Row::N, &feedback, &output, VSS);
-                builder.device(Row::P, &feedback, &output, VDD);
+                builder.device(Row::N, STAGE, &feedback, VSS);
+                builder.device(Row::P, STAGE, &feedback, VDD);
+                builder.output_device(Row::N, &feedback, &output, VSS);
+                builder.output_device(Row::P, &feedback, &output, VDD);
+            } else {
+                builder.output_device(Row::N, STAGE, &feedback, VSS);
+                builder.output_device(Row::P, STAGE, &feedback, VDD);
             }
         } else {
             let stage = if desc.inverted { output.clone() } else { STAGE.to_string() };
             builder.network(Row::N, &set, &stage, VSS);
             builder.network(Row::P, &set.dual(), VDD, &stage);
             if !desc.inverted {
-                builder.device(Row::N, &stage, &output, VSS);
-                builder.device(Row::P, &stage, &output, VDD);
+                builder.output_device(Row::N, &stage, &output, VSS);
+                builder.output_device(Row::P, &stage, &output, VDD);
             }
         }
 
@@ -435,5 +455,18 @@ mod tests {
             let inverted = |n: &str| !value(n);
             assert_eq!(e.eval(&value), !e.dual().eval(&inverted));
         }
+    }
+
+    #[test]
+    fn output_stage_takes_its_own_widths() {
+        let text = "kit = \"ihp-sg13g2\"\nnmos = \"n\"\npmos = \"p\"\nlength = 130\n[[cell]]\nname = \"B\"\nkind = \"logic\"\n\
+                    inputs = [\"A\"]\noutput = \"Y\"\nset = \"A\"\nnmos_width = 640\npmos_width = 1000\n\
+                    output_nmos_width = 1480\noutput_pmos_width = 2240\n";
+        let library = Library::parse(text).unwrap();
+        let network = Network::build(&library, &library.cells[0]).unwrap();
+        let sized: Vec<(&str, &str, i64)> = network.devices.iter().map(|d| (d.name.as_str(), d.gate.as_str(), d.width)).collect();
+        assert_eq!(sized, [("MN0", "A", 640), ("MP0", "A", 1000), ("MN1", "Z", 1480), ("MP1", "Z", 2240)]);
+        let held = gate("A & B", "\"A\", \"B\"", true, false);
+        assert!(held.devices.iter().all(|d| d.width == if d.row == Row::N { 740 } else { 1120 }));
     }
 }

@@ -2,7 +2,7 @@ use crate::{Layer, Rect};
 use std::collections::BTreeSet;
 use thresh_cells::network::{Network, Row, VDD, VSS};
 use thresh_cells::{Kind, Template};
-use thresh_model::{active_y, columns, lines, Solution};
+use thresh_model::{active_y, column_width, columns, fold, lines, Solution};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Direction {
@@ -95,6 +95,7 @@ fn contacts(layout: &mut Layout, t: &Template, x: i64, ys: &[i64]) {
 
 /// Draws a logic cell from a solution of its model; grid values become nm.
 pub fn draw_logic(t: &Template, network: &Network, solution: &Solution) -> Result<Layout, String> {
+    let network = &fold(t, network)?;
     let grid = t.grid;
     let v = |name: &str| -> Result<i64, String> { solution.get(name) };
     let nm = |name: &str| -> Result<i64, String> { Ok(solution.get(name)? * grid) };
@@ -150,7 +151,7 @@ pub fn draw_logic(t: &Template, network: &Network, solution: &Solution) -> Resul
             }
             let net = &d.terminals[term];
             let joins_rail = (net == VSS && d.row == Row::N) || (net == VDD && d.row == Row::P);
-            let variants = columns(t, d.row, d.width, joins_rail)?;
+            let variants = columns(t, d.row, column_width(network, d.row, net), joins_rail)?;
             let picked: Vec<usize> = (0..variants.len())
                 .filter(|i| solution.values.get(&format!("cv_{}_{}_{}", d.name, term, i)) == Some(&1))
                 .collect();

@@ -107,7 +107,12 @@ fn lef_text(lib: &LefLibrary) -> Result<String, String> {
         let line = line.trim_end();
         let bare = line.trim_end_matches(" ;").trim_end_matches(';').trim_end();
         let named = ["MACRO ", "SITE ", "END "].iter().any(|k| line.starts_with(k)) && bare.split_whitespace().count() == 2;
-        out.push_str(if named { bare } else { line });
+        // OpenROAD's LEF reader refuses a semicolon that touches its statement ("CLASS CORE;").
+        let spaced = match line.strip_suffix(';') {
+            Some(head) if !head.ends_with(' ') && !head.trim().is_empty() => format!("{} ;", head),
+            _ => line.to_string(),
+        };
+        out.push_str(if named { bare } else { &spaced });
         out.push('\n');
     }
     Ok(out)

@@ -1,6 +1,6 @@
 use crate::ir::{Lit, Model, Var};
 use crate::route::ROUTING_GROUPS;
-use thresh_cells::network::{Network, Row};
+use thresh_cells::network::{Device, Network, Row};
 use thresh_cells::Template;
 
 /// A gate line: one straight poly line with at most one device in each row.
@@ -73,6 +73,46 @@ pub fn columns(template: &Template, row: Row, width: i64, joins_rail: bool) -> R
         variants.push(stack(hi - cont, 1));
     }
     Ok(variants)
+}
+
+/// Splits every device wider than its window into the fewest equal fingers, each named after
+/// the device with f0, f1, ... and keeping its gate, source and drain.
+pub fn fold(template: &Template, network: &Network) -> Result<Network, String> {
+    let mut folded = network.clone();
+    folded.devices.clear();
+    for d in &network.devices {
+        let window = match d.row {
+            Row::N => template.nmos.top - template.nmos.bottom,
+            Row::P => template.pmos.top - template.pmos.bottom,
+        };
+        let fingers = (d.width + window - 1) / window;
+        if fingers <= 1 {
+            folded.devices.push(d.clone());
+            continue;
+        }
+        if d.width % (fingers * template.grid) != 0 {
+            return Err(format!(
+                "{}: {} is {} nm wide, which does not split into {} equal fingers on the {} nm grid",
+                network.cell, d.name, d.width, fingers, template.grid
+            ));
+        }
+        for f in 0..fingers {
+            folded.devices.push(Device { name: format!("{}f{}", d.name, f), width: d.width / fingers, ..d.clone() });
+        }
+    }
+    Ok(folded)
+}
+
+/// Width whose contact columns every column of `net` in `row` takes: the narrowest device of the
+/// row on that net, so that one set of contacts fits each active that shares the column.
+pub fn column_width(network: &Network, row: Row, net: &str) -> i64 {
+    network
+        .devices
+        .iter()
+        .filter(|d| d.row == row && d.terminals.iter().any(|t| t == net))
+        .map(|d| d.width)
+        .min()
+        .unwrap_or_else(|| panic!("{}: no {:?} device on net {}", network.cell, row, net))
 }
 
 /// Pairs the devices of each gate net into straight lines through both windows.
@@ -150,10 +190,7 @@ impl<'a> Builder<'a> {
                 Row::P => self.t.pmos.top - self.t.pmos.bottom,
             };
             if d.width > window {
-                return Err(format!(
-                    "{}: {} is {} nm wide, more than the {} nm window; folding into fingers is not built yet",
-                    self.network.cell, d.name, d.width, window
-                ));
+                return Err(format!("{}: {} is {} nm wide, more than the {} nm window", self.network.cell, d.name, d.width, window));
             }
             if d.length != self.network.devices[0].length {
                 return Err(format!("{}: every device must have the same length", self.network.cell));
@@ -435,6 +472,19 @@ impl<'a> Builder<'a> {
                     self.m.linear("diffusion", &[shn], &[(act_hi, 1), (xk, -1)], 0, 0);
                     self.m.linear("diffusion", &[shn], &[(o_act_lo, 1), (x, -1)], length, length);
 
+                    // WIDTH STEPS
+                    // The wider active stops Gat.d short of the narrower gate, which leaves no room
+                    // for a diffusion shared without a contact.
+                    let (own_width, other_width) = (self.network.devices[d].width, self.network.devices[self.lines[k].device(row).unwrap()].width);
+                    if own_width != other_width {
+                        self.m.linear("Gat.d", &[], &[(shn.var, 1)], 0, 0);
+                        if own_width > other_width {
+                            self.m.at_least("Gat.d", &[shc], &[(xk, 1), (act_hi, -1)], gat_d);
+                        } else {
+                            self.m.at_least("Gat.d", &[shc], &[(o_act_lo, 1), (x, -1)], length + gat_d);
+                        }
+                    }
+
                     let split = [adj, shc.not(), shn.not()];
                     self.m.at_least("Act.b", &split, &[(o_act_lo, 1), (act_hi, -1)], act_b);
                     self.m.at_least("Gat.d", &split, &[(xk, 1), (act_hi, -1)], gat_d);
@@ -446,8 +496,10 @@ impl<'a> Builder<'a> {
     }
 }
 
+/// The model of a cell, after folding its wide devices into fingers.
 pub fn build(t: &Template, network: &Network) -> Result<Model, String> {
-    Builder::new(t, network).build()
+    let folded = fold(t, network)?;
+    Builder::new(t, &folded).build()
 }
 
 /// The full model with every routing group dropped by name; its least width is a lower bound.
@@ -512,15 +564,105 @@ mod tests {
         }
     }
 
-    #[test]
-    fn a_window_too_narrow_for_the_device_is_refused() {
+    fn inverter(nmos_width: i64) -> (Template, Network) {
+        sized_inverter(nmos_width, 1120)
+    }
+
+    fn sized_inverter(nmos_width: i64, pmos_width: i64) -> (Template, Network) {
         let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
         let template = Template::load(&root.join("template.toml")).unwrap();
-        let text = "kit = \"ihp-sg13g2\"\nnmos = \"n\"\npmos = \"p\"\nlength = 130\n[[cell]]\nname = \"W\"\nkind = \"logic\"\n\
-                    inputs = [\"A\"]\noutput = \"Y\"\nset = \"A\"\ninverted = true\nnmos_width = 775\npmos_width = 1120\n";
-        let library = Library::parse(text).unwrap();
+        let text = format!(
+            "kit = \"ihp-sg13g2\"\nnmos = \"n\"\npmos = \"p\"\nlength = 130\n[[cell]]\nname = \"W\"\nkind = \"logic\"\n\
+             inputs = [\"A\"]\noutput = \"Y\"\nset = \"A\"\ninverted = true\nnmos_width = {}\npmos_width = {}\n",
+            nmos_width, pmos_width
+        );
+        let library = Library::parse(&text).unwrap();
         let network = Network::build(&library, &library.cells[0]).unwrap();
+        (template, network)
+    }
+
+    #[test]
+    fn a_device_at_its_window_stays_whole() {
+        let (template, network) = inverter(770);
+        let folded = fold(&template, &network).unwrap();
+        assert_eq!(folded.devices, network.devices);
+    }
+
+    #[test]
+    fn a_device_just_over_its_window_takes_two_fingers() {
+        let (template, network) = inverter(780);
+        let folded = fold(&template, &network).unwrap();
+        let fingers: Vec<_> = folded.devices.iter().filter(|d| d.row == Row::N).collect();
+        assert_eq!(fingers.iter().map(|d| d.name.as_str()).collect::<Vec<_>>(), ["MN0f0", "MN0f1"]);
+        for finger in &fingers {
+            assert_eq!((finger.width, finger.gate.as_str(), &finger.terminals), (390, "A", &network.devices[0].terminals));
+        }
+        let model = build(&template, &network).unwrap();
+        assert!(model.var("flip_MN0f1").is_some() && model.var("flip_MN0").is_none());
+    }
+
+    #[test]
+    fn fingers_are_twin_lines_kept_in_order() {
+        let (template, network) = sized_inverter(2960, 4480);
+        let folded = fold(&template, &network).unwrap();
+        for (row, width) in [(Row::N, 740), (Row::P, 1120)] {
+            let fingers: Vec<_> = folded.devices.iter().filter(|d| d.row == row).collect();
+            assert_eq!(fingers.len(), 4);
+            assert!(fingers.iter().all(|d| d.width == width));
+        }
+        let builder = Builder::new(&template, &folded);
+        assert_eq!(builder.lines.len(), 4);
+        assert!(builder.interchangeable(0, 3) && builder.interchangeable(1, 2));
+        let model = builder.build().unwrap();
+        let ordered = model
+            .constraints
+            .iter()
+            .filter(|c| c.group == "symmetry")
+            .filter(|c| matches!(&c.body, crate::ir::Body::Or(lits) if lits.len() == 1 && !lits[0].negated))
+            .count();
+        assert_eq!(ordered, 6, "every pair of the four fingers in index order");
+    }
+
+    #[test]
+    fn fingers_off_the_grid_are_refused() {
+        let (template, network) = inverter(775);
         let error = build(&template, &network).unwrap_err();
-        assert!(error.contains("folding into fingers is not built yet"), "{}", error);
+        assert!(error.contains("MN0 is 775 nm wide, which does not split into 2 equal fingers"), "{}", error);
+    }
+
+    #[test]
+    fn columns_of_a_net_take_the_narrowest_device() {
+        let (template, mut network) = inverter(740);
+        let mut narrow = network.devices[0].clone();
+        narrow.name = "MN9".into();
+        narrow.width = 400;
+        network.devices.push(narrow);
+        assert_eq!(column_width(&network, Row::N, "VSS"), 400);
+        assert_eq!(column_width(&network, Row::P, "VDD"), 1120);
+        assert!(build(&template, &network).is_ok());
+    }
+
+    #[test]
+    fn devices_of_two_widths_share_no_uncontacted_diffusion() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let template = Template::load(&root.join("template.toml")).unwrap();
+        let text = "kit = \"ihp-sg13g2\"\nnmos = \"n\"\npmos = \"p\"\nlength = 130\n[[cell]]\nname = \"N2\"\nkind = \"logic\"\n\
+                    inputs = [\"A\", \"B\"]\noutput = \"Y\"\nset = \"A & B\"\ninverted = true\nnmos_width = 740\npmos_width = 1120\n";
+        let library = Library::parse(text).unwrap();
+        let mut network = Network::build(&library, &library.cells[0]).unwrap();
+        let stack: Vec<usize> = (0..network.devices.len()).filter(|&i| network.devices[i].row == Row::N).collect();
+        assert!(network.contact_free(&network.devices[stack[0]].terminals[1]));
+        network.devices[stack[1]].width = 500;
+        let model = build(&template, &network).unwrap();
+        let forbidden: Vec<String> = model
+            .constraints
+            .iter()
+            .filter(|c| c.group == "Gat.d")
+            .filter_map(|c| match &c.body {
+                crate::ir::Body::Linear { terms, lo: 0, hi: 0 } if terms.len() == 1 => Some(model.name(terms[0].0).to_string()),
+                _ => None,
+            })
+            .collect();
+        assert_eq!(forbidden, ["shn_N_0_1", "shn_N_1_0"]);
     }
 }

@@ -1,4 +1,4 @@
-use crate::build::{columns, name, Builder};
+use crate::build::{column_width, columns, name, Builder};
 use crate::ir::{Lit, Var};
 use thresh_cells::network::{Row, VDD, VSS};
 
@@ -195,7 +195,7 @@ impl<'a> Builder<'a> {
             for t in 0..2 {
                 let net = dev.terminals[t].clone();
                 let joins_rail = (net == VSS && dev.row == Row::N) || (net == VDD && dev.row == Row::P);
-                let variants = columns(self.t, dev.row, dev.width, joins_rail)?;
+                let variants = columns(self.t, dev.row, column_width(self.network, dev.row, &net), joins_rail)?;
                 let most = variants[0].contacts.len() as i64;
                 let x = self.var(&format!("term_x_{}_{}", dev.name, t));
                 let has = self.var(&format!("term_c_{}_{}", dev.name, t)).lit();
@@ -419,7 +419,7 @@ impl<'a> Builder<'a> {
                             let when = [shc, if a == 0 { fl.not() } else { fl }, if b == 0 { fk.not() } else { fk }];
                             let net = &left.terminals[1 - a];
                             let joins_rail = (net == VSS && row == Row::N) || (net == VDD && row == Row::P);
-                            for v in 0..columns(self.t, row, left.width, joins_rail)?.len() {
+                            for v in 0..columns(self.t, row, column_width(self.network, row, net), joins_rail)?.len() {
                                 let x = self.var(&format!("cv_{}_{}_{}", left.name, 1 - a, v));
                                 let y = self.var(&format!("cv_{}_{}_{}", right.name, b, v));
                                 self.m.linear("route", &when, &[(x, 1), (y, -1)], 0, 0);

@@ -45,3 +45,16 @@ set = "A & B"
 hysteresis = true
 nmos_width = 740
 pmos_width = 1120
+
+[[cell]]
+name = "BUF_X2"
+kind = "logic"
+inputs = ["A"]
+output = "Y"
+set = "A"
+inverted = false
+hysteresis = false
+nmos_width = 640         # narrower than each output finger, so shared columns step
+pmos_width = 1000
+output_nmos_width = 1480
+output_pmos_width = 2240

@@ -46,3 +46,20 @@ the first two lines that have no twin left to right, which removes the mirror im
 that can never come within M1.b in y get no constraint, nor do two contact columns of one row, which a gate or
 an active break (Cnt.f, Act.b) always keeps apart. Shapes of two lines lie in the order of their lines, which
 ties each pair's left-right choice to the line order.
+
+## Fingers and width steps
+
+A device wider than its window (0.77 um NMOS, 1.40 um PMOS) is split before the model is built into the
+fewest fingers of equal width, named after the device with `f0`, `f1` and so on. A width that does not split
+into equal fingers on the 5 nm grid is refused. Each finger is a device of its own with its own gate line, pad
+and columns, and the fingers of one device are twin lines, so symmetry breaking keeps them in order. Their
+gate net joins the pads in Metal1 and Metal2 like any other net, and no poly strap joins the fingers.
+`library.toml` keeps the total width, and `output_nmos_width` and `output_pmos_width` size the inverter that
+drives the output pin where it differs from the other devices (BUF_X2).
+
+Devices of two widths in one row may share a contacted column, never an uncontacted one. Every column of a net
+in a row takes its contacts from the narrowest device of that row on that net. NMOS actives start at the
+window bottom and PMOS actives end at the window top, so those contacts lie inside every active that shares
+the column. Where the widths differ, the wider active stops Gat.d (0.07 um) short of the narrower gate, which
+puts that gate 0.22 um from the column centre instead of 0.19 um. signoff's drc and abutment pass BUF_X2 drawn this way,
+with its 0.64 um input NMOS beside a 0.74 um output finger.
