@@ -19,7 +19,7 @@ export THRESH
 export SOLVER_PYTHON := $(abspath $(VPY))
 
 .SECONDARY:
-.PHONY: all setup library views test unit rebuild second-opinions sizing sizing-check template-rows widths signoff bench-char bench-solve clean
+.PHONY: all setup library views test unit rebuild demo-sim second-opinions sizing sizing-check template-rows widths signoff bench-char bench-solve clean
 
 all: setup library
 
@@ -35,7 +35,7 @@ $(THRESH): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo
 	cargo build --release --locked --quiet
 
 # LIBRARY
-library: $(foreach c,$(CELLS),build/gds/$(c).gds) build/lef/ThreshSite.lef build/flow/make_tracks.tcl widths build/views/done
+library: $(foreach c,$(CELLS),build/gds/$(c).gds) build/lef/ThreshSite.lef build/flow/make_tracks.tcl build/flow/tapcell.tcl widths build/views/done
 
 build/model/%.smt2 build/model/%.pbtxt build/model/%.place.smt2 build/model/%.place.pbtxt &: $(INPUTS) $(THRESH)
 	$(THRESH) model $*
@@ -55,7 +55,7 @@ $(foreach c,$(LOGIC),build/gds/$(c).gds): build/gds/%.gds: build/solve/%.cpsat.j
 build/gds/%.gds: $(INPUTS) $(THRESH)
 	$(THRESH) draw $*
 
-build/lef/ThreshSite.lef build/flow/make_tracks.tcl &: template.toml $(THRESH)
+build/lef/ThreshSite.lef build/flow/make_tracks.tcl build/flow/tapcell.tcl &: $(INPUTS) $(THRESH)
 	$(THRESH) site
 
 # CHARACTERISATION AND VIEWS
@@ -81,6 +81,29 @@ views: library
 widths: $(foreach c,$(LOGIC),build/solve/$(c).z3.json build/solve/$(c).cpsat.json)
 	$(THRESH) widths
 
+# DEMO
+FLOW_PLATFORM := build/flow/platform
+KIT_PLATFORM = $(FLOW_HOME)/platforms/ihp-sg13g2
+KIT_FILES := lef/sg13g2_tech.lef setRC.tcl fastroute.tcl rcx_patterns.rules sg13g2.lyt sg13g2.map
+DEMO_RUN ?= build/demo
+DEMO_LIBS := build/lib/ember_thresh_tt_1p20V_25C.lib build/lib/ember_thresh_ss_1p08V_125C.lib
+
+.PHONY: demo
+
+$(FLOW_PLATFORM)/config.mk: flow/config.mk flow/pdn.tcl build/flow/tapcell.tcl build/flow/make_tracks.tcl
+	rm -rf $(@D)
+	mkdir -p $(@D)/lef
+	for file in $(KIT_FILES); do cp $(KIT_PLATFORM)/$$file $(@D)/$$file || exit 1; done
+	cp flow/pdn.tcl build/flow/tapcell.tcl build/flow/make_tracks.tcl $(@D)/
+	cp flow/config.mk $@
+
+# Every run starts without the flow folders of an older run, so no stage is taken over from it
+demo: library $(FLOW_PLATFORM)/config.mk
+	$(PYTHON) flow/check_netlist.py demo/rtl/ncl_demo.v --lef build/lef/*.lef --liberty $(DEMO_LIBS)
+	rm -rf $(addprefix $(DEMO_RUN)/,logs objects reports results)
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath demo/config.mk) \
+		WORK_HOME=$(abspath $(DEMO_RUN)) NUM_CORES=$(JOBS) finish
+
 # TESTS
 test: setup
 	$(STEP) unit $(MAKE) --no-print-directory unit
@@ -88,6 +111,8 @@ test: setup
 	$(STEP) second-opinions $(MAKE) --no-print-directory second-opinions
 	$(STEP) sizing-check $(MAKE) --no-print-directory sizing-check
 	$(STEP) template-rows $(MAKE) --no-print-directory template-rows
+	$(STEP) demo $(MAKE) --no-print-directory demo
+	$(STEP) demo-sim $(MAKE) --no-print-directory demo-sim
 	$(STEP) signoff $(MAKE) --no-print-directory signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
@@ -100,7 +125,12 @@ rebuild:
 	rm -rf build
 	$(MAKE) --no-print-directory -j$(JOBS) library
 	cmp flow/make_tracks.tcl build/flow/make_tracks.tcl
+	cmp flow/tapcell.tcl build/flow/tapcell.tcl
 	for sheet in doc/datasheets/*.md; do cmp $$sheet build/datasheets/$$(basename $$sheet) || exit 1; done
+
+# Gate-level run of ncl_demo with random delays, one Icarus run a seed
+demo-sim: setup
+	$(VPY) demo/tb/run.py
 
 second-opinions: library
 	$(VPY) -m char.second_opinion

@@ -7,13 +7,15 @@ each of them. R13 was found by the first kit-deck run of INV_X1. C1 to C3 come f
 the plan. Their fixes are planned but not built, none of them has been simulated, and their severities are our
 own. S1 to S5 come from the same document, section "Review of the plan changes after the first cells". T1 to
 T8 come from our own review of the plan changes for the state-holding models (role widths, sizing, statetable,
-arc measurement, stated loads and widths that z3 leaves undecided), by an engineer who had no part in them. A
+arc measurement, stated loads and widths that z3 leaves undecided), by an engineer who had no part in them. B1
+to B6 come from a review of the changes for BUF_X2, folding, the flow platform and the first routed block, by an
+engineer who had no part in them and worked cases with OpenROAD's tapcell, the kit deck and OpenSTA. A
 finding marked open has no test or run yet. Its cover names the later part of the plan that will provide
 one, and that part is listed in ``signoff/pending``.
 
 Signoff runs with ``signoff run signoff/ember_thresh.toml``, in CI through ``make test``. The drc, abutment,
-lvs, pex, lef, original and logic checks pass on INV_X1, TH22_X1, TH22N_X1, TAP and FILL1, and liberty and arcs on
-INV_X1, TH22_X1 and TH22N_X1.
+lvs, pex, lef, original and logic checks pass on INV_X1, BUF_X2, TH22_X1, TH22N_X1, TAP and FILL1, and liberty
+and arcs on INV_X1, BUF_X2, TH22_X1 and TH22N_X1.
 
 .. list-table::
    :header-rows: 1
@@ -245,3 +247,46 @@ INV_X1, TH22_X1 and TH22N_X1.
        from it together, so no vector on the way crosses the stored level for a positive set function.
      - ``tests/test_char.py`` walks every arc of TH22, TH22N, TH23, TH24COMP and TH22R through all vectors
        between preset and start state.
+   * - B1
+     - medium
+     - ``tapcell -distance 18`` on ncl_demo's core of five rows of 40 sites put TAPs in rows 0, 2 and 4 only, so
+       rows 1 and 3 were tied only through a neighbouring row, 17.3 to 17.8 um away. At 38 sites two rows that
+       share an NWell had no tie (24 LU.a markers on an INV_X1 array), and at 37 sites or fewer tapcell placed
+       no TAP and reported it as information. The in-row pitch is not 36 um in every row.
+     - TAP is also the endcap master, so every row starts and ends with a TAP and the distance fills between.
+     - ``flow/tapcell.tcl``, written by ``thresh site`` (Rust test ``tapcell_takes_the_template_distance``).
+       signoff routed on ncl_demo, 10 end TAPs and 3 inner ones, with the kit deck's LU.a and LU.b clean.
+   * - B2
+     - low
+     - The SDC disabled u_c4/B, which lies on no loop (the loop through u_c4 is already cut at u_c3/B), and
+       so left the sink's acknowledge untimed.
+     - Only u_c1/B, u_c2/B and u_c3/B are disabled.
+     - ``demo/ncl_demo.sdc``.
+   * - B3
+     - low
+     - Folding refused a width that the fewest fingers do not split on the grid, though more fingers would
+       (2.90 um of PMOS in four fingers of 0.725 um, 1.55 um of NMOS in five of 0.31 um).
+     - The fewest fingers that split the width on the grid, and a finger too narrow for a contact refused.
+     - Rust tests ``a_width_that_splits_unevenly_takes_more_fingers`` and
+       ``fingers_too_narrow_for_a_contact_are_refused``.
+   * - B4
+     - medium
+     - A series stack wider than its window folds device by device, so its inner node joins four terminals and
+       needs contacts and a routed net. "A & B" at 1.48 um takes 2.55 um of diffusion against 2.15 um for two
+       parallel chains that share their inner nodes without contact.
+     - Fold a series chain as whole parallel chains with inner nodes of their own, and write the hand CDL the
+       same way.
+     - Open, row ``plan:model:folded_stacks``. No built cell has a folded stack.
+   * - B5
+     - low
+     - The narrowest device of a row and net sets the contacts of every column of that net in the row, so a
+       0.31 um NMOS on VSS would leave one contact in the VSS columns of 0.74 um devices.
+     - Stated in ``doc/model.md``. BUF_X2 loses no contact by it.
+     - ``doc/model.md``, section Fingers and width steps.
+   * - B6
+     - low
+     - The gate-level run of ncl_demo draws one random delay a gate input and edge for each seed's whole run,
+       delivered as an SDF interconnect delay. That is no random inertial delay on the gate's state, so it
+       cannot stand in for the FIFO token bench (R3).
+     - Stated with the bench. The token bench of the FIFOs keeps the plan's inertial state delay.
+     - ``doc/demo.md``. Rows ``ember_thresh:spec:tokens_lost_std`` and ``ember_thresh:spec:tokens_lost_ec``.

@@ -2,7 +2,7 @@ pub mod draw;
 pub mod write;
 
 pub use draw::{draw_fill, draw_logic, draw_tap, Layout};
-pub use write::{site_lef, tracks_tcl, write_gds, write_lef};
+pub use write::{site_lef, tapcell_tcl, tracks_tcl, write_gds, write_lef};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub struct Rect {

@@ -75,8 +75,8 @@ pub fn columns(template: &Template, row: Row, width: i64, joins_rail: bool) -> R
     Ok(variants)
 }
 
-/// Splits every device wider than its window into the fewest equal fingers, each named after
-/// the device with f0, f1, ... and keeping its gate, source and drain.
+/// Splits every device wider than its window into the fewest equal fingers on the grid, each
+/// named after the device with f0, f1, ... and keeping its gate, source and drain.
 pub fn fold(template: &Template, network: &Network) -> Result<Network, String> {
     let mut folded = network.clone();
     folded.devices.clear();
@@ -85,16 +85,17 @@ pub fn fold(template: &Template, network: &Network) -> Result<Network, String> {
             Row::N => template.nmos.top - template.nmos.bottom,
             Row::P => template.pmos.top - template.pmos.bottom,
         };
-        let fingers = (d.width + window - 1) / window;
-        if fingers <= 1 {
+        let least = (d.width + window - 1) / window;
+        if least <= 1 {
             folded.devices.push(d.clone());
             continue;
         }
-        if d.width % (fingers * template.grid) != 0 {
-            return Err(format!(
-                "{}: {} is {} nm wide, which does not split into {} equal fingers on the {} nm grid",
-                network.cell, d.name, d.width, fingers, template.grid
-            ));
+        let fingers = (least..=d.width / template.grid).find(|n| d.width % (n * template.grid) == 0).unwrap();
+        if fingers > least {
+            // A finger narrower than the window's least legal device fails on its contact column.
+            column(template, d.row, d.width / fingers).map_err(|e| {
+                format!("{}: {} is {} nm wide and takes {} fingers on the {} nm grid: {}", network.cell, d.name, d.width, fingers, template.grid, e)
+            })?;
         }
         for f in 0..fingers {
             folded.devices.push(Device { name: format!("{}f{}", d.name, f), width: d.width / fingers, ..d.clone() });
@@ -624,10 +625,19 @@ mod tests {
     }
 
     #[test]
-    fn fingers_off_the_grid_are_refused() {
+    fn a_width_that_splits_unevenly_takes_more_fingers() {
+        let (template, network) = sized_inverter(1550, 2900);
+        let folded = fold(&template, &network).unwrap();
+        let widths = |row: Row| folded.devices.iter().filter(|d| d.row == row).map(|d| d.width).collect::<Vec<_>>();
+        assert_eq!(widths(Row::N), [310; 5]);
+        assert_eq!(widths(Row::P), [725; 4]);
+    }
+
+    #[test]
+    fn fingers_too_narrow_for_a_contact_are_refused() {
         let (template, network) = inverter(775);
         let error = build(&template, &network).unwrap_err();
-        assert!(error.contains("MN0 is 775 nm wide, which does not split into 2 equal fingers"), "{}", error);
+        assert!(error.contains("MN0 is 775 nm wide and takes 5 fingers") && error.contains("no room for a contact"), "{}", error);
     }
 
     #[test]

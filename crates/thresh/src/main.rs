@@ -11,7 +11,7 @@ commands:
                             write build/model/CELL.smt2 and CELL.pbtxt, and the
                             placement model CELL.place.smt2 and CELL.place.pbtxt
   draw                      write build/gds/CELL.gds and build/lef/CELL.lef
-  site                      write the site LEF and OpenROAD tracks
+  site                      write the site LEF, OpenROAD tracks and tap step
   widths [--allowed N] [--pending FILE]
                             compare the widths that z3 and CP-SAT proved; a cell
                             that z3 left undecided needs a row plan:model:z3:CELL
@@ -148,6 +148,11 @@ fn run(args: Args) -> Result<(), String> {
             create(&flow)?;
             write(&lef.join(format!("{}.lef", template.site.name)), &thresh_layout::site_lef(&template)?)?;
             write(&flow.join("make_tracks.tcl"), &thresh_layout::tracks_tcl(&template))?;
+            let taps: Vec<&str> = library.cells.iter().filter(|c| c.kind == Kind::Tap).map(|c| c.name.as_str()).collect();
+            let [tap] = taps[..] else {
+                return Err(format!("{}: the flow needs exactly one tap cell, not {}", args.library.display(), taps.len()));
+            };
+            write(&flow.join("tapcell.tcl"), &thresh_layout::tapcell_tcl(&template, tap))?;
         }
         "widths" => {
             let dir = args.out.join("solve");

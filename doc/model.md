@@ -50,8 +50,9 @@ ties each pair's left-right choice to the line order.
 ## Fingers and width steps
 
 A device wider than its window (0.77 um NMOS, 1.40 um PMOS) is split before the model is built into the
-fewest fingers of equal width, named after the device with `f0`, `f1` and so on. A width that does not split
-into equal fingers on the 5 nm grid is refused. Each finger is a device of its own with its own gate line, pad
+fewest fingers of equal width on the 5 nm grid, named after the device with `f0`, `f1` and so on. A width
+that does not split evenly into the fewest fingers that fit takes more (2.90 um of PMOS takes four fingers of
+0.725 um), and a finger too narrow for a contact is refused. Each finger is a device of its own with its own gate line, pad
 and columns, and the fingers of one device are twin lines, so symmetry breaking keeps them in order. Their
 gate net joins the pads in Metal1 and Metal2 like any other net, and no poly strap joins the fingers.
 `library.toml` keeps the total width, and `output_nmos_width` and `output_pmos_width` size the inverter that
@@ -60,6 +61,9 @@ drives the output pin where it differs from the other devices (BUF_X2).
 Devices of two widths in one row may share a contacted column, never an uncontacted one. Every column of a net
 in a row takes its contacts from the narrowest device of that row on that net. NMOS actives start at the
 window bottom and PMOS actives end at the window top, so those contacts lie inside every active that shares
-the column. Where the widths differ, the wider active stops Gat.d (0.07 um) short of the narrower gate, which
+the column. The rule holds for the whole row and net, so one narrow device can take contacts out of every
+column of its net in that row (a 0.31 um NMOS on VSS leaves one contact in the VSS columns of 0.74 um
+devices). BUF_X2 loses none, because its 0.64 and 0.74 um NMOS both take two contacts and its 1.00 and
+1.12 um PMOS both take three. Where the widths differ, the wider active stops Gat.d (0.07 um) short of the narrower gate, which
 puts that gate 0.22 um from the column centre instead of 0.19 um. signoff's drc and abutment pass BUF_X2 drawn this way,
 with its 0.64 um input NMOS beside a 0.74 um output finger.
