@@ -16,8 +16,9 @@ fn um(nm: i64) -> Decimal {
 }
 
 fn gds_time() -> GdsDateTimes {
-    // Fixed dates keep rebuilt GDS byte for byte equal.
-    GdsDateTimes::default()
+    // gds21's default dates are the build time, so a fixed date keeps rebuilt GDS byte for byte equal.
+    let epoch = chrono::DateTime::UNIX_EPOCH.naive_utc();
+    GdsDateTimes { modified: epoch, accessed: epoch }
 }
 
 pub fn write_gds(layout: &Layout, path: &Path) -> Result<(), String> {
@@ -186,6 +187,19 @@ mod tests {
             assert!(!line.ends_with(';') || line.ends_with(" ;"), "{}", line);
         }
         assert!(text.contains("\nSITE ThreshSite\n") && text.contains("\nEND ThreshSite\n"), "{}", text);
+    }
+
+    #[test]
+    fn gds_dates_are_fixed() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let template = Template::load(&root.join("template.toml")).unwrap();
+        let path = std::env::temp_dir().join(format!("thresh_dates_{}.gds", std::process::id()));
+        write_gds(&crate::draw_fill(&template, "FILL1", 1), &path).unwrap();
+        let library = GdsLibrary::load(&path).unwrap();
+        std::fs::remove_file(&path).unwrap();
+        assert_eq!(library.dates, gds_time());
+        assert_eq!(library.structs[0].dates, gds_time());
+        assert_eq!(library.dates.modified.and_utc().timestamp(), 0);
     }
 
     #[test]
