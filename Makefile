@@ -14,12 +14,19 @@ INPUTS := template.toml cells/library.toml
 CHAR := $(wildcard char/*.py)
 EXTRACTED := $(foreach c,$(LOGIC),build/extracted/$(c).spice)
 CONFIG := signoff/ember_thresh.toml
+SITE_NM := $(shell $(PYTHON) -c 'import tomllib; print(tomllib.load(open("template.toml", "rb"))["site"]["width"])')
+# The width in sites of a LEF macro: its first SIZE x BY y line, x in um over the site width
+LEF_SITES = awk -v site_nm=$(SITE_NM) '$$1 == "SIZE" && $$3 == "BY" { \
+	um = $$2; sites = um * 1000 / site_nm; n = int(sites + 0.5); \
+	if (n < 1 || sites - n > 1e-6 || n - sites > 1e-6) { bad = 1; exit } found = 1; print n; exit } \
+	END { if (bad) { print FILENAME ": SIZE " um " um is not a whole number of sites" > "/dev/stderr"; exit 1 } \
+	if (!found) { print FILENAME ": no SIZE x BY y line" > "/dev/stderr"; exit 1 } }'
 
 export THRESH
 export SOLVER_PYTHON := $(abspath $(VPY))
 
 .SECONDARY:
-.PHONY: all setup library views test unit rebuild demo-sim second-opinions sizing sizing-check template-rows widths signoff bench-char bench-solve clean
+.PHONY: all setup library views test unit rebuild demo-sim second-opinions sizing sizing-check template-rows widths signoff bench-char bench-solve fault-draw clean
 
 all: setup library
 
@@ -37,23 +44,32 @@ $(THRESH): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo
 # LIBRARY
 library: $(foreach c,$(CELLS),build/gds/$(c).gds) build/lef/ThreshSite.lef build/flow/make_tracks.tcl build/flow/tapcell.tcl widths build/views/done
 
+# Every cell has a model, TAP and FILL1 included, and both solvers decide its width
 build/model/%.smt2 build/model/%.pbtxt build/model/%.place.smt2 build/model/%.place.pbtxt &: $(INPUTS) $(THRESH)
 	$(THRESH) model $*
 
 SOLVE := solve/solve_cell.py solve/run_solver.py $(STAMP)
 
 # z3 may stop at its rlimit; thresh widths then wants the cell's row in signoff/pending
-build/solve/%.z3.json: build/model/%.smt2 $(SOLVE)
+build/solve/%.z3.json: build/model/%.smt2 build/model/%.place.smt2 $(SOLVE)
 	$(VPY) solve/solve_cell.py build/model $* z3 --out build/solve --undecided-report
 
-build/solve/%.cpsat.json: build/model/%.pbtxt $(SOLVE)
+# CP-SAT proves the width and then solves the drawn layout at it; a limit reached fails the build
+build/solve/%.cpsat.json: build/model/%.pbtxt build/model/%.place.pbtxt $(SOLVE)
 	$(VPY) solve/solve_cell.py build/model $* cpsat --out build/solve
 
-$(foreach c,$(LOGIC),build/gds/$(c).gds): build/gds/%.gds: build/solve/%.cpsat.json build/solve/%.z3.json
+$(foreach c,$(CELLS),build/gds/$(c).gds): build/gds/%.gds: build/solve/%.cpsat.json build/solve/%.z3.json $(INPUTS) $(THRESH)
 	$(THRESH) draw $*
 
-build/gds/%.gds: $(INPUTS) $(THRESH)
-	$(THRESH) draw $*
+# A fault build of a patched model, e.g. make fault-draw CELL=TH22_X1: the model is solved by CP-SAT at the
+# clean cell's width, read from the committed LEF (SIZE x BY y, x over the site width), and drawn.
+fault-draw: setup
+	@test -n "$(CELL)" || { echo "fault-draw: name the cell, e.g. make fault-draw CELL=TH22_X1" >&2; exit 1; }
+	@test -f lef/$(CELL).lef || { echo "fault-draw: lef/$(CELL).lef is missing, so the clean width is unknown" >&2; exit 1; }
+	sites=$$($(LEF_SITES) lef/$(CELL).lef) && \
+	$(THRESH) model $(CELL) && \
+	$(VPY) solve/solve_cell.py build/model $(CELL) cpsat --out build/solve --width $$sites && \
+	$(THRESH) draw $(CELL)
 
 build/lef/ThreshSite.lef build/flow/make_tracks.tcl build/flow/tapcell.tcl &: $(INPUTS) $(THRESH)
 	$(THRESH) site
@@ -78,7 +94,7 @@ views: library
 	cp build/verilog/*.v cells/verilog/
 	cp build/datasheets/*.md doc/datasheets/
 
-widths: $(foreach c,$(LOGIC),build/solve/$(c).z3.json build/solve/$(c).cpsat.json)
+widths: $(foreach c,$(CELLS),build/solve/$(c).z3.json build/solve/$(c).cpsat.json)
 	$(THRESH) widths
 
 # DEMO

@@ -9,8 +9,13 @@ own. S1 to S5 come from the same document, section "Review of the plan changes a
 T8 come from our own review of the plan changes for the state-holding models (role widths, sizing, statetable,
 arc measurement, stated loads and widths that z3 leaves undecided), by an engineer who had no part in them. B1
 to B6 come from a review of the changes for BUF_X2, folding, the flow platform and the first routed block, by an
-engineer who had no part in them and worked cases with OpenROAD's tapcell, the kit deck and OpenSTA. A
-finding marked open has no test or run yet. Its cover names the later part of the plan that will provide
+engineer who had no part in them and worked cases with OpenROAD's tapcell, the kit deck and OpenSTA. U1 to
+U5 and V1 to V5 come from "Design review of the architecture", sections "Review of the second constraint
+model" and "Second look at the revised section". W1 to W7 come from a review of the placement in slots, the
+pinned runner and the models of TAP and FILL1, by an engineer who had no part in them and who ran CP-SAT on
+the first model and on a development build of the slot model. W8 to W10 are our own measurements on the slot
+model. Findings that the routing of the second model covers are open and name the issue "Second constraint
+model, step 2", which follows this one. A finding marked open has no test or run yet. Its cover names the later part of the plan that will provide
 one, and that part is listed in ``signoff/pending``.
 
 Signoff runs with ``signoff run signoff/ember_thresh.toml``, in CI through ``make test``. The drc, abutment,
@@ -290,3 +295,132 @@ and arcs on INV_X1, BUF_X2, TH22_X1 and TH22N_X1.
        cannot stand in for the FIFO token bench (R3).
      - Stated with the bench. The token bench of the FIFOs keeps the plan's inertial state delay.
      - ``doc/demo.md``. Rows ``ember_thresh:spec:tokens_lost_std`` and ``ember_thresh:spec:tokens_lost_ec``.
+   * - U1
+     - high
+     - A z3 limit did not fail the build. TH22N_X1, which z3 left undecided at rlimit 6e9, built green.
+     - A limit or an unknown result fails the build for z3 as for CP-SAT, and the undecided report goes once the
+       second model decides every cell.
+     - Open, for "Second constraint model, step 2". Rows ``plan:review:U1``, ``plan:model:z3:TH22_X1`` and
+       ``plan:model:z3:TH22N_X1``.
+   * - U2
+     - high
+     - OR-Tools sizes the interleave batch from the worker count, so a 2-core and an 8-core run searched
+       differently, and a conflict limit bound each inner solve and not the run.
+     - ``solve/run_solver.py`` pins ``WORKERS`` and ``INTERLEAVE_BATCH``, writes both into every CP-SAT report and
+       limits CP-SAT by deterministic time alone.
+     - ``tests/test_run_solver.py`` (a setting or report without either is refused). ``make bench-solve``
+       solves TH22_X1 under ``taskset -c 0,1`` and on all cores and compares the solutions.
+   * - U3
+     - high
+     - Parallel workers spent core time that the two-core budget does not have.
+     - The models line is budgeted in core time, measured per solve (W2).
+     - ``make bench-solve`` prints each solve's core time. Open while the line is over its budget, row
+       ``plan:model:solve_time``.
+   * - U4
+     - high
+     - A cut bound that counts tracks as free or taken for all nets alike can refuse a legal layout.
+     - The cut bound judges each track and row per crossing net. The first model's routed INV_X1, TH22_X1 and
+       TH22N_X1 load into the second model as fixed values.
+     - ``tests/test_first_model.py`` on the fixtures in ``tests/cases/first_model/`` (feasible at 3, 10 and 11
+       sites). The cut bound is open, for "Second constraint model, step 2", row ``plan:review:U4``.
+   * - U5
+     - medium
+     - TAP and FILL1 had no model, and the width check counted only disagreements.
+     - Every cell has a model. ``thresh widths`` counts agreement over the core cells named in
+       ``cells/library.toml`` and lists every miss.
+     - ``tests/test_widths.py`` (9 and 10 agreeing, with and without ``plan:model:widths``), ``crates/thresh-model``
+       ``tie.rs``. Row ``plan:model:widths`` while fewer than 10 agree.
+   * - V1
+     - high
+     - Metal2 spacing was written per track and per row only, so a segment end and a piece on the next row came
+       0.175 um apart (M2.b 0.21).
+     - M2.b in x and y between every two Metal2 shapes, via endcaps included, and no crossing between nets.
+     - Open, for "Second constraint model, step 2", row ``plan:review:V1``.
+   * - V2
+     - medium
+     - Counting every Metal2 row made the cut bound idle.
+     - Where a pin's access track stands, the other nets cross on Metal1.
+     - Open, for "Second constraint model, step 2", row ``plan:review:V2``.
+   * - V3
+     - high
+     - TH22_X1 alone took about half of the models line, and a fault build could stop at a limit.
+     - Widths are proven by satisfiability, the drawing solve has its own limit, and a fault build solves at the
+       clean cell's proven width (``make fault-draw``).
+     - ``solve/solve_cell.py`` (``--width``, ``--draw-dettime``). Signoff's faults check on no_poly_spacing. The
+       line set from TH22R's cost is open, row ``plan:model:solve_time``.
+   * - V4
+     - medium
+     - The cut-bound test could not see the Metal2 rows.
+     - TH22_X1 and TH22N_X1 are also solved with the cut group dropped by name.
+     - Open, for "Second constraint model, step 2", row ``plan:review:V4``.
+   * - V5
+     - medium
+     - Cell Metal2 came 0.175 um from the Metal2 pad that the power grid puts on a rail.
+     - Cell Metal2 keeps M2.b from the grid's rail pad, read from the routed block.
+     - Open, for "Second constraint model, step 2", rows ``plan:review:V5`` and ``plan:demo:straps``.
+   * - W1
+     - high
+     - A net of two terminals that share diffusion has a Metal1 piece that may be absent, and nothing turned it
+       on when the terminals took contacts. TH22_X1 at 12 sites with MN0's n1 terminal contacted solved with n1
+       open (first model, 2 s).
+     - A contact on such a net needs its piece.
+     - ``tests/test_solve.py::test_a_contacted_inner_net_takes_its_piece`` (NAND2_X1, both values of the piece).
+   * - W2
+     - high
+     - A deterministic limit times the worker count is not a bound on core time. At a limit of 4 on TH22_X1 at
+       10 sites, one worker used 15 s of CPU and six workers 39 s.
+     - The models line is counted in the CPU time that each solve measures, not in limits.
+     - ``make bench-solve`` and the solver reports give core seconds per solve. Row ``plan:model:solve_time``.
+   * - W3
+     - medium
+     - With six workers and a limit of 8, the drawing solve of TH22_X1 stopped FEASIBLE, short of the optimum.
+     - We keep the rule that the drawing solve must end OPTIMAL, because a solve that stops at its limit may not
+       repeat, and give it a limit with margin over its measured need (W8).
+     - ``tests/test_run_solver.py`` and ``solve/solve_cell.py`` (a drawing solve that does not reach the optimum
+       fails).
+   * - W4
+     - medium
+     - Stopping at the first solution on six workers ended FEASIBLE on two cores and UNKNOWN on eight at one
+       deterministic limit.
+     - One worker (W8), so the search does not depend on the cores, and limits with margin over the measured
+       need.
+     - ``make bench-solve`` compares TH22_X1 under ``taskset -c 0,1`` and on all cores.
+   * - W5
+     - medium
+     - While ``plan:model:widths`` stands, two widths on a built core cell would be one more miss and never fail.
+     - Cells with two widths count against the two misses allowed whether or not the row stands.
+     - ``tests/test_widths.py::test_built_cells_with_two_widths_fail_beside_the_row``.
+   * - W6
+     - low
+     - Devices of two widths on a net of two terminals can only meet across an active break, 1.02 um, where a
+       shared column with the width step would take 0.54 um.
+     - A shared contact column on such a net, without a piece.
+     - Open, row ``plan:model:width_steps``. No built cell has the case.
+   * - W7
+     - low
+     - TAP and FILL1 were drawn at the template's and the library's widths whatever a model proves, and NW.a and
+       pSD.a were missing from the template.
+     - ``thresh draw`` refuses a TAP whose proven width differs from ``tap.sites`` and a fill cell narrower than
+       its model. NW.a and pSD.a are in ``template.toml``.
+     - ``crates/thresh/src/main.rs``, the library build.
+   * - W8
+     - medium
+     - Interleaved search is slower on the slot model. The drawing solve of TH22_X1 at 10 sites reached its
+       optimum in 15 s on one worker, 65 s on two and 110 s on four interleaved workers with a batch of 12
+       (about 290 s of CPU), and 107 s on one worker with interleaving on.
+     - ``WORKERS = 1`` with interleaving off. The batch size stays pinned and reported, and it takes effect
+       again when the worker count is raised.
+     - ``make bench-solve``. The measured runs are development runs and are not repeated in CI.
+   * - W9
+     - low
+     - The plan compares widths over "the 12 core cells", and its table of cells has 13 rows.
+     - The core cells are the table's cells without FILL1, whose one site NW.a and pSD.a alone set. The list is
+       held once in ``cells/library.toml``.
+     - ``tests/test_widths.py::test_core_list_is_the_plan_without_fill1``.
+   * - W10
+     - medium
+     - z3 stops at its rlimit on the slot model's full TH22_X1 at 9 and 10 sites and TH22N_X1 at 10 sites,
+       where it decided TH22_X1 on the first model. Its placement bounds are decided in seconds.
+     - The undecided report stands for both cells until the routing of step 2.
+     - Open, for "Second constraint model, step 2", rows ``plan:model:z3:TH22_X1`` and
+       ``plan:model:z3:TH22N_X1``.

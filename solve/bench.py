@@ -1,84 +1,258 @@
 """Scaling study: every network of a library with both solvers, proven by the placement bound.
 
-Not a timed test. Each solve runs on one worker with the fixed seed and the runner's count
-limits; solves run side by side, one a core. A network that is not proven, or takes longer
-than the goal, is printed as a miss.
+Not a timed test. Each solve runs as in the build: the fixed seed, the runner's pinned CP-SAT search
+(run_solver.WORKERS and run_solver.INTERLEAVE_BATCH) and its count limits. Only the
+number of solve_cell runs side by side follows the cores, which changes wall time and never a result.
+For every network and solver it prints the placement bound, the proven width, or the width that the
+first routing reached, and the wall and core time of each solve. A failure, and every solve longer than
+the goal, is a miss.
+
+Last, TH22_X1 of cells/library.toml is solved by CP-SAT under `taskset -c 0,1` and on all cores, with the
+same seed and settings, and the two solution files' values are compared.
 """
 import argparse
 import json
 import os
+import shutil
 import subprocess
 import sys
-import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "solve"))
+from run_solver import (INTERLEAVE_BATCH, WORKERS, SolveError, load_report, non_negative,  # noqa: E402
+                        positive_time)
+
 GOAL_S = 60
+SOLVERS = ("cpsat", "z3")
+CORES_CELL = "TH22_X1"
+
+
+def cores():
+    """Cores this process may run on; only the number of solves side by side follows it."""
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
+
+
+def solve(models, out, cell, solver, options=(), prefix=()):
+    """One solve_cell run in a fresh process, as in the build. Returns its report (or None), the
+    solves from its trace, and the last line of its errors."""
+    trace = out / "trace" / f"{cell}.{solver}.jsonl"
+    trace.unlink(missing_ok=True)
+    command = [*prefix, sys.executable, str(ROOT / "solve/solve_cell.py"), str(models), cell, solver,
+               "--out", str(out), "--trace", str(trace), *options]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    solves = []
+    if trace.exists():
+        solves = [json.loads(line) for line in trace.read_text().splitlines() if line.strip()]
+    error = None
+    report = None
+    if result.returncode != 0:
+        lines = result.stderr.strip().splitlines() or [f"exit {result.returncode}"]
+        error = lines[-1].split(f"{solver}: ", 1)[-1]
+    else:
+        try:
+            report = load_report(out / f"{cell}.{solver}.json")
+        except SolveError as failure:
+            error = str(failure)
+    return {"cell": cell, "solver": solver, "report": report, "solves": solves, "error": error}
 
 
 def one(job):
-    # A fresh process for each solve, as in the build: z3 keeps terms of earlier solves in its
-    # context, and they change its search.
-    models, out, cell, solver = job
-    start = time.monotonic()
-    result = subprocess.run([sys.executable, str(ROOT / "solve/solve_cell.py"), str(models), cell, solver, "--out", str(out)],
-                            cwd=ROOT, capture_output=True, text=True)
-    seconds = time.monotonic() - start
-    if result.returncode != 0:
-        lines = result.stderr.strip().splitlines() or [f"exit {result.returncode}"]
-        return cell, solver, "failed: " + lines[-1].split(f"{solver}: ", 1)[-1], None, None, "", seconds
-    report = json.loads((out / f"{cell}.{solver}.json").read_text())
-    return cell, solver, "proven", report["width_sites"], report["bound"], report["proof"], seconds
+    return solve(*job)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="solve.bench")
-    parser.add_argument("--library", type=Path, default=ROOT / "tests/cases/scaling/library.toml")
-    parser.add_argument("--out", type=Path, default=ROOT / "build/bench-solve")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
-    args = parser.parse_args(argv)
+def bound_of(solves):
+    found = [s for s in solves if s["step"] == "bound" and s["status"] in ("optimal", "feasible")]
+    return found[0]["found"] if found else None
 
-    library = tomllib.loads(args.library.read_text())
-    cells = [c["name"] for c in library["cell"] if c["kind"] == "logic"]
-    thresh = os.environ.get("THRESH", str(ROOT / "target/release/thresh"))
-    made = subprocess.run([thresh, "model", "--library", str(args.library), "--out", str(args.out)],
-                          cwd=ROOT, capture_output=True, text=True)
-    if made.returncode != 0:
-        print(made.stderr, file=sys.stderr)
-        return 1
+
+def routed_of(solves):
+    """The width the first routing reached: where it was feasible, or where the sweep stopped."""
+    widths = [s for s in solves if s["step"] == "width"]
+    for entry in widths:
+        if entry["status"] == "feasible":
+            return str(entry["found"])
+    if not widths:
+        return "-"
+    last = widths[-1]
+    if last["status"] == "limit":
+        return f"limit at {last['width']}"
+    if last["status"] == "infeasible":
+        return f">{last['width']}"
+    return f"error at {last['width']}"
+
+
+def devices_of(thresh, library):
     devices = {}
-    for line in subprocess.run([thresh, "netlist", "--library", str(args.library)], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.splitlines():
+    listing = subprocess.run([thresh, "netlist", "--library", str(library)], cwd=ROOT,
+                             capture_output=True, text=True)
+    for line in listing.stdout.splitlines():
         if line.startswith(".SUBCKT"):
             name = line.split()[1]
             devices[name] = 0
         elif line.startswith("M"):
             devices[name] += 1
+    return devices
 
-    jobs = [(args.out / "model", args.out / "solve", cell, solver) for cell in cells for solver in ("cpsat", "z3")]
+
+def scaling(args, thresh):
+    library = tomllib.loads(args.library.read_text())
+    cells = [c["name"] for c in library["cell"] if c["kind"] == "logic"]
+    if args.cells:
+        unknown = sorted(set(args.cells) - set(cells))
+        if unknown:
+            print(f"bench: {args.library} has no network {', '.join(unknown)}", file=sys.stderr)
+            return None
+        cells = [c for c in cells if c in args.cells]
+    made = subprocess.run([thresh, "model", "--library", str(args.library), "--out", str(args.out), *cells],
+                          cwd=ROOT, capture_output=True, text=True)
+    if made.returncode != 0:
+        print(made.stderr, file=sys.stderr)
+        return None
+    devices = devices_of(thresh, args.library)
+
+    jobs = [(args.out / "model", args.out / "solve", cell, solver, tuple(args.options))
+            for cell in cells for solver in args.solvers]
     done = {}
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         futures = {pool.submit(one, job): job for job in jobs}
         for future in as_completed(futures):
             result = future.result()
             done[futures[future]] = result
-            print(f"bench: {result[0]} {result[1]}: {result[2]} in {result[6]:.1f} s", file=sys.stderr, flush=True)
+            status = "failed: " + result["error"] if result["error"] else "proven"
+            print(f"bench: {result['cell']} {result['solver']}: {status}", file=sys.stderr, flush=True)
     results = [done[job] for job in jobs]
 
-    print(f"{'network':<10} {'devices':>7} {'solver':<6} {'status':<8} {'width':>5} {'bound':>5} {'time s':>7}  proof")
+    print(f"{'network':<10} {'devices':>7} {'solver':<6} {'status':<8} {'bound':>5} {'routed':>12} "
+          f"{'wall s':>7} {'core s':>7}  proof")
     misses = []
-    for cell, solver, status, width, bound, proof, seconds in results:
-        shown = status if status == "proven" else "failed"
-        print(f"{cell:<10} {devices[cell]:>7} {solver:<6} {shown:<8} {width or '-':>5} {bound or '-':>5} {seconds:>7.1f}  {proof}")
-        if status != "proven":
-            misses.append(f"{cell} {solver}: {status}")
-        elif seconds > GOAL_S:
-            misses.append(f"{cell} {solver}: {seconds:.0f} s, over the {GOAL_S} s goal")
+    for result in results:
+        cell, solver, report, solves = result["cell"], result["solver"], result["report"], result["solves"]
+        wall = sum(s["wall_seconds"] for s in solves)
+        core = sum(s["core_seconds"] for s in solves)
+        bound = bound_of(solves)
+        status = "proven" if report else "failed"
+        proof = report["proof"] if report else result["error"]
+        print(f"{cell:<10} {devices.get(cell, '-'):>7} {solver:<6} {status:<8} {bound or '-':>5} "
+              f"{routed_of(solves):>12} {wall:>7.1f} {core:>7.1f}  {proof}")
+        for entry in solves:
+            where = f"at {entry['width']}" if entry["width"] is not None else "optimised"
+            print(f"{'':<10} {'':>7} {'':<6}   {entry['step']:<6} {where:<10} {entry['status']:<10} "
+                  f"{entry['wall_seconds']:>7.1f} s {entry['core_seconds']:>7.1f} core-s")
+            if entry["wall_seconds"] > GOAL_S:
+                misses.append(f"{cell} {solver}: {entry['step']} {where}: {entry['wall_seconds']:.0f} s, "
+                              f"over the {GOAL_S} s goal")
+        if not report:
+            misses.append(f"{cell} {solver}: {result['error']}")
     for miss in misses:
         print(f"miss: {miss}")
-    print(f"{len(results) - len(misses)} of {len(results)} solves proven within {GOAL_S} s")
+    slow = sum(1 for m in misses if "goal" in m)
+    failed = sum(1 for r in results if not r["report"])
+    print(f"{len(results) - failed} of {len(results)} runs proven, {failed} failed, "
+          f"{slow} solves over the {GOAL_S} s goal")
+    return misses
+
+
+def differing(first, second):
+    """Names of the variables whose values differ, grouped by their name with the digits taken out."""
+    names = sorted(set(first) | set(second))
+    differ = [name for name in names if first.get(name) != second.get(name)]
+    kinds = {}
+    for name in differ:
+        kind = "".join("N" if c.isdigit() else c for c in name)
+        kind = kind.replace("NN", "N").replace("NN", "N")
+        kinds[kind] = kinds.get(kind, 0) + 1
+    return differ, kinds
+
+
+def same_on_cores(args, thresh):
+    """TH22_X1 by CP-SAT on cores 0 and 1 and on all cores: the pinned search must give one solution.
+    Each solution is drawn as well, and the two GDS files are compared byte for byte."""
+    out = args.out / "cores"
+    made = subprocess.run([thresh, "model", "--out", str(out), CORES_CELL], cwd=ROOT, capture_output=True, text=True)
+    if made.returncode != 0:
+        return [f"{CORES_CELL} cores: thresh model failed: {made.stderr.strip()}"]
+    if shutil.which("taskset") is None:
+        return [f"{CORES_CELL} cores: taskset is not installed"]
+    runs = {}
+    for name, prefix in (("cores 0,1", ["taskset", "-c", "0,1"]), (f"all {cores()} cores", [])):
+        folder = out / name.replace(" ", "_").replace(",", "_")
+        result = solve(out / "model", folder / "solve", CORES_CELL, "cpsat", args.options, prefix)
+        runs[name] = result
+        report = result["report"]
+        if not report:
+            print(f"{CORES_CELL} cpsat on {name}: failed: {result['error']}")
+            continue
+        wall = sum(s["wall_seconds"] for s in result["solves"])
+        core = sum(s["core_seconds"] for s in result["solves"])
+        print(f"{CORES_CELL} cpsat on {name}: {report['width_sites']} sites, objective {report['objective']}, "
+              f"{wall:.1f} s, {core:.1f} core-s, workers {report['workers']}, "
+              f"batch {report['interleave_batch_size']}")
+        drawn = subprocess.run([thresh, "draw", "--out", str(folder), CORES_CELL], cwd=ROOT,
+                               capture_output=True, text=True)
+        result["gds"] = folder / "gds" / f"{CORES_CELL}.gds" if drawn.returncode == 0 else None
+        if drawn.returncode != 0:
+            print(f"{CORES_CELL} draw of the solution on {name} failed: {drawn.stderr.strip()}")
+    reports = [r["report"] for r in runs.values()]
+    both = " and ".join(runs)
+    if not all(reports):
+        return [f"{CORES_CELL} cores: a run failed, so the solutions cannot be compared"]
+    differ, kinds = differing(reports[0]["values"], reports[1]["values"])
+    misses = []
+    if differ:
+        listed = ", ".join(f"{count} {kind}" for kind, count in sorted(kinds.items()))
+        print(f"{CORES_CELL} solution values on {both}: different, {len(differ)} of {len(reports[0]['values'])} "
+              f"({listed})")
+        misses.append(f"{CORES_CELL}: the solution values on {both} differ")
+    else:
+        print(f"{CORES_CELL} solution values on {both}: same")
+    layouts = [r.get("gds") for r in runs.values()]
+    if all(layouts):
+        same = layouts[0].read_bytes() == layouts[1].read_bytes()
+        print(f"{CORES_CELL} drawn GDS on {both}: {'same' if same else 'different'}")
+        if not same:
+            misses.append(f"{CORES_CELL}: the layouts drawn on {both} differ")
+    else:
+        misses.append(f"{CORES_CELL}: a solution could not be drawn, so the layouts cannot be compared")
+    return misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="solve.bench")
+    parser.add_argument("--library", type=Path, default=ROOT / "tests/cases/scaling/library.toml")
+    parser.add_argument("--out", type=Path, default=ROOT / "build/bench-solve")
+    parser.add_argument("--jobs", type=int, default=max(1, cores() // WORKERS),
+                        help="solve_cell runs side by side (wall time only; default cores / workers)")
+    parser.add_argument("--cells", nargs="+", help="only these networks")
+    parser.add_argument("--solvers", nargs="+", choices=SOLVERS, default=list(SOLVERS))
+    parser.add_argument("--no-cores", action="store_true", help="skip the TH22_X1 run on two cores and on all")
+    parser.add_argument("--no-scaling", action="store_true", help="only the TH22_X1 run on two cores and on all")
+    parser.add_argument("--dettime", type=positive_time, help="solve_cell's --dettime (its default if not given)")
+    parser.add_argument("--draw-dettime", type=positive_time, help="solve_cell's --draw-dettime")
+    parser.add_argument("--rlimit", type=non_negative, help="solve_cell's --rlimit")
+    args = parser.parse_args(argv)
+    args.options = []
+    for option in ("dettime", "draw_dettime", "rlimit"):
+        if getattr(args, option) is not None:
+            args.options += ["--" + option.replace("_", "-"), str(getattr(args, option))]
+    args.out = args.out.resolve()
+    thresh = os.environ.get("THRESH", str(ROOT / "target/release/thresh"))
+    print(f"bench: CP-SAT on {WORKERS} worker(s), interleave batch {INTERLEAVE_BATCH}; "
+          f"{args.jobs} solve_cell runs side by side on {cores()} cores", file=sys.stderr)
+    misses = []
+    if not args.no_scaling:
+        found = scaling(args, thresh)
+        if found is None:
+            return 1
+        misses += found
+    if not args.no_cores:
+        found = same_on_cores(args, thresh)
+        for miss in found:
+            print(f"miss: {miss}")
+        misses += found
+    print(f"{len(misses)} misses")
     return 0
 
 

@@ -1,12 +1,32 @@
+"""One solve of one model, z3 or CP-SAT, with a fixed seed and a count limit, written as a JSON report.
+
+CP-SAT runs WORKERS workers, interleaved in batches of INTERLEAVE_BATCH when there are more than one, both
+pinned here and written into every report, so that one seed gives one answer on any machine, whatever its
+number of cores. Its only limit is deterministic time. z3 runs one thread with its rlimit, in a fresh context for each solve.
+"""
 import argparse
 import json
+import math
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 SOLVERS = {".smt2": "z3", ".pbtxt": "cpsat"}
 DECLARE = re.compile(r"\(declare-const\s+(\S+)\s+(Int|Bool)\s*\)")
+
+# Pinned search: never taken from nproc or os.cpu_count(), because the interleaved search gives one
+# answer for one worker count and batch size on any number of cores, and another for another count.
+# One worker: on the slot model, interleaved workers took several times the CPU time of one worker
+# for the same optimum (TH22_X1 drawn at 10 sites: 15 s on one worker, 110 s on four).
+WORKERS = 1
+INTERLEAVE_BATCH = 12
+SETTINGS = ("workers", "interleave_batch_size")
+
+# Default limits: z3's rlimit, and CP-SAT's deterministic time of one solve.
+RLIMIT = 6000000000
+DETTIME = 60.0
 
 
 class SolveError(Exception):
@@ -18,7 +38,7 @@ class LimitReached(SolveError):
 
 
 class Infeasible(Exception):
-    pass
+    """The model has no solution; args[0] is what the solve spent of its limit, if known."""
 
 
 def non_negative(text):
@@ -26,6 +46,76 @@ def non_negative(text):
     if value < 0:
         raise argparse.ArgumentTypeError(f"{text} is negative")
     return value
+
+
+def positive_time(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text} is not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive finite number")
+    return value
+
+
+def pinned():
+    """The CP-SAT search settings of every build solve."""
+    return {"workers": WORKERS, "interleave_batch_size": INTERLEAVE_BATCH}
+
+
+def positive_integer(value):
+    return type(value) is int and value > 0
+
+
+def check_settings(settings, what="setting"):
+    """Refuse CP-SAT settings or a CP-SAT report without a pinned worker count and batch size."""
+    if not isinstance(settings, dict):
+        raise SolveError(f"{what} is not a table")
+    missing = [key for key in SETTINGS if key not in settings]
+    if missing:
+        raise SolveError(f"{what} without {' and '.join(missing)}: the CP-SAT search must be pinned")
+    for key in SETTINGS:
+        if not positive_integer(settings[key]):
+            raise SolveError(f"{what} has {key} {settings[key]!r}, not a positive integer")
+
+
+def check_report(report, what="report"):
+    """A report of this runner or of solve_cell: CP-SAT with its pinned search, z3 on one worker."""
+    if not isinstance(report, dict):
+        raise SolveError(f"{what} is not a table")
+    solver = report.get("solver")
+    if solver == "cpsat":
+        check_settings(report, what)
+    elif solver == "z3":
+        if report.get("workers") != 1:
+            raise SolveError(f"{what} of z3 without \"workers\": 1")
+    else:
+        raise SolveError(f"{what} names no solver z3 or cpsat")
+    for key in ("cell", "status", "seed", "limit"):
+        if key not in report:
+            raise SolveError(f"{what} has no {key}")
+    return report
+
+
+def load_report(path):
+    """A report read back for solve_cell and the bench. Raises SolveError on garbled or unpinned reports."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SolveError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
+    try:
+        report = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SolveError(f"{path}: garbled report: {error}")
+    return check_report(report, f"{path}: report")
+
+
+def package(solver):
+    module, name = {"z3": ("z3", "z3-solver"), "cpsat": ("ortools.sat.python.cp_model", "ortools")}[solver]
+    try:
+        __import__(module)
+    except ImportError:
+        raise SolveError(f"solver package {name} is not installed")
 
 
 def check_width(names):
@@ -47,7 +137,7 @@ def unnamed(text, objective=True):
     return "\n".join(lines)
 
 
-def solve_z3(text, seed, limit, width, feasible=False):
+def solve_z3(text, seed, limit, width, feasible=False, settings=None, hint=None):
     try:
         import z3
     except ImportError:
@@ -90,8 +180,10 @@ def solve_z3(text, seed, limit, width, feasible=False):
 
     result = solver.check()
     reason = solver.reason_unknown()
+    statistics = solver.statistics()
+    spent = statistics.get_key_value("rlimit count") if "rlimit count" in statistics.keys() else None
     if result == z3.unsat:
-        raise Infeasible()
+        raise Infeasible(spent)
     if "resource" in reason or "canceled" in reason:
         raise LimitReached(f"rlimit {limit} reached before the {'result' if feasible else 'optimum'} was proved")
     if result != z3.sat:
@@ -105,7 +197,7 @@ def solve_z3(text, seed, limit, width, feasible=False):
         else:
             values[name] = model.eval(z3.Int(name, ctx), model_completion=True).as_long()
     objective = None if feasible else model.eval(solver.objectives()[0], model_completion=True).as_long()
-    return objective, values
+    return objective, values, spent
 
 
 # CP-SAT
@@ -123,7 +215,10 @@ def parse_quietly(proto, text):
         os.close(saved)
 
 
-def solve_cpsat(text, seed, limit, width, feasible=False):
+def solve_cpsat(text, seed, limit, width, feasible=False, settings=None, hint=None):
+    """Objective, values and deterministic time spent. With feasible, the objective is cleared and the
+    first solution ends the search; hint is a table of values to start from."""
+    check_settings(settings)
     try:
         from ortools.sat.python import cp_model
     except ImportError:
@@ -147,54 +242,162 @@ def solve_cpsat(text, seed, limit, width, feasible=False):
         fixed.linear.vars.append(names.index("width_sites"))
         fixed.linear.coeffs.append(1)
         fixed.linear.domain.extend([width, width])
+    if feasible:
+        # Satisfiability only: without the objective CP-SAT proves a width infeasible far sooner.
+        proto.clear_objective()
+    if hint:
+        index = {name: i for i, name in enumerate(names)}
+        unknown = sorted(set(hint) - set(index))
+        if unknown:
+            raise SolveError(f"hint names variables the model lacks: {', '.join(unknown[:5])}")
+        for name in names:
+            if name in hint:
+                proto.solution_hint.vars.append(index[name])
+                proto.solution_hint.values.append(int(hint[name]))
 
     solver = cp_model.CpSolver()
-    solver.parameters.stop_after_first_solution = feasible
-    solver.parameters.num_workers = 1
+    solver.parameters.num_workers = settings["workers"]
+    solver.parameters.interleave_search = settings["workers"] > 1
+    solver.parameters.interleave_batch_size = settings["interleave_batch_size"]
     solver.parameters.random_seed = seed
-    solver.parameters.max_number_of_conflicts = limit
+    solver.parameters.max_deterministic_time = limit
+    solver.parameters.stop_after_first_solution = feasible
     status = solver.Solve(model)
+    spent = solver.response_proto.deterministic_time
 
     if status == cp_model.INFEASIBLE:
-        raise Infeasible()
+        raise Infeasible(spent)
     if status == cp_model.MODEL_INVALID:
         raise SolveError("invalid model")
     found = status == cp_model.OPTIMAL or (feasible and status == cp_model.FEASIBLE)
     if not found and status in (cp_model.FEASIBLE, cp_model.UNKNOWN):
-        raise LimitReached(f"conflict limit {limit} reached before the optimum was proved "
-                         f"(status {solver.StatusName(status)})")
+        raise LimitReached(f"deterministic time limit {limit:g} reached before the "
+                           f"{'result' if feasible else 'optimum'} was proved (status {solver.StatusName(status)})")
     if not found:
         raise SolveError(f"unexpected status {solver.StatusName(status)}")
 
     solution = solver.response_proto.solution
     values = {name: int(solution[index]) for index, name in enumerate(names)}
-    return round(solver.objective_value), values
+    return (None if feasible else round(solver.objective_value)), values, spent
 
 
-def solve_model(path, seed=1, rlimit=6000000000, conflicts=2000000, width=None, proof=False, feasible=False):
+def canonical_cpsat(text, width, values, objective, seed, limit):
+    """The same optimum with its free 0/1 variables set in one fixed way.
+
+    The interleaved search gives one geometry on any number of cores, but 0/1 variables that no
+    constraint ties at the optimum (which of two satisfied separations a pair records, say) can come out
+    differently when the workers share fewer cores. Every variable with a wider domain is fixed to its
+    value, the objective is held at the optimum, and one worker without presolve takes the first
+    solution, which depends on the model and those values only."""
+    from ortools.sat.python import cp_model
+
+    model = cp_model.CpModel()
+    proto = model.Proto()
+    if not parse_quietly(proto, text):
+        raise SolveError("garbled model file")
+    names = [variable.name for variable in proto.variables]
+    check_width(names)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SolveError(f"solution lacks variables of the model: {', '.join(missing[:5])}")
+    if values["width_sites"] != width:
+        raise SolveError(f"solution is {values['width_sites']} sites wide, not {width}")
+    if not proto.has_objective():
+        raise SolveError("model has no objective")
+    goal = proto.objective
+    scale = goal.scaling_factor or 1
+    for index, variable in enumerate(proto.variables):
+        if list(variable.domain) != [0, 1]:
+            fixed = proto.constraints.add()
+            fixed.linear.vars.append(index)
+            fixed.linear.coeffs.append(1)
+            fixed.linear.domain.extend([values[variable.name], values[variable.name]])
+    held = proto.constraints.add()
+    held.linear.vars.extend(goal.vars)
+    held.linear.coeffs.extend(goal.coeffs)
+    held.linear.domain.extend([-(2 ** 62), round(objective / scale - goal.offset)])
+    proto.clear_objective()
+
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.cp_model_presolve = False
+    solver.parameters.random_seed = seed
+    solver.parameters.max_deterministic_time = limit
+    status = solver.Solve(model)
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        raise SolveError(f"canonical pass ended {solver.StatusName(status)}")
+    solution = solver.response_proto.solution
+    found = {name: int(solution[index]) for index, name in enumerate(names)}
+    return found, solver.response_proto.deterministic_time
+
+
+def canonical(path, report, seed=1, dettime=DETTIME):
+    """A CP-SAT optimum's values with its free 0/1 variables set canonically (canonical_cpsat), the
+    number of values that moved, and the deterministic time spent."""
+    if SOLVERS.get(path.suffix) != "cpsat" or report.get("status") != "optimal":
+        raise SolveError("the canonical pass takes a CP-SAT optimum")
+    package("cpsat")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SolveError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
+    values, spent = canonical_cpsat(text, report["width_sites"], report["values"], report["objective"], seed,
+                                    dettime)
+    changed = sum(1 for name, value in values.items() if report["values"][name] != value)
+    return values, changed, spent
+
+
+def solve_model(path, seed=1, rlimit=RLIMIT, dettime=DETTIME, width=None, proof=False, feasible=False,
+                settings=None, hint=None):
     """Report of one solve. With proof, an infeasible model at `width` is a result; with
-    feasible, any solution is, and the objective is not optimised."""
+    feasible, any solution is, and the objective is not optimised. settings is the CP-SAT
+    search (pinned() unless given) and must hold the worker count and the batch size."""
     cell = path.stem
     solver = SOLVERS.get(path.suffix)
     if solver is None:
         raise SolveError("model file must end in .smt2 or .pbtxt")
-    limit = rlimit if solver == "z3" else conflicts
+    if solver == "cpsat":
+        settings = pinned() if settings is None else settings
+        check_settings(settings)
+        settings = {key: settings[key] for key in SETTINGS}
+        limit, kind = dettime, "deterministic_time"
+        if not (isinstance(limit, (int, float)) and math.isfinite(limit) and limit > 0):
+            raise SolveError(f"deterministic time limit {limit!r} is not a positive number")
+        limit = float(limit)
+    else:
+        # z3 runs one thread; its setting is the rlimit alone.
+        settings = {"workers": 1}
+        limit, kind = rlimit, "rlimit"
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise SolveError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}")
     solve = solve_z3 if solver == "z3" else solve_cpsat
-    report = {"cell": cell, "solver": solver, "seed": seed, "limit": limit}
+    package(solver)  # imported before the clocks start, so that the first solve's times leave it out
+    report = {"cell": cell, "solver": solver, "seed": seed, "limit": limit, "limit_kind": kind, **settings}
+    wall, core = time.monotonic(), time.process_time()
+
+    def timed(fields, spent=None):
+        # Core time is the CPU time of this process and all its threads, so of every CP-SAT worker.
+        fields["wall_seconds"] = round(time.monotonic() - wall, 3)
+        fields["core_seconds"] = round(time.process_time() - core, 3)
+        if spent is not None:
+            # What the solve spent of its limit, in the limit's unit (limit_kind)
+            fields["spent"] = round(spent, 3) if isinstance(spent, float) else spent
+        return fields
+
     try:
-        objective, values = solve(text, seed, limit, width, feasible)
-    except Infeasible:
+        result = solve(text, seed, limit, width, feasible, settings if solver == "cpsat" else None, hint)
+    except Infeasible as infeasible:
         if not proof:
             raise SolveError("infeasible model" if width is None else f"infeasible model at {width} sites")
-        return {**report, "status": "infeasible", "width_sites": width}
+        spent = infeasible.args[0] if infeasible.args else None
+        return timed({**report, "status": "infeasible", "width_sites": width}, spent)
+    objective, values, spent = result
     if feasible:
-        return {**report, "status": "feasible", "width_sites": values["width_sites"], "values": values}
-    return {**report, "status": "optimal", "objective": objective, "width_sites": values["width_sites"],
-            "values": values}
+        return timed({**report, "status": "feasible", "width_sites": values["width_sites"], "values": values}, spent)
+    return timed({**report, "status": "optimal", "objective": objective, "width_sites": values["width_sites"],
+                  "values": values}, spent)
 
 
 def write_report(path, report):
@@ -207,8 +410,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="run_solver")
     parser.add_argument("model", type=Path)
     parser.add_argument("--out", type=Path, default=Path("build/solve"))
-    parser.add_argument("--rlimit", type=non_negative, default=6000000000)
-    parser.add_argument("--conflicts", type=non_negative, default=2000000)
+    parser.add_argument("--rlimit", type=non_negative, default=RLIMIT, help="z3's resource limit")
+    parser.add_argument("--dettime", type=positive_time, default=DETTIME,
+                        help="CP-SAT's deterministic time limit (max_deterministic_time), its only limit")
     parser.add_argument("--seed", type=non_negative, default=1)
     parser.add_argument("--width", type=non_negative, help="solve at this width in sites only")
     parser.add_argument("--proof", action="store_true",
@@ -222,7 +426,8 @@ def main(argv=None):
     cell = args.model.stem
     solver = SOLVERS.get(args.model.suffix, "solver")
     try:
-        report = solve_model(args.model, args.seed, args.rlimit, args.conflicts, args.width, args.proof, args.feasible)
+        report = solve_model(args.model, args.seed, args.rlimit, args.dettime, args.width, args.proof,
+                             args.feasible)
     except SolveError as error:
         print(f"run_solver: {cell}: {solver}: {error}", file=sys.stderr)
         return 1

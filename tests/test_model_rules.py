@@ -26,6 +26,8 @@ class Case:
 
 
 M2 = {"m2_Y": 1, "trk_Y": 1, "m2x_Y": 0}
+STEP_RIGHT = {"slot_0_0": 1, "slot_1_1": 1, "slot_2_2": 1}
+STEP_LEFT = {"slot_1_0": 1, "slot_2_1": 1, "slot_0_2": 1}
 
 CASES = {
     # With the kit's 180 nm the parallel PMOS of a NAND2 need a contact between
@@ -69,17 +71,17 @@ CASES = {
                  past={**M2, "trk2_Y": 2, "m2_lo_Y": 55, "m2_hi_Y": 198}),
     "pSD.c": Case("INV_X1", "pSD.c", at={"act_lo_MP0": 36}, past={"act_lo_MP0": 35}),
     # Width steps: BUF_X2's input stage (line 0) is narrower than the output fingers
-    # (lines 1 and 2). Where they share a contact column, the wider active stops
-    # Gat.d short of the input gate, 44 grid steps from the column centre.
+    # (lines 1 and 2, in that order). Where they share a contact column, the wider active
+    # stops Gat.d short of the input gate, 44 grid steps from the column centre.
     "Gat.d-step-N-wide-right": Case("BUF_X2", "Gat.d",
-                                    at={"shc_N_0_1": 1, "col_hi_MN0": 174, "line_x_0": 104},
-                                    past={"shc_N_0_1": 1, "col_hi_MN0": 174, "line_x_0": 105}),
+                                    at={**STEP_RIGHT, "shc_N_0": 1, "col_hi_MN0": 174, "line_x_0": 104},
+                                    past={**STEP_RIGHT, "shc_N_0": 1, "col_hi_MN0": 174, "line_x_0": 105}),
     "Gat.d-step-N-wide-left": Case("BUF_X2", "Gat.d",
-                                   at={"shc_N_2_0": 1, "col_lo_MN0": 279, "line_x_0": 323},
-                                   past={"shc_N_2_0": 1, "col_lo_MN0": 279, "line_x_0": 322}),
+                                   at={**STEP_LEFT, "shc_N_1": 1, "col_lo_MN0": 279, "line_x_0": 323},
+                                   past={**STEP_LEFT, "shc_N_1": 1, "col_lo_MN0": 279, "line_x_0": 322}),
     "Gat.d-step-P-wide-right": Case("BUF_X2", "Gat.d",
-                                    at={"shc_P_0_1": 1, "col_hi_MP0": 174, "line_x_0": 104},
-                                    past={"shc_P_0_1": 1, "col_hi_MP0": 174, "line_x_0": 105}),
+                                    at={**STEP_RIGHT, "shc_P_0": 1, "col_hi_MP0": 174, "line_x_0": 104},
+                                    past={**STEP_RIGHT, "shc_P_0": 1, "col_hi_MP0": 174, "line_x_0": 105}),
 }
 
 

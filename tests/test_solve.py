@@ -133,9 +133,9 @@ def test_widths_tried_are_counted(tmp_path):
 
 
 @pytest.mark.parametrize("solver, limit, where", [
-    ("cpsat", ["--conflicts", "0"], "placement model"),
+    ("cpsat", ["--dettime", "0.000001"], "placement model"),
     ("z3", ["--rlimit", "1"], "placement model"),
-    ("cpsat", ["--conflicts", "300"], "at 8 sites"),
+    ("cpsat", ["--dettime", "0.06"], "at 8 sites"),
 ])
 def test_a_limit_reached_at_any_width_fails(tmp_path, solver, limit, where):
     models = model(tmp_path, "TH22_X1")
@@ -158,3 +158,16 @@ def test_missing_model_fails(tmp_path):
     result = run(DRIVER, tmp_path, "TH22_X1", "cpsat", "--out", tmp_path / "solve")
     assert result.returncode == 1
     assert "cannot read" in result.stderr
+
+
+# A net of two terminals that share their diffusion needs no Metal1, but once its terminals
+# take contacts the piece between them must be there (design review W1).
+@pytest.mark.parametrize("piece, placed", [(1, True), (0, False)])
+def test_a_contacted_inner_net_takes_its_piece(tmp_path, piece, placed):
+    models = model(tmp_path, "NAND2_X1", "--fix", "flip_MN0=0", "--fix", "cont_hi_MN0=1", "--fix", f"seg_n1={piece}")
+    result = run(RUNNER, models / "NAND2_X1.pbtxt", "--out", tmp_path / "solve", "--width", "8", "--feasible")
+    if placed:
+        assert result.returncode == 0, result.stderr
+    else:
+        assert result.returncode == 1
+        assert "infeasible" in result.stderr

@@ -10,6 +10,8 @@ pub struct Library {
     pub nmos: String,
     pub pmos: String,
     pub length: i64,
+    /// Cells whose widths z3 and CP-SAT must agree on, by name; some may not be built yet.
+    pub core: Option<Vec<String>>,
     #[serde(rename = "cell")]
     pub cells: Vec<CellDesc>,
 }
@@ -78,6 +80,10 @@ impl Library {
         Ok(())
     }
 
+    pub fn core(&self) -> Result<&[String], String> {
+        self.core.as_deref().ok_or_else(|| "no list of core cells (core = [...])".to_string())
+    }
+
     pub fn cell(&self, name: &str) -> Result<&CellDesc, String> {
         self.cells
             .iter()
@@ -91,6 +97,17 @@ impl Library {
         }
         if self.length <= 0 {
             return Err("length must be positive".into());
+        }
+        if let Some(core) = &self.core {
+            if core.is_empty() {
+                return Err("the list of core cells is empty".into());
+            }
+            let mut seen = std::collections::BTreeSet::new();
+            for name in core {
+                if !seen.insert(name) {
+                    return Err(format!("core cell '{}' is listed twice", name));
+                }
+            }
         }
         let mut seen = std::collections::BTreeSet::new();
         for cell in &self.cells {
@@ -203,6 +220,31 @@ mod tests {
         assert_eq!(inverter.kind, Kind::Logic);
         assert_eq!((inverter.nmos_width, inverter.pmos_width), (Some(740), Some(1120)));
         assert_eq!(library.cell("TAP").unwrap().kind, Kind::Tap);
+    }
+
+    #[test]
+    fn reads_the_core_cells() {
+        let library = Library::parse(TEXT).unwrap();
+        let core = library.core().unwrap();
+        assert_eq!(core.len(), 12);
+        assert_eq!((core[0].as_str(), core[11].as_str()), ("INV_X1", "TH33NR_X1"));
+        assert!(!core.iter().any(|name| name == "FILL1"));
+        assert!(core.iter().any(|name| library.cell(name).is_err()), "a core cell may wait to be built");
+    }
+
+    #[test]
+    fn refuses_a_bad_core_list() {
+        let twice = edited("\"INV_X1\", \"TH22_X1\"", "\"INV_X1\", \"INV_X1\"").unwrap_err();
+        assert!(twice.contains("core cell 'INV_X1' is listed twice"), "{}", twice);
+        let empty = Library::parse(&TEXT.replacen(&core_line(), "core = []", 1)).unwrap_err();
+        assert!(empty.contains("empty"), "{}", empty);
+        let missing = Library::parse(&TEXT.replacen(&core_line(), "", 1)).unwrap().core().unwrap_err();
+        assert!(missing.contains("no list of core cells"), "{}", missing);
+    }
+
+    fn core_line() -> String {
+        let line = TEXT.lines().find(|line| line.starts_with("core = [")).expect("library.toml has no core line");
+        line.to_string()
     }
 
     #[test]

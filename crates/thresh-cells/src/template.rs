@@ -83,8 +83,7 @@ pub struct Tap {
 pub const RULES: &[&str] = &[
     "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Act.a", "Act.b", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e",
     "Cnt.f", "M1.a", "M1.b", "M1.c1", "M1.d", "V1.a", "V1.b", "V1.c", "V1.c1", "M2.a", "M2.b", "M2.c", "M2.c1",
-    "M2.d", "NW.c",
-    "NW.d", "NW.e", "pSD.c", "pSD.c1", "pSD.d1", "pSD.i", "pSD.j", "LU.a", "LU.b",
+    "M2.d", "NW.a", "NW.c", "NW.d", "NW.e", "pSD.a", "pSD.c", "pSD.c1", "pSD.d1", "pSD.i", "pSD.j", "LU.a", "LU.b",
 ];
 
 impl Template {

@@ -1,7 +1,38 @@
-pub mod build;
 pub mod ir;
+pub mod place;
 pub mod route;
+pub mod tie;
+mod write;
 
-pub use build::{active_y, build, column, column_width, columns, fold, lines, placement, Column, Line};
+#[cfg(test)]
+mod tests;
+
 pub use ir::{Model, Solution};
+pub use place::{active_y, column, column_width, columns, fold, lines, Builder, Column, Line, GAP_KINDS};
 pub use route::ROUTING_GROUPS;
+pub use tie::{fill, tap};
+
+use thresh_cells::{Network, Template};
+
+/// The model of a cell, after folding its wide devices into fingers: the placement, then
+/// the routing, which reads the placement's variables.
+pub fn build(t: &Template, network: &Network) -> Result<Model, String> {
+    let folded = fold(t, network)?;
+    let mut builder = Builder::new(t, &folded);
+    builder.place()?;
+    builder.routing()?;
+    Ok(builder.m)
+}
+
+/// The full model with every routing group dropped by name; its least width is a lower bound.
+/// Its objective is the width alone.
+pub fn placement(full: &Model) -> Model {
+    let mut model = full.clone();
+    for group in ROUTING_GROUPS {
+        model.drop_group(group);
+    }
+    let width = model.var("width_sites").expect("every model has width_sites");
+    model.objective = vec![(width, 1)];
+    model.objective_offset = 0;
+    model
+}

@@ -1,4 +1,4 @@
-use crate::build::{column_width, columns, name, Builder};
+use crate::place::{column_width, columns, name, Builder};
 use crate::ir::{Lit, Var};
 use thresh_cells::network::{Row, VDD, VSS};
 
@@ -372,6 +372,10 @@ impl<'a> Builder<'a> {
         let upper = self.m.bool(&format!("stp_{}", stub));
         let m2 = self.var(&format!("m2_{}", tag));
         self.m.or("route", &[upper.lit()], &[m2.lit()]);
+        // A net that may go without Metal1 still needs its first piece once a contact reaches it.
+        if let Some(seg) = self.m.var(&format!("seg_{}", tag)) {
+            self.m.or("route", &[has], &[seg.lit()]);
+        }
 
         // LENGTH FROM THE CONTACT TO THE TRACK
         let extra = self.m.int(&format!("stl_{}", stub), 0, self.g(self.t.site.height));
@@ -396,33 +400,58 @@ impl<'a> Builder<'a> {
         k
     }
 
-    /// Two terminals that share a contacted diffusion take the same contact column.
+    /// Two terminals that share a contacted diffusion take the same contact column. The right
+    /// column's variant of the last device in a row is carried across empty slots like its x.
     fn shared_columns(&mut self) -> Result<(), String> {
+        let slots = self.slots();
         for row in [Row::N, Row::P] {
             let tag = format!("{:?}", row);
             let members = self.row_lines(row);
-            for &l in &members {
-                for &k in &members {
-                    if l == k {
-                        continue;
-                    }
-                    let (left, right) = (self.lines[l].device(row).unwrap(), self.lines[k].device(row).unwrap());
-                    let (left, right) = (self.network.devices[left].clone(), self.network.devices[right].clone());
-                    let shc = self.var(&format!("shc_{}_{}_{}", tag, l, k)).lit();
-                    let fl = self.var(&format!("flip_{}", left.name)).lit();
-                    let fk = self.var(&format!("flip_{}", right.name)).lit();
-                    for a in 0..2 {
-                        for b in 0..2 {
-                            if left.terminals[1 - a] != right.terminals[b] {
-                                continue;
+            if members.is_empty() {
+                continue;
+            }
+            let variants = |s: &Self, device: usize, term: usize| -> Result<Vec<Option<crate::ir::Var>>, String> {
+                let dev = &s.network.devices[device];
+                let net = &dev.terminals[term];
+                let joins_rail = (net == VSS && row == Row::N) || (net == VDD && row == Row::P);
+                let count = columns(s.t, row, column_width(s.network, row, net), joins_rail)?.len();
+                Ok((0..3).map(|v| (v < count).then(|| s.var(&format!("cv_{}_{}_{}", dev.name, term, v)))).collect())
+            };
+            for s in 0..slots {
+                let carried: Vec<crate::ir::Var> = (0..3).map(|v| self.m.bool(&format!("ccv_{}_{}_{}", tag, s, v))).collect();
+                let present = self.var(&format!("in_{}_{}", tag, s)).lit();
+                for &l in &members {
+                    let d = self.lines[l].device(row).unwrap();
+                    let flip = self.var(&format!("flip_{}", self.network.devices[d].name)).lit();
+                    let here = self.at(l, s);
+                    for (when, term) in [(flip.not(), 1), (flip, 0)] {
+                        for (v, own) in variants(self, d, term)?.into_iter().enumerate() {
+                            match own {
+                                Some(own) => self.m.linear("route", &[here, when], &[(carried[v], 1), (own, -1)], 0, 0),
+                                None => self.m.linear("route", &[here, when], &[(carried[v], 1)], 0, 0),
                             }
-                            let when = [shc, if a == 0 { fl.not() } else { fl }, if b == 0 { fk.not() } else { fk }];
-                            let net = &left.terminals[1 - a];
-                            let joins_rail = (net == VSS && row == Row::N) || (net == VDD && row == Row::P);
-                            for v in 0..columns(self.t, row, column_width(self.network, row, net), joins_rail)?.len() {
-                                let x = self.var(&format!("cv_{}_{}_{}", left.name, 1 - a, v));
-                                let y = self.var(&format!("cv_{}_{}_{}", right.name, b, v));
-                                self.m.linear("route", &when, &[(x, 1), (y, -1)], 0, 0);
+                        }
+                    }
+                }
+                if s > 0 {
+                    for v in 0..3 {
+                        let then = self.var(&format!("ccv_{}_{}_{}", tag, s - 1, v));
+                        self.m.linear("route", &[present.not()], &[(carried[v], 1), (then, -1)], 0, 0);
+                    }
+                }
+                if s + 1 == slots {
+                    continue;
+                }
+                let shc = self.var(&format!("shc_{}_{}", tag, s)).lit();
+                for &k in &members {
+                    let d = self.lines[k].device(row).unwrap();
+                    let flip = self.var(&format!("flip_{}", self.network.devices[d].name)).lit();
+                    let next = self.at(k, s + 1);
+                    for (when, term) in [(flip.not(), 0), (flip, 1)] {
+                        for (v, own) in variants(self, d, term)?.into_iter().enumerate() {
+                            match own {
+                                Some(own) => self.m.linear("route", &[next, when, shc], &[(carried[v], 1), (own, -1)], 0, 0),
+                                None => self.m.linear("route", &[next, when, shc], &[(carried[v], 1)], 0, 0),
                             }
                         }
                     }

@@ -9,13 +9,14 @@ commands:
   check                     read template.toml and cells/library.toml
   model [--fix VAR=N]... [--drop GROUP]...
                             write build/model/CELL.smt2 and CELL.pbtxt, and the
-                            placement model CELL.place.smt2 and CELL.place.pbtxt
+                            placement model CELL.place.smt2 and CELL.place.pbtxt,
+                            for every cell
   draw                      write build/gds/CELL.gds and build/lef/CELL.lef
   site                      write the site LEF, OpenROAD tracks and tap step
-  widths [--allowed N] [--pending FILE]
-                            compare the widths that z3 and CP-SAT proved; a cell
-                            that z3 left undecided needs a row plan:model:z3:CELL
-                            in FILE (signoff/pending)
+  widths [--pending FILE]   compare the widths that z3 and CP-SAT proved and count
+                            the core cells on which they agree; below 10 needs the
+                            row plan:model:widths in FILE (signoff/pending), and a
+                            cell that z3 left undecided a row plan:model:z3:CELL
   netlist                   print the transistor networks as SPICE
   function                  print each logic cell's function as JSON
 
@@ -32,7 +33,6 @@ struct Args {
     pending: PathBuf,
     fixes: Vec<(String, i64)>,
     drops: Vec<String>,
-    allowed: usize,
     cells: Vec<String>,
 }
 
@@ -47,7 +47,6 @@ fn parse_args() -> Result<Args, String> {
         pending: "signoff/pending".into(),
         fixes: Vec::new(),
         drops: Vec::new(),
-        allowed: 2,
         cells: Vec::new(),
     };
     while let Some(arg) = argv.next() {
@@ -57,7 +56,6 @@ fn parse_args() -> Result<Args, String> {
             "--library" => args.library = value("--library")?.into(),
             "--out" => args.out = value("--out")?.into(),
             "--pending" => args.pending = value("--pending")?.into(),
-            "--allowed" => args.allowed = value("--allowed")?.parse().map_err(|_| "--allowed needs a count")?,
             "--fix" => {
                 let text = value("--fix")?;
                 let (name, number) = text.split_once('=').ok_or_else(|| format!("--fix {}: expected VAR=N", text))?;
@@ -99,9 +97,12 @@ fn run(args: Args) -> Result<(), String> {
         "model" => {
             let dir = args.out.join("model");
             create(&dir)?;
-            for desc in cells_of(&library, &args, &[Kind::Logic])? {
-                let network = Network::build(&library, desc)?;
-                let mut model = thresh_model::build(&template, &network)?;
+            for desc in cells_of(&library, &args, &[Kind::Logic, Kind::Tap, Kind::Fill])? {
+                let mut model = match desc.kind {
+                    Kind::Logic => thresh_model::build(&template, &Network::build(&library, desc)?)?,
+                    Kind::Tap => thresh_model::tap(&template, &desc.name),
+                    Kind::Fill => thresh_model::fill(&template, &desc.name),
+                };
                 for group in &args.drops {
                     if model.drop_group(group) == 0 {
                         return Err(format!("{}: the model has no group '{}'", desc.name, group));
@@ -133,9 +134,20 @@ fn run(args: Args) -> Result<(), String> {
                         if desc.sites.is_some_and(|s| s != template.tap.sites) {
                             return Err(format!("{}: sites differs from tap.sites in the template", desc.name));
                         }
+                        let solved = solved_width(&args.out, &desc.name)?;
+                        if solved != template.tap.sites {
+                            return Err(format!("{}: the model proves {} sites, tap.sites in the template is {}", desc.name, solved, template.tap.sites));
+                        }
                         thresh_layout::draw_tap(&template, &desc.name)?
                     }
-                    Kind::Fill => thresh_layout::draw_fill(&template, &desc.name, desc.sites.unwrap_or(1)),
+                    Kind::Fill => {
+                        let sites = desc.sites.unwrap_or(1);
+                        let solved = solved_width(&args.out, &desc.name)?;
+                        if sites < solved {
+                            return Err(format!("{}: {} sites, narrower than the {} that the model proves", desc.name, sites, solved));
+                        }
+                        thresh_layout::draw_fill(&template, &desc.name, sites)
+                    }
                 };
                 thresh_layout::write_gds(&layout, &gds.join(format!("{}.gds", desc.name)))?;
                 thresh_layout::write_lef(&layout, &lef.join(format!("{}.lef", desc.name)))?;
@@ -155,49 +167,115 @@ fn run(args: Args) -> Result<(), String> {
             write(&flow.join("tapcell.tcl"), &thresh_layout::tapcell_tcl(&template, tap))?;
         }
         "widths" => {
+            const AGREEING: usize = 10; // core cells on which z3 and CP-SAT must agree
+            if !args.cells.is_empty() {
+                return Err("widths counts the whole library and takes no cells".into());
+            }
+            let core = library.core().map_err(|e| format!("{}: {}", args.library.display(), e))?;
             let dir = args.out.join("solve");
+            let pending = args.pending.display();
             let open = open_rows(&args.pending, "plan:model:z3:")?;
-            let mut disagree = Vec::new();
-            let mut undecided = Vec::new();
+            let widths_open = open_rows(&args.pending, "plan:model:")?.iter().any(|row| row == "widths");
+            if let Some(row) = open.iter().find(|row| library.cell(row).is_err()) {
+                return Err(format!("{}: the row plan:model:z3:{} names no cell of the library", pending, row));
+            }
+
+            // EVERY CELL OF THE LIBRARY
+            let mut misses = std::collections::BTreeMap::new();
             println!("{:<12} {:>5} {:>4} {:<28} {:>5} {:<28}", "cell", "bound", "z3", "proven by", "cpsat", "proven by");
-            for desc in cells_of(&library, &args, &[Kind::Logic])? {
-                let cpsat = Proof::load(&dir.join(format!("{}.cpsat.json", desc.name)))?;
-                let z3_path = dir.join(format!("{}.z3.json", desc.name));
-                let listed = open.contains(&desc.name);
-                if let Some(width) = Proof::undecided(&z3_path)? {
-                    if !listed {
-                        return Err(format!(
-                            "{}: z3 is undecided at {} sites and {} has no row plan:model:z3:{}",
-                            desc.name,
-                            width,
-                            args.pending.display(),
-                            desc.name
-                        ));
+            for desc in &library.cells {
+                let name = &desc.name;
+                let z3_path = dir.join(format!("{}.z3.json", name));
+                let cpsat_path = dir.join(format!("{}.cpsat.json", name));
+                let listed = open.contains(name);
+                let undecided = if z3_path.exists() { Proof::undecided(&z3_path)? } else { None };
+                match undecided {
+                    Some(width) if !listed => {
+                        return Err(format!("{}: z3 is undecided at {} sites and {} has no row plan:model:z3:{}", name, width, pending, name));
                     }
-                    println!("{:<12} {:>5} {:>4} {:<28} {:>5} {:<28}", desc.name, cpsat.bound, "-", format!("undecided at {} sites (open)", width), cpsat.width, cpsat.proof);
-                    undecided.push(desc.name.clone());
-                    continue;
+                    None if listed && z3_path.exists() => {
+                        return Err(format!("{}: z3 decided the width, so the row plan:model:z3:{} must go", name, name));
+                    }
+                    None if listed => {
+                        return Err(format!("{}: the row plan:model:z3:{} stands, but {} does not exist", pending, name, z3_path.display()));
+                    }
+                    _ => {}
                 }
-                let z3 = Proof::load(&z3_path)?;
-                if listed {
-                    return Err(format!("{}: z3 decided the width, so the row plan:model:z3:{} must go", desc.name, desc.name));
+                let z3 = if z3_path.exists() && undecided.is_none() { Some(Proof::load(&z3_path)?) } else { None };
+                let cpsat = if cpsat_path.exists() { Some(Proof::load_pinned(&cpsat_path)?) } else { None };
+
+                let miss = match (&z3, &cpsat, undecided) {
+                    (Some(z3), Some(cpsat), _) => {
+                        if z3.bound != cpsat.bound {
+                            return Err(format!("{}: placement bounds differ, z3 {} and cpsat {} sites", name, z3.bound, cpsat.bound));
+                        }
+                        (z3.width != cpsat.width).then(|| format!("two widths, z3 {} and cpsat {} sites", z3.width, cpsat.width))
+                    }
+                    (_, Some(_), Some(width)) => Some(format!("undecided by z3 at {} sites (open in {})", width, pending)),
+                    _ => {
+                        let missing: Vec<&str> = [("z3", &z3_path), ("cpsat", &cpsat_path)]
+                            .into_iter()
+                            .filter(|(_, path)| !path.exists())
+                            .map(|(solver, _)| solver)
+                            .collect();
+                        Some(format!("no model (no {} report)", missing.join(" or ")))
+                    }
+                };
+
+                let bound = z3.as_ref().or(cpsat.as_ref()).map_or("-".to_string(), |p| p.bound.to_string());
+                let column = |proof: &Option<Proof>, other: String| match proof {
+                    Some(p) => (p.width.to_string(), p.proof.clone()),
+                    None => ("-".to_string(), other),
+                };
+                let z3_other = undecided.map_or("no report".to_string(), |width| format!("undecided at {} sites (open)", width));
+                let (z3_width, z3_proof) = column(&z3, z3_other);
+                let (cpsat_width, cpsat_proof) = column(&cpsat, "no report".to_string());
+                println!("{:<12} {:>5} {:>4} {:<28} {:>5} {:<28}", name, bound, z3_width, z3_proof, cpsat_width, cpsat_proof);
+
+                if !core.contains(name) {
+                    if let (Some(z3), Some(cpsat)) = (&z3, &cpsat) {
+                        if z3.width != cpsat.width {
+                            return Err(format!("{}: z3 {} and cpsat {} sites, and a cell outside the core must not disagree", name, z3.width, cpsat.width));
+                        }
+                    }
                 }
-                if z3.bound != cpsat.bound {
-                    return Err(format!("{}: placement bounds differ, z3 {} and cpsat {} sites", desc.name, z3.bound, cpsat.bound));
-                }
-                println!("{:<12} {:>5} {:>4} {:<28} {:>5} {:<28}", desc.name, z3.bound, z3.width, z3.proof, cpsat.width, cpsat.proof);
-                if z3.width != cpsat.width {
-                    disagree.push(format!("{}: z3 {} sites, cpsat {} sites", desc.name, z3.width, cpsat.width));
+                misses.insert(name.clone(), miss);
+            }
+
+            // COUNT OVER THE CORE CELLS
+            // The row stands for cells not built yet, without a model or undecided by z3; a cell
+            // with two widths counts against the misses allowed whether or not it stands.
+            let mut agreeing = 0;
+            let mut faults = 0;
+            for name in core {
+                match misses.get(name) {
+                    None => println!("miss: {} not built yet", name),
+                    Some(Some(reason)) => {
+                        println!("miss: {} {}", name, reason);
+                        if reason.starts_with("two widths") {
+                            faults += 1;
+                        }
+                    }
+                    Some(None) => agreeing += 1,
                 }
             }
-            for line in &disagree {
-                println!("disagree: {}", line);
+            for desc in library.cells.iter().filter(|c| !core.contains(&c.name)) {
+                if let Some(Some(reason)) = misses.get(&desc.name) {
+                    println!("not core: {} {}", desc.name, reason);
+                }
             }
-            if !undecided.is_empty() {
-                println!("undecided by z3, open in {}: {}", args.pending.display(), undecided.join(", "));
+            println!("{} of {} core cells agree", agreeing, core.len());
+            if faults > core.len().saturating_sub(AGREEING) {
+                return Err(format!("{} core cells have two widths, at most {} may", faults, core.len().saturating_sub(AGREEING)));
             }
-            if disagree.len() > args.allowed {
-                return Err(format!("{} cells disagree, at most {} may", disagree.len(), args.allowed));
+            if agreeing < AGREEING && !widths_open {
+                return Err(format!("{} of {} core cells agree, at least {} must, and {} has no row plan:model:widths", agreeing, core.len(), AGREEING, pending));
+            }
+            if agreeing >= AGREEING && widths_open {
+                return Err(format!("{} of {} core cells agree, so the row plan:model:widths in {} must go", agreeing, core.len(), pending));
+            }
+            if widths_open {
+                println!("fewer than {} agree, open in {} as plan:model:widths", AGREEING, pending);
             }
         }
         "netlist" => {
@@ -238,6 +316,11 @@ fn run(args: Args) -> Result<(), String> {
         other => return Err(format!("unknown command '{}'\n{}", other, USAGE)),
     }
     Ok(())
+}
+
+/// The least width that CP-SAT proved for a cell without routing.
+fn solved_width(out: &Path, cell: &str) -> Result<i64, String> {
+    Ok(Solution::load(&out.join("solve").join(format!("{}.cpsat.json", cell)))?.width_sites)
 }
 
 /// A width with its proof, as solve/solve_cell.py reports it.
@@ -298,6 +381,20 @@ impl Proof {
             ));
         }
         Ok(Proof { width: solution.width_sites, bound, proof: proof.to_string() })
+    }
+
+    /// A CP-SAT proof, whose report must give the pinned worker count and batch size.
+    fn load_pinned(path: &Path) -> Result<Proof, String> {
+        let proof = Proof::load(path)?;
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
+        let json: serde_json::Value = serde_json::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e))?;
+        for key in ["workers", "interleave_batch_size"] {
+            match json.get(key).and_then(|v| v.as_i64()) {
+                Some(n) if n > 0 => {}
+                _ => return Err(format!("{}: {} must be a positive integer, as the runner pins it", path.display(), key)),
+            }
+        }
+        Ok(proof)
     }
 }
 

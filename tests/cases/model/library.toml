@@ -58,3 +58,25 @@ nmos_width = 640         # narrower than each output finger, so shared columns s
 pmos_width = 1000
 output_nmos_width = 1480
 output_pmos_width = 2240
+
+[[cell]]
+name = "INV_F2"
+kind = "logic"
+inputs = ["A"]
+output = "Y"
+set = "A"
+inverted = true
+hysteresis = false
+nmos_width = 1480        # two fingers a row, twin lines
+pmos_width = 2240
+
+[[cell]]
+name = "NAND2_P2"
+kind = "logic"
+inputs = ["A", "B"]
+output = "Y"
+set = "A & B"
+inverted = true
+hysteresis = false
+nmos_width = 740
+pmos_width = 2800        # two PMOS fingers a gate, so two lines have no NMOS

@@ -1,5 +1,4 @@
 use crate::ir::{Lit, Model, Var};
-use crate::route::ROUTING_GROUPS;
 use thresh_cells::network::{Device, Network, Row};
 use thresh_cells::Template;
 
@@ -150,6 +149,9 @@ pub(crate) fn name(s: &str) -> String {
     s.chars().map(|c| if c.is_ascii_alphanumeric() { c } else { '_' }).collect()
 }
 
+/// The three ways two neighbouring devices of a row meet across a gap.
+pub const GAP_KINDS: [&str; 3] = ["shc", "shn", "brk"];
+
 impl<'a> Builder<'a> {
     pub(crate) fn g(&self, nm: i64) -> i64 {
         assert!(nm % self.grid == 0, "{} nm is off the grid", nm);
@@ -171,17 +173,23 @@ impl<'a> Builder<'a> {
         Builder { t, network, m: Model::new(&network.cell), lines, max_sites, grid: t.grid }
     }
 
-    pub fn build(mut self) -> Result<Model, String> {
+    pub fn slots(&self) -> usize {
+        self.lines.len()
+    }
+
+    /// The placement: slots, gate lines, devices and the gaps of both rows.
+    pub fn place(&mut self) -> Result<(), String> {
         self.check_devices()?;
         self.declare();
+        self.slot_chain();
         self.gates();
+        self.devices();
         for row in [Row::N, Row::P] {
             self.row(row);
         }
-        self.devices();
         self.symmetry();
-        self.routing()?;
-        Ok(self.m)
+        self.m.objective = vec![(self.var("width_sites"), 1)];
+        Ok(())
     }
 
     fn check_devices(&self) -> Result<(), String> {
@@ -203,11 +211,19 @@ impl<'a> Builder<'a> {
 
     fn declare(&mut self) {
         let xmax = self.max_sites * self.g(self.t.site.width);
+        let slots = self.slots();
         self.m.int("width_sites", 1, self.max_sites);
         self.m.int("gate_contact_y", 0, self.g(self.t.site.height));
+        for s in 0..slots {
+            self.m.int(&format!("x_slot_{}", s), 0, xmax);
+            self.m.int(&format!("pad_slot_{}", s), 0, xmax);
+        }
         for l in 0..self.lines.len() {
             self.m.int(&format!("line_x_{}", l), 0, xmax);
             self.m.int(&format!("pad_x_{}", l), 0, xmax);
+            for s in 0..slots {
+                self.m.bool(&format!("slot_{}_{}", l, s));
+            }
             for k in l + 1..self.lines.len() {
                 self.m.bool(&format!("order_{}_{}", l, k));
             }
@@ -227,12 +243,86 @@ impl<'a> Builder<'a> {
         }
     }
 
+    /// The literal that line l sits in slot s.
+    pub(crate) fn at(&self, l: usize, s: usize) -> Lit {
+        self.var(&format!("slot_{}_{}", l, s)).lit()
+    }
+
     /// left(l, k): line l lies left of line k.
     pub(crate) fn left(&self, l: usize, k: usize) -> Lit {
         if l < k {
             self.var(&format!("order_{}_{}", l, k)).lit()
         } else {
             self.var(&format!("order_{}_{}", k, l)).lit().not()
+        }
+    }
+
+    /// Slots in a chain: each line takes one slot and each slot one line, and only
+    /// neighbouring slots keep the gate distances.
+    fn slot_chain(&mut self) {
+        let slots = self.slots();
+        let length = self.g(self.network.devices[0].length);
+        let gat_b = self.g(self.t.rule("Gat.b"));
+        let half_pad = self.g(self.t.gate_contact.pad) / 2;
+
+        // ONE LINE A SLOT
+        for l in 0..self.lines.len() {
+            let row: Vec<(Var, i64)> = (0..slots).map(|s| (self.at(l, s).var, 1)).collect();
+            self.m.linear("slot", &[], &row, 1, 1);
+            let (x, pad) = (self.var(&format!("line_x_{}", l)), self.var(&format!("pad_x_{}", l)));
+            for s in 0..slots {
+                let (xs, ps) = (self.var(&format!("x_slot_{}", s)), self.var(&format!("pad_slot_{}", s)));
+                let here = self.at(l, s);
+                self.m.linear("slot", &[here], &[(x, 1), (xs, -1)], 0, 0);
+                self.m.linear("slot", &[here], &[(pad, 1), (ps, -1)], 0, 0);
+            }
+        }
+        for s in 0..slots {
+            let column: Vec<(Var, i64)> = (0..self.lines.len()).map(|l| (self.at(l, s).var, 1)).collect();
+            self.m.linear("slot", &[], &column, 1, 1);
+        }
+
+        // ORDER OF TWO LINES
+        // A ladder of "line l sits in slot s or before" literals keeps the order in clauses,
+        // which z3 decides in its SAT core, instead of in sums of slot indices.
+        for l in 0..self.lines.len() {
+            for s in 0..slots {
+                let upto = self.m.bool(&format!("upto_{}_{}", l, s));
+                let here = self.at(l, s);
+                self.m.or("slot", &[here], &[upto.lit()]);
+                if s == 0 {
+                    self.m.or("slot", &[upto.lit()], &[here]);
+                } else {
+                    let before = self.var(&format!("upto_{}_{}", l, s - 1)).lit();
+                    self.m.or("slot", &[before], &[upto.lit()]);
+                    self.m.or("slot", &[upto.lit()], &[before, here]);
+                }
+            }
+        }
+        for l in 0..self.lines.len() {
+            for k in 0..self.lines.len() {
+                if k == l {
+                    continue;
+                }
+                let before = self.left(l, k);
+                for s in 0..slots {
+                    let (here, upto) = (self.at(l, s), self.var(&format!("upto_{}_{}", k, s)).lit());
+                    self.m.or("slot", &[here, upto], &[before.not()]);
+                    self.m.or("slot", &[here, upto.not()], &[before]);
+                }
+            }
+        }
+
+        // NEIGHBOURING SLOTS
+        for s in 0..slots.saturating_sub(1) {
+            let (x, pad) = (self.var(&format!("x_slot_{}", s)), self.var(&format!("pad_slot_{}", s)));
+            let (xn, padn) = (self.var(&format!("x_slot_{}", s + 1)), self.var(&format!("pad_slot_{}", s + 1)));
+            self.m.at_least("Gat.b", &[], &[(xn, 1), (x, -1)], length + gat_b);
+            self.m.at_least("Gat.b", &[], &[(padn, 1), (pad, -1)], 2 * half_pad + gat_b);
+            self.m.at_least("Gat.b", &[], &[(padn, 1), (x, -1)], half_pad + length + gat_b);
+            self.m.at_least("Gat.b", &[], &[(xn, 1), (pad, -1)], half_pad + gat_b);
+            // Distinct gates never merge into one longer device, whatever the rules say.
+            self.m.at_least("struct.gate_separation", &[], &[(xn, 1), (x, -1)], length + 1);
         }
     }
 
@@ -256,21 +346,6 @@ impl<'a> Builder<'a> {
             self.m.at_most("Gat.b", &[], &[(x, 1), (width, -site)], -edge - length);
             self.m.at_least("Gat.b", &[], &[(pad, 1)], edge + half_pad);
             self.m.at_most("Gat.b", &[], &[(pad, 1), (width, -site)], -edge - half_pad);
-
-            for k in 0..self.lines.len() {
-                if k == l {
-                    continue;
-                }
-                let before = self.left(l, k);
-                let xk = self.var(&format!("line_x_{}", k));
-                let padk = self.var(&format!("pad_x_{}", k));
-                self.m.at_least("Gat.b", &[before], &[(xk, 1), (x, -1)], length + gat_b);
-                self.m.at_least("Gat.b", &[before], &[(padk, 1), (pad, -1)], 2 * half_pad + gat_b);
-                self.m.at_least("Gat.b", &[before], &[(padk, 1), (x, -1)], half_pad + length + gat_b);
-                self.m.at_least("Gat.b", &[before], &[(xk, 1), (pad, -1)], half_pad + gat_b);
-                // Distinct gates never merge into one longer device, whatever the rules say.
-                self.m.at_least("struct.gate_separation", &[before], &[(xk, 1), (x, -1)], length + 1);
-            }
         }
 
         // GATE CONTACT AGAINST THE WINDOWS
@@ -336,65 +411,219 @@ impl<'a> Builder<'a> {
         (0..self.lines.len()).filter(|&l| self.lines[l].device(row).is_some()).collect()
     }
 
+    /// Nets of a row's diffusion, in a fixed order.
+    pub(crate) fn row_nets(&self, row: Row) -> Vec<String> {
+        let mut nets: Vec<String> = Vec::new();
+        for d in self.network.devices.iter().filter(|d| d.row == row) {
+            for t in &d.terminals {
+                if !nets.contains(t) {
+                    nets.push(t.clone());
+                }
+            }
+        }
+        nets
+    }
+
+    fn row_widths(&self, row: Row) -> Vec<i64> {
+        let mut widths: Vec<i64> = self.network.devices.iter().filter(|d| d.row == row).map(|d| d.width).collect();
+        widths.sort();
+        widths.dedup();
+        widths
+    }
+
+    /// Net of the terminal on a device's left (side 0) or right (side 1) for an orientation.
+    fn side_net(&self, device: usize, side: usize, flipped: bool) -> &str {
+        let terminals = &self.network.devices[device].terminals;
+        &terminals[if flipped { 1 - side } else { side }]
+    }
+
+    /// One row of slots. The right side of the last device so far is carried across every slot
+    /// without a device of this row, so a gap joins two devices with empty slots between them.
     fn row(&mut self, row: Row) {
         let members = self.row_lines(row);
+        if members.is_empty() {
+            return;
+        }
+        let slots = self.slots();
         let tag = format!("{:?}", row);
-        let mut all_adj = Vec::new();
-        for &l in &members {
-            for &k in &members {
-                if l == k {
-                    continue;
-                }
-                let adj = self.m.bool(&format!("adj_{}_{}_{}", tag, l, k));
-                let shc = self.m.bool(&format!("shc_{}_{}_{}", tag, l, k));
-                let shn = self.m.bool(&format!("shn_{}_{}_{}", tag, l, k));
-                all_adj.push((adj, 1));
+        let xmax = self.max_sites * self.g(self.t.site.width);
+        let length = self.g(self.network.devices[0].length);
+        let half_cont = self.g(self.t.rule("Cnt.a")) / 2;
+        let act_b = self.g(self.t.rule("Act.b"));
+        let gat_d = self.g(self.t.rule("Gat.d"));
+        let cnt_b = self.g(self.t.rule("Cnt.b"));
+        let nets = self.row_nets(row);
+        let widths = self.row_widths(row);
+        let v = |s: &Self, what: &str, slot: usize| s.var(&format!("{}_{}_{}", what, tag, slot));
 
-                // NEIGHBOURS IN ORDER
-                let before = self.left(l, k);
-                self.m.or("order", &[adj.lit()], &[before]);
-                for &j in &members {
-                    if j != l && j != k {
-                        let (a, b) = (self.left(l, j), self.left(j, k));
-                        self.m.or("order", &[adj.lit()], &[a.not(), b.not()]);
+        // CARRIED RIGHT SIDE
+        for s in 0..slots {
+            self.m.bool(&format!("in_{}_{}", tag, s));
+            self.m.bool(&format!("any_{}_{}", tag, s));
+            self.m.bool(&format!("ccont_{}_{}", tag, s));
+            for what in ["cact", "ccol", "cx"] {
+                self.m.int(&format!("{}_{}_{}", what, tag, s), 0, xmax);
+            }
+            for n in 0..nets.len() {
+                self.m.bool(&format!("cnet_{}_{}_{}", tag, s, n));
+            }
+            if widths.len() > 1 {
+                for w in 0..widths.len() {
+                    self.m.bool(&format!("cwidth_{}_{}_{}", tag, s, w));
+                }
+            }
+        }
+        for s in 0..slots {
+            let present = v(self, "in", s);
+            let any = v(self, "any", s);
+            let mut terms: Vec<(Var, i64)> = members.iter().map(|&l| (self.at(l, s).var, 1)).collect();
+            terms.push((present, -1));
+            self.m.linear("diffusion", &[], &terms, 0, 0);
+            if s == 0 {
+                self.m.linear("diffusion", &[], &[(any, 1), (present, -1)], 0, 0);
+            } else {
+                let before = v(self, "any", s - 1);
+                self.m.at_least("diffusion", &[], &[(any, 1), (present, -1)], 0);
+                self.m.at_least("diffusion", &[], &[(any, 1), (before, -1)], 0);
+                self.m.at_most("diffusion", &[], &[(any, 1), (present, -1), (before, -1)], 0);
+            }
+            let mut one_hot: Vec<(Var, i64)> = (0..nets.len()).map(|n| (self.var(&format!("cnet_{}_{}_{}", tag, s, n)), 1)).collect();
+            one_hot.push((any, -1));
+            self.m.linear("diffusion", &[], &one_hot, 0, 0);
+            if widths.len() > 1 {
+                let mut one_hot: Vec<(Var, i64)> = (0..widths.len()).map(|w| (self.var(&format!("cwidth_{}_{}_{}", tag, s, w)), 1)).collect();
+                one_hot.push((any, -1));
+                self.m.linear("diffusion", &[], &one_hot, 0, 0);
+            }
+
+            // The device in this slot sets the carried side.
+            let (cact, ccol, cx, ccont) = (v(self, "cact", s), v(self, "ccol", s), v(self, "cx", s), v(self, "ccont", s));
+            let xs = self.var(&format!("x_slot_{}", s));
+            self.m.linear("diffusion", &[present.lit()], &[(cx, 1), (xs, -1)], 0, 0);
+            for &l in &members {
+                let d = self.lines[l].device(row).unwrap();
+                let dev = self.network.devices[d].name.clone();
+                let here = self.at(l, s);
+                let flip = self.var(&format!("flip_{}", dev)).lit();
+                self.m.linear("diffusion", &[here], &[(cact, 1), (self.var(&format!("act_hi_{}", dev)), -1)], 0, 0);
+                self.m.linear("diffusion", &[here], &[(ccol, 1), (self.var(&format!("col_hi_{}", dev)), -1)], 0, 0);
+                self.m.linear("diffusion", &[here], &[(ccont, 1), (self.var(&format!("cont_hi_{}", dev)), -1)], 0, 0);
+                for (when, flipped) in [(flip.not(), false), (flip, true)] {
+                    let n = nets.iter().position(|n| n == self.side_net(d, 1, flipped)).unwrap();
+                    let net = self.var(&format!("cnet_{}_{}_{}", tag, s, n));
+                    self.m.linear("diffusion", &[here, when], &[(net, 1)], 1, 1);
+                }
+                if widths.len() > 1 {
+                    let w = widths.iter().position(|&w| w == self.network.devices[d].width).unwrap();
+                    let width = self.var(&format!("cwidth_{}_{}_{}", tag, s, w));
+                    self.m.linear("diffusion", &[here], &[(width, 1)], 1, 1);
+                }
+            }
+
+            // An empty slot keeps the side of the last device.
+            if s > 0 {
+                let mut carried: Vec<(Var, Var)> = ["cact", "ccol", "cx", "ccont"].iter().map(|w| (v(self, w, s), v(self, w, s - 1))).collect();
+                for n in 0..nets.len() {
+                    carried.push((self.var(&format!("cnet_{}_{}_{}", tag, s, n)), self.var(&format!("cnet_{}_{}_{}", tag, s - 1, n))));
+                }
+                if widths.len() > 1 {
+                    for w in 0..widths.len() {
+                        carried.push((self.var(&format!("cwidth_{}_{}_{}", tag, s, w)), self.var(&format!("cwidth_{}_{}_{}", tag, s - 1, w))));
                     }
                 }
-                self.m.at_most("order", &[], &[(shc, 1), (shn, 1), (adj, -1)], 0);
+                for (now, then) in carried {
+                    self.m.linear("diffusion", &[present.lit().not()], &[(now, 1), (then, -1)], 0, 0);
+                }
+            }
+        }
+
+        // THE LAST DEVICE ENDS IN A CONTACT
+        let (any, ccont) = (v(self, "any", slots - 1), v(self, "ccont", slots - 1));
+        self.m.linear("diffusion", &[any.lit()], &[(ccont, 1)], 1, 1);
+
+        // GAPS
+        for s in 0..slots - 1 {
+            let kinds: Vec<Var> = GAP_KINDS.iter().map(|k| self.m.bool(&format!("{}_{}_{}", k, tag, s))).collect();
+            let (shc, shn, brk) = (kinds[0].lit(), kinds[1].lit(), kinds[2].lit());
+            let (any, next) = (v(self, "any", s), v(self, "in", s + 1));
+            let mut sum: Vec<(Var, i64)> = kinds.iter().map(|&k| (k, 1)).collect();
+            sum.push((any, -1));
+            self.m.at_most("diffusion", &[], &sum, 0);
+            sum.pop();
+            sum.push((next, -1));
+            self.m.at_most("diffusion", &[], &sum, 0);
+            sum.push((any, -1));
+            self.m.at_least("diffusion", &[], &sum, -1);
+
+            let (cact, ccol, cx, ccont) = (v(self, "cact", s), v(self, "ccol", s), v(self, "cx", s), v(self, "ccont", s));
+            let xn = self.var(&format!("x_slot_{}", s + 1));
+            self.m.linear("diffusion", &[shc], &[(ccont, 1)], 1, 1);
+            self.m.linear("diffusion", &[brk], &[(ccont, 1)], 1, 1);
+            self.m.linear("diffusion", &[shn], &[(ccont, 1)], 0, 0);
+            self.m.linear("diffusion", &[shn], &[(cact, 1), (xn, -1)], 0, 0);
+
+            self.m.at_least("Gat.d", &[brk], &[(xn, 1), (cact, -1)], gat_d);
+
+            for &k in &members {
+                let d = self.lines[k].device(row).unwrap();
+                let dev = self.network.devices[d].name.clone();
+                let here = self.at(k, s + 1);
+                let flip = self.var(&format!("flip_{}", dev)).lit();
+                let (act_lo, col_lo, cont_lo) = (
+                    self.var(&format!("act_lo_{}", dev)),
+                    self.var(&format!("col_lo_{}", dev)),
+                    self.var(&format!("cont_lo_{}", dev)),
+                );
 
                 // SHARED DIFFUSION NEEDS ONE NET
-                let (dl, dk) = (self.lines[l].device(row).unwrap(), self.lines[k].device(row).unwrap());
-                let (left_dev, right_dev) = (&self.network.devices[dl], &self.network.devices[dk]);
-                let fl = self.var(&format!("flip_{}", left_dev.name));
-                let fk = self.var(&format!("flip_{}", right_dev.name));
-                for a in 0..2 {
-                    for b in 0..2 {
-                        let right_net = &left_dev.terminals[1 - a];
-                        let left_net = &right_dev.terminals[b];
-                        let not_combo = [
-                            if a == 0 { fl.lit() } else { fl.lit().not() },
-                            if b == 0 { fk.lit() } else { fk.lit().not() },
-                        ];
-                        let free = self.network.contact_free(right_net);
-                        if right_net != left_net || free {
-                            self.m.or("diffusion", &[shc.lit()], &not_combo);
-                        }
-                        if right_net != left_net || !free {
-                            self.m.or("diffusion", &[shn.lit()], &not_combo);
+                for (when, flipped) in [(flip.not(), false), (flip, true)] {
+                    let net = self.side_net(d, 0, flipped).to_string();
+                    let n = nets.iter().position(|x| *x == net).unwrap();
+                    let carried = self.var(&format!("cnet_{}_{}_{}", tag, s, n));
+                    for kind in [shc, shn] {
+                        self.m.linear("diffusion", &[here, when, kind], &[(carried, 1)], 1, 1);
+                    }
+                    let refused = if self.network.contact_free(&net) { shc } else { shn };
+                    self.m.or("diffusion", &[here, when], &[refused.not()]);
+                }
+
+                // SIDES THAT MEET
+                self.m.linear("diffusion", &[here, shc], &[(col_lo, 1), (ccol, -1)], 0, 0);
+                self.m.linear("diffusion", &[here, shn], &[(act_lo, 1), (cx, -1)], length, length);
+                self.m.linear("diffusion", &[here, shn], &[(cont_lo, 1)], 0, 0);
+                self.m.linear("diffusion", &[here, shc], &[(cont_lo, 1)], 1, 1);
+                self.m.linear("diffusion", &[here, brk], &[(cont_lo, 1)], 1, 1);
+                self.m.at_least("Act.b", &[here, brk], &[(act_lo, 1), (cact, -1)], act_b);
+                self.m.at_least("Gat.d", &[here, brk], &[(act_lo, 1), (cx, -1)], length + gat_d);
+                self.m.at_least("Cnt.b", &[here, brk], &[(col_lo, 1), (ccol, -1)], 2 * half_cont + cnt_b);
+
+                // WIDTH STEPS
+                // The wider active stops Gat.d short of the narrower gate, which leaves no room
+                // for a diffusion shared without a contact.
+                if widths.len() > 1 {
+                    let own = self.network.devices[d].width;
+                    for (w, &other) in widths.iter().enumerate().filter(|(_, &w)| w != own) {
+                        let wider = self.var(&format!("cwidth_{}_{}_{}", tag, s, w)).lit();
+                        self.m.or("Gat.d", &[here, wider], &[shn.not()]);
+                        if other > own {
+                            self.m.at_least("Gat.d", &[here, wider, shc], &[(xn, 1), (cact, -1)], gat_d);
+                        } else {
+                            self.m.at_least("Gat.d", &[here, wider, shc], &[(act_lo, 1), (cx, -1)], length + gat_d);
                         }
                     }
                 }
             }
         }
-        if !members.is_empty() {
-            let n = members.len() as i64 - 1;
-            self.m.linear("order", &[], &all_adj, n, n);
-            for &l in &members {
-                let out: Vec<(Var, i64)> =
-                    members.iter().filter(|&&k| k != l).map(|&k| (self.var(&format!("adj_{}_{}_{}", tag, l, k)), 1)).collect();
-                let inn: Vec<(Var, i64)> =
-                    members.iter().filter(|&&k| k != l).map(|&k| (self.var(&format!("adj_{}_{}_{}", tag, k, l)), 1)).collect();
-                self.m.at_most("order", &[], &out, 1);
-                self.m.at_most("order", &[], &inn, 1);
+
+        // A DEVICE WITHOUT A GAP ON ITS LEFT TAKES A CONTACT THERE
+        for &k in &members {
+            let dev = self.network.devices[self.lines[k].device(row).unwrap()].name.clone();
+            let cont_lo = self.var(&format!("cont_lo_{}", dev));
+            let first = self.at(k, 0);
+            self.m.linear("diffusion", &[first], &[(cont_lo, 1)], 1, 1);
+            for s in 1..slots {
+                let (here, any) = (self.at(k, s), v(self, "any", s - 1));
+                self.m.linear("diffusion", &[here, any.lit().not()], &[(cont_lo, 1)], 1, 1);
             }
         }
     }
@@ -405,8 +634,6 @@ impl<'a> Builder<'a> {
         let cnt_f = self.g(self.t.rule("Cnt.f"));
         let cnt_c = self.g(self.t.rule("Cnt.c"));
         let act_b = self.g(self.t.rule("Act.b"));
-        let gat_d = self.g(self.t.rule("Gat.d"));
-        let cnt_b = self.g(self.t.rule("Cnt.b"));
         let psd_c = self.g(self.t.rule("pSD.c"));
         let site = self.g(self.t.site.width);
         let width = self.var("width_sites");
@@ -447,232 +674,7 @@ impl<'a> Builder<'a> {
                     self.m.linear("diffusion", &[when], &[(lo_term.1, 1), (cont_lo.var, -1)], 0, 0);
                     self.m.linear("diffusion", &[when], &[(hi_term.1, 1), (cont_hi.var, -1)], 0, 0);
                 }
-
-                // A TERMINAL WITHOUT CONTACT IS SHARED
-                let tag = format!("{:?}", row);
-                let members = self.row_lines(row);
-                let mut from_left = vec![(cont_lo.var, 1)];
-                let mut to_right = vec![(cont_hi.var, 1)];
-                for &k in members.iter().filter(|&&k| k != l) {
-                    from_left.push((self.var(&format!("shn_{}_{}_{}", tag, k, l)), 1));
-                    to_right.push((self.var(&format!("shn_{}_{}_{}", tag, l, k)), 1));
-                }
-                self.m.linear("diffusion", &[], &from_left, 1, 1);
-                self.m.linear("diffusion", &[], &to_right, 1, 1);
-
-                // NEIGHBOUR ON THE RIGHT
-                for &k in members.iter().filter(|&&k| k != l) {
-                    let other = self.network.devices[self.lines[k].device(row).unwrap()].name.clone();
-                    let xk = self.var(&format!("line_x_{}", k));
-                    let (o_act_lo, o_col_lo) = (self.var(&format!("act_lo_{}", other)), self.var(&format!("col_lo_{}", other)));
-                    let adj = self.var(&format!("adj_{}_{}_{}", tag, l, k)).lit();
-                    let shc = self.var(&format!("shc_{}_{}_{}", tag, l, k)).lit();
-                    let shn = self.var(&format!("shn_{}_{}_{}", tag, l, k)).lit();
-
-                    self.m.linear("diffusion", &[shc], &[(col_hi, 1), (o_col_lo, -1)], 0, 0);
-                    self.m.linear("diffusion", &[shn], &[(act_hi, 1), (xk, -1)], 0, 0);
-                    self.m.linear("diffusion", &[shn], &[(o_act_lo, 1), (x, -1)], length, length);
-
-                    // WIDTH STEPS
-                    // The wider active stops Gat.d short of the narrower gate, which leaves no room
-                    // for a diffusion shared without a contact.
-                    let (own_width, other_width) = (self.network.devices[d].width, self.network.devices[self.lines[k].device(row).unwrap()].width);
-                    if own_width != other_width {
-                        self.m.linear("Gat.d", &[], &[(shn.var, 1)], 0, 0);
-                        if own_width > other_width {
-                            self.m.at_least("Gat.d", &[shc], &[(xk, 1), (act_hi, -1)], gat_d);
-                        } else {
-                            self.m.at_least("Gat.d", &[shc], &[(o_act_lo, 1), (x, -1)], length + gat_d);
-                        }
-                    }
-
-                    let split = [adj, shc.not(), shn.not()];
-                    self.m.at_least("Act.b", &split, &[(o_act_lo, 1), (act_hi, -1)], act_b);
-                    self.m.at_least("Gat.d", &split, &[(xk, 1), (act_hi, -1)], gat_d);
-                    self.m.at_least("Gat.d", &split, &[(o_act_lo, 1), (x, -1)], length + gat_d);
-                    self.m.at_least("Cnt.b", &split, &[(o_col_lo, 1), (col_hi, -1)], 2 * half_cont + cnt_b);
-                }
             }
         }
-    }
-}
-
-/// The model of a cell, after folding its wide devices into fingers.
-pub fn build(t: &Template, network: &Network) -> Result<Model, String> {
-    let folded = fold(t, network)?;
-    Builder::new(t, &folded).build()
-}
-
-/// The full model with every routing group dropped by name; its least width is a lower bound.
-pub fn placement(full: &Model) -> Model {
-    let mut model = full.clone();
-    for group in ROUTING_GROUPS {
-        model.drop_group(group);
-    }
-    model
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-    use std::path::Path;
-    use thresh_cells::Library;
-
-    fn model(set: &str, inputs: &str) -> Model {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
-        let template = Template::load(&root.join("template.toml")).unwrap();
-        let text = format!(
-            "kit = \"ihp-sg13g2\"\nnmos = \"sg13_lv_nmos\"\npmos = \"sg13_lv_pmos\"\nlength = 130\n\
-             [[cell]]\nname = \"G\"\nkind = \"logic\"\ninputs = [{}]\noutput = \"Y\"\nset = \"{}\"\n\
-             inverted = true\nnmos_width = 740\npmos_width = 1120\n",
-            inputs, set
-        );
-        let library = Library::parse(&text).unwrap();
-        let network = Network::build(&library, &library.cells[0]).unwrap();
-        build(&template, &network).unwrap()
-    }
-
-    #[test]
-    fn every_rule_is_a_named_group() {
-        let groups = model("A & B", "\"A\", \"B\"").groups();
-        for rule in [
-            "Gat.b", "Gat.d", "Cnt.b", "Cnt.c", "Cnt.e", "Cnt.f", "Act.b", "pSD.c", "M1.b", "M1.c1", "M1.d", "V1.a", "V1.b", "V1.c",
-            "V1.c1", "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d", "struct.gate_separation", "symmetry",
-        ] {
-            assert!(groups.iter().any(|g| g == rule), "no group {}", rule);
-        }
-    }
-
-    #[test]
-    fn placement_drops_only_the_routing_groups() {
-        let full = model("A & B", "\"A\", \"B\"");
-        let place = placement(&full);
-        assert_eq!(place.vars.len(), full.vars.len());
-        let kept: Vec<String> = full.groups().into_iter().filter(|g| !ROUTING_GROUPS.contains(&g.as_str())).collect();
-        assert_eq!(place.groups(), kept);
-        assert!(place.groups().iter().any(|g| g == "Gat.b") && !place.groups().iter().any(|g| g == "M1.b"));
-    }
-
-    #[test]
-    fn writers_name_each_group() {
-        let m = model("A", "\"A\"");
-        let (smt, pb) = (m.to_smt2(), m.to_pbtxt());
-        assert_eq!(smt.matches("(minimize ").count(), 1);
-        assert_eq!(pb.matches("objective {").count(), 1);
-        for group in m.groups() {
-            assert!(smt.contains(&format!(":named {}.1)", group)), "{} missing in SMT-LIB2", group);
-            assert!(pb.contains(&format!("name: \"{}\"", group)), "{} missing in CP-SAT", group);
-        }
-    }
-
-    fn inverter(nmos_width: i64) -> (Template, Network) {
-        sized_inverter(nmos_width, 1120)
-    }
-
-    fn sized_inverter(nmos_width: i64, pmos_width: i64) -> (Template, Network) {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
-        let template = Template::load(&root.join("template.toml")).unwrap();
-        let text = format!(
-            "kit = \"ihp-sg13g2\"\nnmos = \"n\"\npmos = \"p\"\nlength = 130\n[[cell]]\nname = \"W\"\nkind = \"logic\"\n\
-             inputs = [\"A\"]\noutput = \"Y\"\nset = \"A\"\ninverted = true\nnmos_width = {}\npmos_width = {}\n",
-            nmos_width, pmos_width
-        );
-        let library = Library::parse(&text).unwrap();
-        let network = Network::build(&library, &library.cells[0]).unwrap();
-        (template, network)
-    }
-
-    #[test]
-    fn a_device_at_its_window_stays_whole() {
-        let (template, network) = inverter(770);
-        let folded = fold(&template, &network).unwrap();
-        assert_eq!(folded.devices, network.devices);
-    }
-
-    #[test]
-    fn a_device_just_over_its_window_takes_two_fingers() {
-        let (template, network) = inverter(780);
-        let folded = fold(&template, &network).unwrap();
-        let fingers: Vec<_> = folded.devices.iter().filter(|d| d.row == Row::N).collect();
-        assert_eq!(fingers.iter().map(|d| d.name.as_str()).collect::<Vec<_>>(), ["MN0f0", "MN0f1"]);
-        for finger in &fingers {
-            assert_eq!((finger.width, finger.gate.as_str(), &finger.terminals), (390, "A", &network.devices[0].terminals));
-        }
-        let model = build(&template, &network).unwrap();
-        assert!(model.var("flip_MN0f1").is_some() && model.var("flip_MN0").is_none());
-    }
-
-    #[test]
-    fn fingers_are_twin_lines_kept_in_order() {
-        let (template, network) = sized_inverter(2960, 4480);
-        let folded = fold(&template, &network).unwrap();
-        for (row, width) in [(Row::N, 740), (Row::P, 1120)] {
-            let fingers: Vec<_> = folded.devices.iter().filter(|d| d.row == row).collect();
-            assert_eq!(fingers.len(), 4);
-            assert!(fingers.iter().all(|d| d.width == width));
-        }
-        let builder = Builder::new(&template, &folded);
-        assert_eq!(builder.lines.len(), 4);
-        assert!(builder.interchangeable(0, 3) && builder.interchangeable(1, 2));
-        let model = builder.build().unwrap();
-        let ordered = model
-            .constraints
-            .iter()
-            .filter(|c| c.group == "symmetry")
-            .filter(|c| matches!(&c.body, crate::ir::Body::Or(lits) if lits.len() == 1 && !lits[0].negated))
-            .count();
-        assert_eq!(ordered, 6, "every pair of the four fingers in index order");
-    }
-
-    #[test]
-    fn a_width_that_splits_unevenly_takes_more_fingers() {
-        let (template, network) = sized_inverter(1550, 2900);
-        let folded = fold(&template, &network).unwrap();
-        let widths = |row: Row| folded.devices.iter().filter(|d| d.row == row).map(|d| d.width).collect::<Vec<_>>();
-        assert_eq!(widths(Row::N), [310; 5]);
-        assert_eq!(widths(Row::P), [725; 4]);
-    }
-
-    #[test]
-    fn fingers_too_narrow_for_a_contact_are_refused() {
-        let (template, network) = inverter(775);
-        let error = build(&template, &network).unwrap_err();
-        assert!(error.contains("MN0 is 775 nm wide and takes 5 fingers") && error.contains("no room for a contact"), "{}", error);
-    }
-
-    #[test]
-    fn columns_of_a_net_take_the_narrowest_device() {
-        let (template, mut network) = inverter(740);
-        let mut narrow = network.devices[0].clone();
-        narrow.name = "MN9".into();
-        narrow.width = 400;
-        network.devices.push(narrow);
-        assert_eq!(column_width(&network, Row::N, "VSS"), 400);
-        assert_eq!(column_width(&network, Row::P, "VDD"), 1120);
-        assert!(build(&template, &network).is_ok());
-    }
-
-    #[test]
-    fn devices_of_two_widths_share_no_uncontacted_diffusion() {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
-        let template = Template::load(&root.join("template.toml")).unwrap();
-        let text = "kit = \"ihp-sg13g2\"\nnmos = \"n\"\npmos = \"p\"\nlength = 130\n[[cell]]\nname = \"N2\"\nkind = \"logic\"\n\
-                    inputs = [\"A\", \"B\"]\noutput = \"Y\"\nset = \"A & B\"\ninverted = true\nnmos_width = 740\npmos_width = 1120\n";
-        let library = Library::parse(text).unwrap();
-        let mut network = Network::build(&library, &library.cells[0]).unwrap();
-        let stack: Vec<usize> = (0..network.devices.len()).filter(|&i| network.devices[i].row == Row::N).collect();
-        assert!(network.contact_free(&network.devices[stack[0]].terminals[1]));
-        network.devices[stack[1]].width = 500;
-        let model = build(&template, &network).unwrap();
-        let forbidden: Vec<String> = model
-            .constraints
-            .iter()
-            .filter(|c| c.group == "Gat.d")
-            .filter_map(|c| match &c.body {
-                crate::ir::Body::Linear { terms, lo: 0, hi: 0 } if terms.len() == 1 => Some(model.name(terms[0].0).to_string()),
-                _ => None,
-            })
-            .collect();
-        assert_eq!(forbidden, ["shn_N_0_1", "shn_N_1_0"]);
     }
 }

@@ -59,17 +59,17 @@ the estimate, which catches a factor of 2 either way.
 ## Second opinions
 
 `make second-opinions` (`char/second_opinion.py`) runs in CI after the rebuild and compares one figure of each
-kind with a second source. The figures below are from its run in the clean-clone CI of 22 December 2026, after
-the characteriser moved to one transient per arc.
+kind with a second source. The figures below are from its run on the build of 23 December 2026, with INV_X1
+drawn from the placement in slots.
 
 | Figure | Corner | Liberty or characteriser | Second source | Ratio | Bounds |
 | --- | --- | --- | --- | --- | --- |
-| cell_rise, 108 fF | tt | 326.0 ps | 325.1 ps, driven run | 1.003 | 0.95 to 1.05 |
-| cell_fall, 108 fF | tt | 271.1 ps | 278.4 ps, driven run | 0.974 | 0.95 to 1.05 |
-| cell_rise, 108 fF | ss | 512.0 ps | 511.3 ps, driven run | 1.001 | 0.95 to 1.05 |
-| cell_fall, 108 fF | ss | 449.5 ps | 459.6 ps, driven run | 0.978 | 0.95 to 1.05 |
-| capacitance of A | tt | 3.05 fF | 3.75 fF, by hand | 0.814 | 0.70 to 1.00 |
-| capacitance of A | ss | 2.93 fF | 3.65 fF, by hand | 0.804 | 0.70 to 1.00 |
+| cell_rise, 108 fF | tt | 325.9 ps | 325.1 ps, driven run | 1.003 | 0.95 to 1.05 |
+| cell_fall, 108 fF | tt | 271.1 ps | 278.3 ps, driven run | 0.974 | 0.95 to 1.05 |
+| cell_rise, 108 fF | ss | 511.9 ps | 511.2 ps, driven run | 1.001 | 0.95 to 1.05 |
+| cell_fall, 108 fF | ss | 449.3 ps | 459.4 ps, driven run | 0.978 | 0.95 to 1.05 |
+| capacitance of A | tt | 3.08 fF | 3.75 fF, by hand | 0.821 | 0.70 to 1.00 |
+| capacitance of A | ss | 2.96 fF | 3.65 fF, by hand | 0.811 | 0.70 to 1.00 |
 | supply energy of the output rise, 18.6 ps, 300 fF | tt | 436.2 fJ | 432.0 fJ, C V² | 1.010 | 0.98 to 1.05 |
 | supply energy of the output rise, 18.6 ps, 300 fF | ss | 353.3 fJ | 349.9 fJ, C V² | 1.010 | 0.98 to 1.05 |
 

@@ -1,21 +1,44 @@
 # Constraint model
 
 `thresh model CELL` writes the full model (`CELL.smt2`, `CELL.pbtxt`) and the placement model
-(`CELL.place.smt2`, `CELL.place.pbtxt`) from one Rust description (`crates/thresh-model`: `build.rs` places,
-`route.rs` routes, `ir.rs` writes). Every rule is a constraint group named as in the kit deck; `--drop GROUP`
-takes one out, for tests and the fault no_poly_spacing.
+(`CELL.place.smt2`, `CELL.place.pbtxt`) from one Rust description in `crates/thresh-model`. `place.rs` places
+the gate lines in slots, `route.rs` routes and reads the placement's variables, `tie.rs` sizes TAP and FILL1,
+`ir.rs` holds the model and `write.rs` writes it for both solvers. Every rule is a constraint group named as in
+the kit deck, and `--drop GROUP` takes one out, for tests and the fault no_poly_spacing.
 
 ## What the solver chooses
 
 | Part | Variables | Step |
 | --- | --- | --- |
-| gate lines and pads | x of each line and its pad, order of every pair of lines | 5 nm |
-| devices | orientation, active extent, shared diffusion with a neighbour (with or without contact) | 5 nm |
+| slots | one slot for each gate line, as many slots as lines; the x of each slot's line and pad | 5 nm |
+| devices | orientation, active extent, contact on each side | 5 nm |
+| gaps | per row, between a device and the next device of that row: shared with contact, shared without, or an active break | Boolean |
 | contact columns | one of three: the most contacts, centred; one contact at the bottom; one at the top | fixed shapes |
 | trunks | one or two horizontal Metal1 pieces a net, each on a track with its own x extent | track index, 5 nm |
 | stubs | the track, and so the piece, that each contact column and pad reaches by vertical Metal1 | track index |
 | Metal2 | a net with two pieces joins them by one vertical segment on a Metal2 track, Via1 on each piece | Metal2 track, 5 nm |
 | pins | the Metal2 track on which the router reaches each pin, free of other nets' Metal2 | Metal2 track |
+
+## Slots and gaps
+
+Only neighbouring slots keep the gate distances (Gat.b between lines and between pads, and one grid step of
+`struct.gate_separation`), so the line order is a chain and not a set of pairs. Each row carries the right side
+of its last device (active end, column x, contact, net, width) across every slot that holds no device of that
+row, and a gap joins it to the next device of the row. A gap across such a slot keeps the diffusion or the break
+of the row under the other row's line, whose poly ends at the pad between the windows. The least pitch of two
+lines for each gap kind is a sum of rules, which `tests/test_gaps.py` checks at the limit and one grid step
+under it in both rows.
+
+| Gap | Least pitch | Rules |
+| --- | --- | --- |
+| shared with contact | 0.51 um | Cnt.f on both gates, Cnt.a |
+| shared without contact | 0.31 um | Gat.b |
+| active break | 1.02 um | Cnt.f, Cnt.a and Cnt.c on both sides, Act.b |
+
+A contacted net's terminals must take one column in a shared gap, and a net of two terminals that share their
+diffusion needs no Metal1 until its terminals take contacts. The order of two lines is a literal tied to the
+slots by a ladder of "slot s or before" literals, which the routing reads for pads and columns that always lie
+in line order.
 
 A single-contact column leaves a Metal1 track free next to it (track 1 above the NMOS, tracks 6 and 7 above
 a bottom contact in a 1.12 um PMOS). A development run of CP-SAT without them found TH22_X1 infeasible at 8,
@@ -23,21 +46,39 @@ a bottom contact in a 1.12 um PMOS). A development run of CP-SAT without them fo
 
 ## Objective and proofs
 
-The objective is the width in sites, then the number of Metal2 segments, then the wire length (Metal1 pieces
-and stubs, Metal2 segments) plus one site's length for each contact left out of a column.
+The objective of the full model is the width in sites, then the number of Metal2 segments, then the wire length
+(Metal1 pieces and stubs, Metal2 segments) plus one site's length for each contact left out of a column. The
+placement model is the full model without the routing groups (`ROUTING_GROUPS` in `route.rs`), with the width
+alone as its objective, so its least width is a lower bound.
 
-`solve/solve_cell.py` proves the width. The placement model is the full model without the routing groups
-(`ROUTING_GROUPS` in `route.rs`), so its least width is a lower bound. The full model is solved at the bound
-and at each next width while it is infeasible; each infeasible width is a proof. CP-SAT optimises the whole
-objective at the least width and its solution is drawn. z3 decides satisfiability at each width only, the
-bound's too (from one site up), which is all the width comparison needs; each z3 solve runs in a fresh context,
-because terms left from an earlier solve changed its search enough to miss the rlimit.
+`solve/solve_cell.py` proves the width. CP-SAT optimises the placement model for the bound, and z3 decides it by
+satisfiability from one site up. Both then decide the full model by satisfiability at the bound and at each next
+width while it is infeasible, and each infeasible width is a proof. CP-SAT then solves the full model at the
+proven width for the whole objective, within its own deterministic limit, and that solution is drawn. It must
+end optimal, because a solve that stops at its limit may not repeat. `--width W` solves at W only, which a fault
+build uses with the clean cell's width from its committed LEF (`make fault-draw CELL=TH22_X1`).
 
-A CP-SAT limit ends the build, because its solution is drawn. A z3 limit writes an undecided report instead
-(`--undecided-report`, design review T6), and `thresh widths` then requires the row `plan:model:z3:CELL` in
-`signoff/pending`, prints the cell as open, and never counts it as agreeing. A row for a cell that z3 has
-decided fails the same check, so the row goes once z3 proves the width. In the build of this issue z3 stops
-on TH22N_X1 while proving 10 sites infeasible, where CP-SAT proves 11 sites from a bound of 10.
+CP-SAT runs the pinned `WORKERS` and `INTERLEAVE_BATCH` of `solve/run_solver.py`, never the machine's core count,
+and every CP-SAT report holds both. Its only limit is deterministic time. We run one worker, because on the slot
+model interleaved workers cost several times the CPU time for the same solution (design review W8). Each z3
+solve runs in a fresh context, because terms left from an earlier solve changed its search enough to miss the
+rlimit.
+
+A z3 limit writes an undecided report (`--undecided-report`, design review T6), and `thresh widths` then
+requires the row `plan:model:z3:CELL` in `signoff/pending`. z3 decides the placement bounds of TH22_X1 and
+TH22N_X1 in seconds but stops at its rlimit on their full models (design review W10).
+
+`thresh widths` counts the core cells named in `cells/library.toml` on which z3 and CP-SAT prove the same width.
+Each other core cell is a miss (not built yet, no model, undecided, two widths). Fewer than 10 agreeing cells
+need the row `plan:model:widths`, and at most two core cells may have two widths whether or not the row stands.
+
+## TAP and FILL1
+
+Their models hold the width alone. TAP takes an nSD tie inside Act.b of each edge and a pSD tie inside its pSD,
+which keeps `tap.psd_clear` (half of pSD.b) from each edge and pSD.c1 around the tie, each with one contact
+column (Cnt.a, Cnt.c) and its Metal1 away from the edges (M1.b). The pSD tie needs 0.68 um, so TAP is 2 sites,
+and `thresh draw` refuses a TAP whose proven width differs from `tap.sites`. FILL1's NWell runs 0.24 um past each
+side, so NW.a (0.62 um) and pSD.a (0.31 um) allow one site.
 
 ## Size
 

@@ -49,12 +49,13 @@ The sweep prints ten pairs a cell; the tables keep the chosen pair and its neigh
 start widths, 0.74 / 1.12 um. TH22N_X1 needs a wider P row, 0.74 / 1.19 um, because its NULL edge charges the
 larger load through the output PMOS.
 
-Extracted cells at the stated load, from the Liberty of the clean-clone CI build (`make sizing-check`):
+Extracted cells at the stated load, from the Liberty of the build of 23 December 2026, with both cells drawn
+from the placement in slots (`make sizing-check`):
 
 | Cell | Load (fF) | DATA (ps) | NULL (ps) | Slower / faster | Sites | Bound |
 | --- | --- | --- | --- | --- | --- | --- |
-| TH22_X1 | 11.74 | 235.1 | 254.8 | 1.084 | 10 | 8 |
-| TH22N_X1 | 48.78 | 421.4 | 455.7 | 1.081 | 11 | 10 |
+| TH22_X1 | 11.85 | 235.3 | 254.4 | 1.081 | 10 | 8 |
+| TH22N_X1 | 48.78 | 419.7 | 454.1 | 1.082 | 11 | 10 |
 
 The schematic and the extracted cell agree within 1 ps on TH22_X1 and within 5 % on TH22N_X1. At tt the
 TH22N_X1 balance is 1.12 (datasheet), which the goal at ss does not bound.

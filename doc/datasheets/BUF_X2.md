@@ -11,7 +11,7 @@ Every figure of this sheet is read from the Liberty files of `make` (char/charac
 
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) |
 | --- | --- | --- | --- |
-| A | input | 3.09 | 2.99 |
+| A | input | 3.09 | 2.98 |
 | Y | output |  |  |
 
 ## At the stated load
@@ -20,15 +20,15 @@ The specify delays of the Verilog model are the tt row. The load is 8 INV_X1.A, 
 
 | Corner | Input | Load (fF) | Output rise | Output fall | Fall / rise |
 | --- | --- | --- | --- | --- | --- |
-| tt | A | 24.42 | 100.2 | 95.6 | 0.954 |
-| ss | A | 23.47 | 161.6 | 155.3 | 0.961 |
+| tt | A | 24.64 | 100.5 | 95.8 | 0.953 |
+| ss | A | 23.69 | 162.0 | 155.6 | 0.960 |
 
 sg13g2_buf_2 at the same load and input slews, from the kit's Liberty of each corner:
 
 | Corner | Output rise | Output fall |
 | --- | --- | --- |
-| tt | 112.6 | 106.5 |
-| ss | 180.6 | 171.0 |
+| tt | 113.0 | 106.9 |
+| ss | 181.2 | 171.4 |
 
 ## Delays at tt (1.2 V, 25 C)
 
@@ -36,10 +36,10 @@ Kit figures from sg13g2_stdcell_typ_1p20V_25C. Delays in ps, from input A 50 % t
 
 | Input slew (ps) | Load (fF) | BUF_X2 rise | BUF_X2 fall | inv_1 rise | inv_1 fall | and2_1 rise | and2_1 fall |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 18.6 | 1 | 48.8 | 53.8 | 20.6 | 19.9 | 66.3 | 56.4 |
-| 174 | 39 | 166.4 | 162.9 | 211.2 | 196.2 | 234.0 | 205.0 |
-| 640.8 | 108 | 358.3 | 328.9 | 642.1 | 595.5 | 503.6 | 438.1 |
-| 2507.4 | 300 | 818.0 | 696.7 | 2055.4 | 1924.2 | 1202.2 | 1012.9 |
+| 18.6 | 1 | 48.8 | 53.7 | 20.6 | 19.9 | 66.3 | 56.4 |
+| 174 | 39 | 166.2 | 162.7 | 211.2 | 196.2 | 234.0 | 205.0 |
+| 640.8 | 108 | 357.9 | 328.3 | 642.1 | 595.5 | 503.6 | 438.1 |
+| 2507.4 | 300 | 817.0 | 695.6 | 2055.4 | 1924.2 | 1202.2 | 1012.9 |
 
 Mean leakage is 166.8 pW against 181.5 pW for sg13g2_buf_2.
 
@@ -49,9 +49,9 @@ Kit figures from sg13g2_stdcell_slow_1p08V_125C. Delays in ps, from input A 50 %
 
 | Input slew (ps) | Load (fF) | BUF_X2 rise | BUF_X2 fall | inv_1 rise | inv_1 fall | and2_1 rise | and2_1 fall |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 18.6 | 1 | 75.5 | 81.2 | 28.2 | 27.6 | 102.8 | 84.0 |
-| 174 | 39 | 233.8 | 230.3 | 286.2 | 268.3 | 345.9 | 306.0 |
-| 640.8 | 108 | 520.0 | 488.7 | 849.7 | 808.8 | 760.4 | 676.7 |
-| 2507.4 | 300 | 1208.7 | 1072.6 | 2697.3 | 2582.2 | 1812.2 | 1590.3 |
+| 18.6 | 1 | 75.4 | 81.1 | 28.2 | 27.6 | 102.8 | 84.0 |
+| 174 | 39 | 233.6 | 230.0 | 286.2 | 268.3 | 345.9 | 306.0 |
+| 640.8 | 108 | 519.4 | 488.0 | 849.7 | 808.8 | 760.4 | 676.7 |
+| 2507.4 | 300 | 1207.3 | 1071.1 | 2697.3 | 2582.2 | 1812.2 | 1590.3 |
 
 Mean leakage is 873.3 pW against 882.3 pW for sg13g2_buf_2.
