@@ -562,6 +562,14 @@ impl<'a> Builder<'a> {
             self.m.linear("diffusion", &[shn], &[(ccont, 1)], 0, 0);
             self.m.linear("diffusion", &[shn], &[(cact, 1), (xn, -1)], 0, 0);
 
+            // PITCH OF EACH GAP KIND
+            // Implied by the rules below, and stated on the gate lines as well so that a solver
+            // bounds the slot x from the gap kinds alone.
+            let cnt_f = self.g(self.t.rule("Cnt.f"));
+            let cnt_c = self.g(self.t.rule("Cnt.c"));
+            self.m.at_least("Cnt.f", &[shc], &[(xn, 1), (cx, -1)], length + 2 * (half_cont + cnt_f));
+            self.m.at_least("Act.b", &[brk], &[(xn, 1), (cx, -1)], length + 2 * (2 * half_cont + cnt_f + cnt_c) + act_b);
+
             self.m.at_least("Gat.d", &[brk], &[(xn, 1), (cact, -1)], gat_d);
 
             for &k in &members {

@@ -35,6 +35,11 @@ under it in both rows.
 | shared without contact | 0.31 um | Gat.b |
 | active break | 1.02 um | Cnt.f, Cnt.a and Cnt.c on both sides, Act.b |
 
+The pitch of a shared column and of a break is also stated once more directly between the two gate lines. It
+is implied by the rules, but without it a solver reaches the slot x only through the diffusion. On a
+development run CP-SAT then took 149 s for TH24COMP's placement bound of 14 sites, against 1.7 s with it, and z3
+stopped at its rlimit at 12 sites.
+
 A contacted net's terminals must take one column in a shared gap, and a net of two terminals that share their
 diffusion needs no Metal1 until its terminals take contacts. The order of two lines is a literal tied to the
 slots by a ladder of "slot s or before" literals, which the routing reads for pads and columns that always lie

@@ -54,8 +54,8 @@ from the placement in slots (`make sizing-check`):
 
 | Cell | Load (fF) | DATA (ps) | NULL (ps) | Slower / faster | Sites | Bound |
 | --- | --- | --- | --- | --- | --- | --- |
-| TH22_X1 | 11.85 | 235.3 | 254.4 | 1.081 | 10 | 8 |
-| TH22N_X1 | 48.78 | 419.7 | 454.1 | 1.082 | 11 | 10 |
+| TH22_X1 | 11.85 | 235.7 | 255.3 | 1.083 | 10 | 8 |
+| TH22N_X1 | 48.78 | 419.8 | 454.1 | 1.082 | 11 | 10 |
 
 The schematic and the extracted cell agree within 1 ps on TH22_X1 and within 5 % on TH22N_X1. At tt the
 TH22N_X1 balance is 1.12 (datasheet), which the goal at ss does not bound.
