@@ -1,9 +1,3 @@
-"""One solve of one model, z3 or CP-SAT, with a fixed seed and a count limit, written as a JSON report.
-
-CP-SAT runs WORKERS workers, interleaved in batches of INTERLEAVE_BATCH when there are more than one, both
-pinned here and written into every report, so that one seed gives one answer on any machine, whatever its
-number of cores. Its only limit is deterministic time. z3 runs one thread with its rlimit, in a fresh context for each solve.
-"""
 import argparse
 import json
 import math

@@ -1,9 +1,3 @@
-"""solve_cell on hand-made cells of tests/cases/solver.
-
-sweep: the placement model's least width is 3, the full model is infeasible at 3 and feasible at 4, and its
-objective (10 per site plus the wire, at least 6 - width) is 42 at 4 sites.
-slow: the split problem behind a bound of 2 sites; its drawing solve needs some search for the optimum.
-"""
 import json
 import subprocess
 import sys
@@ -19,6 +13,9 @@ sys.path.insert(0, str(ROOT / "solve"))
 from run_solver import load_report  # noqa: E402
 
 
+# Cases of tests/cases/solver. sweep: the placement model's least width is 3, the full model is infeasible
+# at 3 and feasible at 4, and its objective (10 a site plus the wire, at least 6 - width) is 42 at 4 sites.
+# slow: the split problem behind a bound of 2 sites, whose drawing solve needs some search for the optimum.
 def solve(tmp_path, cell, solver, *options):
     command = [sys.executable, str(DRIVER), str(CASES), cell, solver, "--out", str(tmp_path), *map(str, options)]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)

@@ -85,6 +85,32 @@ column (Cnt.a, Cnt.c) and its Metal1 away from the edges (M1.b). The pSD tie nee
 and `thresh draw` refuses a TAP whose proven width differs from `tap.sites`. FILL1's NWell runs 0.24 um past each
 side, so NW.a (0.62 um) and pSD.a (0.31 um) allow one site.
 
+## Scaling study
+
+`make bench-solve` of 23 December 2026 (8 cores, 8 runs side by side, one CP-SAT worker, z3 rlimit 6e9, CP-SAT
+limits of 60 for each width and 120 for the drawing solve) gave the placement bound of every network from both
+solvers, equal in each case. Routed widths and the time of each run, placement bound and width proofs
+together:
+
+| Network | Devices | Bound | CP-SAT width | CP-SAT s | z3 width | z3 s |
+| --- | --- | --- | --- | --- | --- | --- |
+| NAND2 | 4 | 4 | 4 | 0.8 | 4 | 0.5 |
+| OAI22 | 8 | 6 | 6 | 1.9 | 6 | 12.2 |
+| OAI222 | 12 | 9 | 10 | 21.0 | 10 | 247.7 |
+| AOI2222 | 16 | 11 | 11 | 12.4 | limit at 11 | 182.8 |
+| TH22 | 12 | 8 | 10 | 32.3 | limit at 9 | 160.9 |
+| TH22N | 14 | 10 | 11 | 79.2 | limit at 10 | 159.5 |
+| TH22R | 14 | 10 | limit at 12 | 301.3 | limit at 11 | 238.4 |
+| TH24COMP | 20 | 14 | limit at 16 | 393.0 | limit at 14 | 262.6 |
+| TH23 | 20 | 13 | limit at 15 | 287.1 | limit at 13 | 203.5 |
+| TH33 | 16 | 10 | 12, drawing solve not optimal at its limit | 336.7 | limit at 11 | 245.2 |
+| TH33NR | 20 | 13 | limit at 15 | 355.8 | limit at 13 | 212.3 |
+
+Core time follows wall time within 3 % on every run, because each solve is one thread. CP-SAT routes 6 of 11
+networks and z3 3. The placement bound of every network takes CP-SAT at most 2.1 s, and z3's
+check at TH33NR's bound of 13 sites alone takes 60 s. The same run solved TH22_X1 of the library under `taskset -c 0,1` and on all 8
+cores, and the solution values and the drawn GDS were the same.
+
 ## Size
 
 Symmetry breaking keeps interchangeable lines (same gate, same diffusion nets) in their given order and puts
