@@ -136,7 +136,8 @@ def generate():
     library = LIBRARY.relative_to(ROOT)
     out = BUILD.relative_to(ROOT)
     run([thresh, "model", "--library", library, "--out", out])
-    run([solver, "solve/run_solver.py", out / "model" / f"{INVERTER}.pbtxt", "--out", out / "solve"])
+    for cell in (INVERTER, TAP):
+        run([solver, "solve/run_solver.py", out / "model" / f"{cell}.pbtxt", "--out", out / "solve"])
     run([thresh, "draw", "--library", library, "--out", out])
 
 
