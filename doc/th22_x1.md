@@ -29,10 +29,13 @@ Width: 0.52 + 0.13 + 4 x 0.51 + 0.31 + 0.52 = 3.52 um, which rounds up to 8 site
 | hand, placement rules only | 8 | the Euler path above |
 | placement bound (z3 and CP-SAT) | 8 | least feasible width of the placement model |
 | CP-SAT, routed | 10 | placement bound 8; 8 and 9 sites infeasible |
-| z3, routed | 10 | placement bound 8; 8 and 9 sites infeasible |
+| z3, routed, first model | 10 | placement bound 8; 8 and 9 sites infeasible |
+| z3, routed, slot model | undecided | placement bound 8; 8 sites infeasible, rlimit reached at 9 |
 
-Figures from `thresh widths` in the rebuild step of `.ci/run` on a clean clone, 22 December 2026, where
-`solve/solve_cell.py` took 52 s with CP-SAT and 261 s with z3 on one worker each. The hand width equals the
+The first model's figures are from `thresh widths` in the rebuild step of `.ci/run` on a clean clone,
+22 December 2026, where `solve/solve_cell.py` took 52 s with CP-SAT and 261 s with z3 on one worker each. In
+the same step of 23 December 2026, on the slot model, CP-SAT took 44 core-seconds and z3 181 before its
+rlimit (design review W10). The hand width equals the
 bound. The routed cell is 2 sites wider, 4.80 x 3.36 um = 16.13 um2, against 6.24 x 3.78 um = 23.59 um2
 for a C-element of sg13g2_o21ai_1 and two sg13g2_nand2_1.
 
@@ -46,13 +49,16 @@ cross it. At the column of Z (between the first A line and the Y line) Z itself 
 pad at the far left, and Y, A and B must all pass; Y's pad then has contacted neighbours on both sides and
 cannot drop to a free track below. Metal2 joins two pieces of a net on different tracks, but it runs only
 vertically, so it adds no horizontal track. The CP-SAT solution at 10 sites takes the inverter apart at the
-left edge (order Z, Y, A, B, B, A) and uses Metal2 for Z and for the NMOS keeper node n3.
+left edge (order Z, Y, A, B, B, A) and uses Metal2 for Z and for the NMOS keeper node n3, on the first model
+and on the slot model alike.
 
 ## Second opinions
 
 `make second-opinions` (`char/second_opinion.py`) checks TH22_X1's Liberty and characterisation against a second
 source, after the INV_X1 checks. The figures below are from its command, `.venv/bin/python -m char.second_opinion`,
-on the build of 22 December 2026, with TH22_X1 at the start widths. Every check passed.
+on the build of 22 December 2026, with TH22_X1 at the start widths. Every check passed. In the second-opinions
+step of `.ci/run` on 23 December 2026, with TH22_X1 redrawn from the slot model, every check passed again and no
+Liberty figure of the table moved by more than 0.6 ps or 0.1 fJ.
 
 | Figure | Corner | Liberty or characteriser | Second source | Ratio | Bounds |
 | --- | --- | --- | --- | --- | --- |
