@@ -5,9 +5,7 @@ lower bound: CP-SAT optimises it (its objective is the width alone), z3 decides 
 one site up. The full model is then decided by satisfiability at the bound and, while it is infeasible,
 at each next width; every infeasible width is a proof. CP-SAT then solves the full model once more at
 the proven width, minimising the whole objective from the feasible solution, and that solve must end
-OPTIMAL within its own deterministic-time limit, because its solution is drawn. A last pass on one
-worker (run_solver.canonical) sets the 0/1 variables that the optimum leaves free in one fixed way, so
-that the report's values are the same on any number of cores, not only its geometry.
+OPTIMAL within its own deterministic-time limit, because its solution is drawn.
 
 With --width W there is no bound and no sweep: the full model is decided at W only (and CP-SAT draws at
 W). A fault build uses it to solve its patched model at the clean cell's proven width.
@@ -21,7 +19,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from run_solver import (DETTIME, RLIMIT, LimitReached, SolveError, canonical, check_report,  # noqa: E402
+from run_solver import (DETTIME, RLIMIT, LimitReached, SolveError, check_report,  # noqa: E402
                         non_negative, pinned, positive_time, solve_model, write_report)
 
 EXTENSIONS = {"z3": ".smt2", "cpsat": ".pbtxt"}
@@ -61,17 +59,6 @@ class Run:
         self.record(entry, report["status"], wall, core, limit=report["limit"], spent=report.get("spent"),
                     found=None if report["status"] == "infeasible" else report["width_sites"])
         return report
-
-    def canonical(self, path, report, seed, limit):
-        wall, core = time.monotonic(), time.process_time()
-        entry = {"step": "canonical", "model": path.name, "width": report["width_sites"], "workers": 1}
-        try:
-            values, changed, spent = canonical(path, report, seed, limit)
-        except SolveError as error:
-            self.record(entry, "error", wall, core, reason=str(error))
-            raise SolveError(f"canonical pass at {report['width_sites']} sites: {error}")
-        self.record(entry, "optimal", wall, core, limit=limit, spent=round(spent, 3), changed=changed)
-        return values, changed
 
     def record(self, entry, status, wall, core, **fields):
         entry.update(status=status, wall_seconds=round(time.monotonic() - wall, 3),
@@ -164,8 +151,6 @@ def least_width(models, cell, solver, seed=1, rlimit=RLIMIT, dettime=DETTIME, dr
         log(f"solve_cell: {cell}: {solver}: drawing solve optimal at {proven} sites, objective {report['objective']}")
         report["draw_limit"] = report["limit"]
         report["limit"] = dettime
-        # The free 0/1 variables of the optimum set one way, so that the values do not follow the cores.
-        report["values"], report["canonical_changed"] = run.canonical(full, report, seed, dettime)
     report["cell"] = cell
     if width is None:
         report["bound"] = bound

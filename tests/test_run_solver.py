@@ -11,7 +11,7 @@ CASES = ROOT / "tests" / "cases" / "solver"
 
 sys.path.insert(0, str(ROOT / "solve"))
 import run_solver  # noqa: E402
-from run_solver import SolveError, canonical, check_settings, load_report, solve_model  # noqa: E402
+from run_solver import SolveError, check_settings, load_report, solve_model  # noqa: E402
 
 TIMES = ("wall_seconds", "core_seconds", "spent")
 
@@ -300,45 +300,3 @@ def test_loader_refuses_garbled_reports(tmp_path, text, message):
 def test_loader_refuses_a_missing_report(tmp_path):
     with pytest.raises(SolveError, match="cannot read"):
         load_report(tmp_path / "none.json")
-
-
-# CANONICAL VALUES OF AN OPTIMUM
-# free.pbtxt: a or b (either or both), w costs one, x is free in 0..3; the optimum is 2 sites, w = 0.
-def optimum(**values):
-    return {"solver": "cpsat", "status": "optimal", "objective": 2, "width_sites": 2,
-            "values": {"a": 1, "b": 0, "w": 0, "x": 1, "width_sites": 2, **values}}
-
-
-def test_optima_that_differ_in_free_booleans_get_one_set_of_values():
-    found = [canonical(CASES / "free.pbtxt", optimum(a=a, b=b))[0] for a, b in ((1, 0), (0, 1), (1, 1))]
-    assert found[0] == found[1] == found[2]
-    assert found[0]["a"] + found[0]["b"] >= 1
-
-
-def test_canonical_values_keep_the_optimum_and_the_wider_variables():
-    for x in (0, 3):
-        values, changed, _ = canonical(CASES / "free.pbtxt", optimum(x=x))
-        assert (values["x"], values["width_sites"], values["w"]) == (x, 2, 0)
-        assert changed >= 0
-
-
-def test_canonical_pass_counts_the_values_it_moved():
-    first, _, _ = canonical(CASES / "free.pbtxt", optimum())
-    moved = {**first, "a": 1 - first["a"], "b": 1}
-    _, changed, _ = canonical(CASES / "free.pbtxt", optimum(**moved))
-    assert changed == sum(1 for name in first if first[name] != moved[name])
-
-
-@pytest.mark.parametrize("report, message", [
-    ({**optimum(), "status": "feasible"}, "takes a CP-SAT optimum"),
-    (optimum(width_sites=3), "not 2"),
-    ({**optimum(), "values": {"a": 1, "width_sites": 2}}, "lacks variables"),
-])
-def test_canonical_pass_refuses_other_reports(report, message):
-    with pytest.raises(SolveError, match=message):
-        canonical(CASES / "free.pbtxt", report)
-
-
-def test_canonical_pass_takes_cpsat_models_only():
-    with pytest.raises(SolveError, match="CP-SAT optimum"):
-        canonical(CASES / "pair.smt2", optimum())

@@ -45,9 +45,8 @@ def test_cpsat_proves_the_width_then_draws_the_optimum(tmp_path):
     assert (report["workers"], report["interleave_batch_size"]) == (1, 12)
     assert (report["limit"], report["draw_limit"], report["limit_kind"]) == (60.0, 30.0, "deterministic_time")
     assert steps(report) == [("bound", None, "optimal"), ("width", 3, "infeasible"), ("width", 4, "feasible"),
-                             ("draw", 4, "optimal"), ("canonical", 4, "optimal")]
-    assert [entry["limit"] for entry in report["solves"]] == [60.0, 60.0, 60.0, 30.0, 60.0]
-    assert report["solves"][-1]["workers"] == 1 and report["canonical_changed"] == 0
+                             ("draw", 4, "optimal")]
+    assert [entry["limit"] for entry in report["solves"]] == [60.0, 60.0, 60.0, 30.0]
     check_times(report)
 
 
@@ -98,7 +97,7 @@ def test_given_width_is_solved_without_bound_or_sweep(tmp_path, solver, status):
     assert "bound" not in report and "infeasible_at" not in report
     expected = [("width", 4, "feasible")]
     if solver == "cpsat":
-        expected += [("draw", 4, "optimal"), ("canonical", 4, "optimal")]
+        expected += [("draw", 4, "optimal")]
     assert steps(report) == expected
     if solver == "cpsat":
         assert report["objective"] == 42

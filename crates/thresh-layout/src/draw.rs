@@ -2,7 +2,7 @@ use crate::{Layer, Rect};
 use std::collections::BTreeSet;
 use thresh_cells::network::{Network, Row, VDD, VSS};
 use thresh_cells::{Kind, Template};
-use thresh_model::{active_y, column_width, columns, fold, lines, Solution};
+use thresh_model::{active_y, column_width, columns, fold, joins_rail, lines, Solution};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Direction {
@@ -150,8 +150,7 @@ pub fn draw_logic(t: &Template, network: &Network, solution: &Solution) -> Resul
                 continue;
             }
             let net = &d.terminals[term];
-            let joins_rail = (net == VSS && d.row == Row::N) || (net == VDD && d.row == Row::P);
-            let variants = columns(t, d.row, column_width(network, d.row, net), joins_rail)?;
+            let variants = columns(t, d.row, column_width(network, d.row, net), joins_rail(net, d.row))?;
             let picked: Vec<usize> = (0..variants.len())
                 .filter(|i| solution.values.get(&format!("cv_{}_{}_{}", d.name, term, i)) == Some(&1))
                 .collect();

@@ -8,7 +8,7 @@ mod write;
 mod tests;
 
 pub use ir::{Model, Solution};
-pub use place::{active_y, column, column_width, columns, fold, lines, Builder, Column, Line, GAP_KINDS};
+pub use place::{active_y, column, column_width, columns, fold, joins_rail, lines, Builder, Column, Line, GAP_KINDS};
 pub use route::ROUTING_GROUPS;
 pub use tie::{fill, tap};
 

@@ -1,5 +1,5 @@
 use crate::ir::{Lit, Model, Var};
-use thresh_cells::network::{Device, Network, Row};
+use thresh_cells::network::{Device, Network, Row, VDD, VSS};
 use thresh_cells::Template;
 
 /// A gate line: one straight poly line with at most one device in each row.
@@ -38,6 +38,11 @@ pub fn active_y(template: &Template, row: Row, width: i64) -> (i64, i64) {
 /// Stacked contacts inside a device's active area that keep their Metal1 M1.b away from the rails.
 pub fn column(template: &Template, row: Row, width: i64) -> Result<Column, String> {
     Ok(columns(template, row, width, false)?.remove(0))
+}
+
+/// A terminal on the rail of its own row, whose column runs into the rail.
+pub fn joins_rail(net: &str, row: Row) -> bool {
+    (net == VSS && row == Row::N) || (net == VDD && row == Row::P)
 }
 
 /// Contact columns a terminal may take: the most contacts, centred, then one contact at the
@@ -188,7 +193,6 @@ impl<'a> Builder<'a> {
             self.row(row);
         }
         self.symmetry();
-        self.m.objective = vec![(self.var("width_sites"), 1)];
         Ok(())
     }
 

@@ -1,4 +1,4 @@
-use crate::place::{column_width, columns, name, Builder};
+use crate::place::{column_width, columns, joins_rail, name, Builder};
 use crate::ir::{Lit, Var};
 use thresh_cells::network::{Row, VDD, VSS};
 
@@ -194,8 +194,7 @@ impl<'a> Builder<'a> {
             let line = (0..self.lines.len()).find(|&l| self.lines[l].device(dev.row) == Some(index)).unwrap();
             for t in 0..2 {
                 let net = dev.terminals[t].clone();
-                let joins_rail = (net == VSS && dev.row == Row::N) || (net == VDD && dev.row == Row::P);
-                let variants = columns(self.t, dev.row, column_width(self.network, dev.row, &net), joins_rail)?;
+                let variants = columns(self.t, dev.row, column_width(self.network, dev.row, &net), joins_rail(&net, dev.row))?;
                 let most = variants[0].contacts.len() as i64;
                 let x = self.var(&format!("term_x_{}_{}", dev.name, t));
                 let has = self.var(&format!("term_c_{}_{}", dev.name, t)).lit();
@@ -413,8 +412,7 @@ impl<'a> Builder<'a> {
             let variants = |s: &Self, device: usize, term: usize| -> Result<Vec<Option<crate::ir::Var>>, String> {
                 let dev = &s.network.devices[device];
                 let net = &dev.terminals[term];
-                let joins_rail = (net == VSS && row == Row::N) || (net == VDD && row == Row::P);
-                let count = columns(s.t, row, column_width(s.network, row, net), joins_rail)?.len();
+                let count = columns(s.t, row, column_width(s.network, row, net), joins_rail(net, row))?.len();
                 Ok((0..3).map(|v| (v < count).then(|| s.var(&format!("cv_{}_{}_{}", dev.name, term, v)))).collect())
             };
             for s in 0..slots {
