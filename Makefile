@@ -45,24 +45,29 @@ $(THRESH): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo
 library: $(foreach c,$(CELLS),build/gds/$(c).gds) build/lef/ThreshSite.lef build/flow/make_tracks.tcl build/flow/tapcell.tcl widths build/views/done
 
 # Every cell has a model, TAP and FILL1 included, and both solvers decide its width
-build/model/%.smt2 build/model/%.pbtxt build/model/%.place.smt2 build/model/%.place.pbtxt &: $(INPUTS) $(THRESH)
+build/model/%.smt2 build/model/%.pbtxt build/model/%.place.smt2 build/model/%.place.pbtxt build/model/%.master.smt2 build/model/%.master.pbtxt &: $(INPUTS) $(THRESH)
 	$(THRESH) model $*
 
-SOLVE := solve/solve_cell.py solve/run_solver.py $(STAMP)
+SOLVE := solve/solve_cell.py solve/run_solver.py solve/search.py $(STAMP)
 
-# CP-SAT proves the width and then solves the drawn layout at it; a limit reached in the proof fails the build.
-# Each width's full model is written as it is needed, with routing tracks only within that width.
-# A committed start (cells/starts/CELL.json, written by make starts) is the drawn solution of an earlier build.
-# At its width it is held whole, and where it is a solution of the model it is drawn again as it is.
+# Each solver searches by placement from the placement bound up, a master proposing placements and routing
+# solves refusing them with cores, and a limit reached fails the build. Each width's full model is written as
+# it is needed, with routing tracks only within that width. A committed start (cells/starts/CELL.SOLVER.json,
+# written by make starts) is the routed solution of the solver's own search and the certificate of each
+# narrower width: the rebuild re-checks every certificate and holds the start at its width. CP-SAT then
+# solves the drawn layout, which a start that holds already is.
+START = $(if $(NO_STARTS),,$(if $(wildcard cells/starts/$(1).json),--start cells/starts/$(1).json))
 .SECONDEXPANSION:
-build/solve/%.cpsat.json: build/model/%.pbtxt build/model/%.place.pbtxt $(SOLVE) $$(wildcard cells/starts/$$*.json)
-	$(VPY) solve/solve_cell.py build/model $* cpsat --out build/solve --thresh $(THRESH) \
-		$(if $(NO_STARTS),,$(if $(wildcard cells/starts/$*.json),--start cells/starts/$*.json))
+build/solve/%.cpsat.json: build/model/%.pbtxt build/model/%.master.pbtxt $(SOLVE) $$(wildcard cells/starts/$$*.cpsat.json)
+	$(VPY) solve/solve_cell.py build/model $* cpsat --out build/solve --thresh $(THRESH) $(call START,$*.cpsat)
 
-# z3 proves the bound and every width below CP-SAT's by its own search, and checks CP-SAT's drawn solution
-# at CP-SAT's width; a limit reached fails the build
-build/solve/%.z3.json: build/model/%.smt2 build/model/%.place.smt2 build/solve/%.cpsat.json $(SOLVE)
-	$(VPY) solve/solve_cell.py build/model $* z3 --out build/solve --thresh $(THRESH) --witness build/solve/$*.cpsat.json
+# A cell that CP-SAT builds from a start and z3 has none for: z3 checks CP-SAT's solution at CP-SAT's width
+# instead of routing there, which needs the row plan:model:z3_search:CELL (thresh widths). NO_STARTS=1 makes
+# z3 search.
+WITNESS = $(if $(NO_STARTS)$(wildcard cells/starts/$(1).z3.json),,$(if $(wildcard cells/starts/$(1).cpsat.json),build/solve/$(1).cpsat.json))
+build/solve/%.z3.json: build/model/%.smt2 build/model/%.master.smt2 $(SOLVE) $$(wildcard cells/starts/$$*.z3.json) $$(call WITNESS,$$*)
+	$(VPY) solve/solve_cell.py build/model $* z3 --out build/solve --thresh $(THRESH) $(call START,$*.z3) \
+		$(if $(call WITNESS,$*),--witness $(call WITNESS,$*))
 
 $(foreach c,$(CELLS),build/gds/$(c).gds): build/gds/%.gds: build/solve/%.cpsat.json build/solve/%.z3.json $(INPUTS) $(THRESH)
 	$(THRESH) draw $*
@@ -94,8 +99,8 @@ build/views/done: build/char/done $(foreach c,$(CELLS),build/gds/$(c).gds)
 	$(VPY) -m char.datasheet
 	mkdir -p $(@D) && touch $@
 
-# The drawn solutions as the next build's starts; a start that no longer holds is searched anew, so a changed
-# model is built with NO_STARTS=1 before its starts are written again
+# Each solver's solution and certificates as the next build's starts. A start that holds is kept and the rest
+# are searched, so a changed model is built with NO_STARTS=1 make starts, which searches every cell anew.
 starts: library
 	$(VPY) solve/start_file.py $(LOGIC)
 
@@ -162,9 +167,11 @@ demo-sim: setup
 	$(VPY) demo/tb/run.py
 
 # TH22_X1 and TH22N_X1 without the cut bound, and a solution with Metal2 rows fixed into the model with it.
-# TH22N_X1's search from scratch does not finish within the limit, a listed miss (row plan:review:V4).
+# Each search may try one placement, so TH22N_X1, whose first placement does not route within the limit,
+# stays undecided, a listed miss (row plan:review:V4).
 cut-check: library
-	$(VPY) solve/cut_check.py TH22_X1 TH22N_X1 --dettime 60 --miss TH22N_X1
+	$(VPY) solve/cut_check.py TH22_X1 TH22N_X1 --dettime 60 --limit master_solves=1 --limit routing_dettime=20 \
+		--limit retry=1 --miss TH22N_X1
 
 second-opinions: library
 	$(VPY) -m char.second_opinion

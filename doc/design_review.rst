@@ -17,7 +17,9 @@ the first model and on a development build of the slot model. W8 to W10 are our 
 model. X1 to X5 come from a review of the routing of the second model (Metal2 rows, the tree, the cut bound,
 the rail margin, the drawing solve and z3's part), by an engineer who had no part in it and who ran CP-SAT on
 TH22_X1 and INV_X1, and X9 to X12 from a second review, of the starts and the drawing stages, by another
-engineer who ran the solver driver on small cases. X6 to X8 are our own measurements. A finding marked open has no test or run yet, or a
+engineer who ran the solver driver on small cases. X6 to X8 are our own measurements. Y1 to Y5 come from "Design
+review of the architecture", section "Review of the search by placement", and Y6 to Y8 are our own
+measurements while building it. A finding marked open has no test or run yet, or a
 restriction that stays. Its cover names the later part of the plan that will provide
 one, and that part is listed in ``signoff/pending``.
 
@@ -508,4 +510,70 @@ and arcs on INV_X1, BUF_X2, TH22_X1 and TH22N_X1.
      - Such values are refused, an unused start is logged, and the failure is logged as values that do not
        hold. The Makefile rule depends on the cell's own start only.
      - ``tests/test_solve_cell.py``.
-
+   * - Y1
+     - high
+     - z3's own search on every landing cannot fit the models line: z3 found no routed TH22_X1 at 8 sites in 10
+       minutes.
+     - z3 has its own committed start, found by its own search by placement and held by the rebuild, with every
+       value asserted.
+     - ``cells/starts/CELL.z3.json`` for INV_X1 and BUF_X2, ``solve/solve_cell.py --start`` for z3
+       (``tests/test_solve_cell.py``). Open for TH22_X1 and TH22N_X1, whose z3 search has not routed yet:
+       there z3 checks CP-SAT's solution, and ``thresh widths`` accepts that only under the rows
+       ``plan:model:z3_search:CELL`` (``tests/test_widths.py``, section Z3 checking CP-SAT's solution).
+   * - Y2
+     - high
+     - One routing solve at its limit left a width undecided.
+     - A routing solve at its limit is retried once at four times the limit. Placements still undecided when the
+       master runs dry are decided together by the whole model with every proven cut.
+     - ``solve/search.py``. ``tests/test_search.py``: placements at the routing limit go to the whole model, and
+       a whole model at its limit leaves the width undecided, for both solvers.
+   * - Y3
+     - high
+     - z3's core came back empty from the runner's tactic solver, which would prove any width at its first
+       refusal.
+     - Routing solves run on solvers that track cores over assumptions, CP-SAT on one worker without an
+       objective. An empty core counts only after a solve without assumptions confirms it.
+     - ``tests/test_search.py``: a refused placement gives a core from both solvers, an empty core is confirmed
+       without assumptions, and TH22_X1's routed placement at 8 sites survives the cuts of three refused
+       neighbours with each solver.
+   * - Y4
+     - medium
+     - The check that the model admits the first model's TH22R ran on a relaxed rail margin.
+     - The first model's TH22R placement is held as assumptions on the build's own template and groups, with
+       routing free, at its width and wider.
+     - ``solve/admits.py`` and ``tests/test_first_model.py``. The first model's TH22R was solved again at
+       16 sites, because at 15 its search reached the limit of that commit's runner. On the built model the
+       placement reached the limit of 120 units at 16, 17 and 18 sites, and routed at 16 sites once M1.b was
+       dropped. Open, row ``plan:review:Y4``.
+   * - Y5
+     - high
+     - Proofs below a start reran the whole search on every landing.
+     - Each proven width keeps a certificate (its cuts with their cores) committed with the start. The rebuild
+       re-checks every core with one routing solve and solves the master with every cut once. A certificate
+       that no longer holds fails the build and names ``make starts``.
+     - ``tests/test_search.py``, sections Certificates and Starts and reports. No built cell has a width below
+       its start yet.
+   * - Y6
+     - high
+     - CP-SAT's core under presolve can name an assumption with the opposite sign or leave out a literal that the
+       refusal needs. The case ``loop`` at 4 sites, refused under line 0 in slot 0 and no flip, came back as the
+       single literal "line 0 not in slot 0", whose cut would remove the one placement that routes.
+     - Each CP-SAT core, with the placement's own values, is solved once more under its literals alone. Where
+       that is not refused, the whole placement is the cut.
+     - ``Loop.confirmed`` in ``solve/search.py``. ``tests/test_search.py`` routes the case after its cuts with
+       both solvers.
+   * - Y7
+     - medium
+     - z3's optimiser took about a minute for each master solve of TH22_X1 at 8 sites.
+     - z3's master finds the least estimate by bounds asserted under literals on an incremental solver, 2 to 7 s
+       a master solve there.
+     - ``Z3Model.solve`` in ``solve/search.py``. ``tests/test_search.py``: the lower estimate comes first, in
+       both orders of the case.
+   * - Y8
+     - high
+     - With TH22_X1's routed placement held at 8 sites, z3's arithmetic solvers reached every rlimit tried, up
+       to 6e9.
+     - z3's routing solves turn the integers into bits once (``lia2pb``, ``lia2card``) and decide them with its
+       SAT-based solver. That routed the placement at 1.6e9 and refused one with a flip changed at 1e7.
+     - ``Z3BitModel`` in ``solve/search.py`` and the z3 cases of ``tests/test_search.py``. Open as Y1, since z3's
+       own first placements of TH22_X1 and TH22N_X1 reached the routing limit of 2e9.

@@ -1,11 +1,11 @@
-"""Scaling study: every network of a library with both solvers, proven by the placement bound.
+"""Scaling study: every network of a library searched by placement from scratch with both solvers.
 
-Not a timed test. Each solve runs as in the build: the fixed seed, the runner's pinned CP-SAT search
-(run_solver.WORKERS and run_solver.INTERLEAVE_BATCH) and its count limits. Only the
-number of solve_cell runs side by side follows the cores, which changes wall time and never a result.
-For every network and solver it prints the placement bound, the proven width, or the width that the
-first routing reached, and the wall and core time of each solve. A failure, and every solve longer than
-the goal, is a miss.
+Not a timed test. Each search runs as in the build without a start: the fixed seed, the runner's pinned
+CP-SAT search (run_solver.WORKERS and run_solver.INTERLEAVE_BATCH) and the loop's count limits
+(search.LIMITS). Only the number of solve_cell runs side by side follows the cores, which changes wall time
+and never a result. For every network and solver it prints the placement bound, the routed width, the
+proof or the width left undecided, the loop's solves at each width and the wall and core time. A failure,
+and every solve longer than the goal, is a miss.
 
 Last, TH22_X1 of cells/library.toml is solved by CP-SAT under `taskset -c 0,1` and on all cores, with the
 same seed and settings, and the two solution files' values are compared.
@@ -24,6 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "solve"))
 from run_solver import (INTERLEAVE_BATCH, WORKERS, SolveError, load_report, non_negative,  # noqa: E402
                         positive_time)
+from search import LIMITS  # noqa: E402
 
 GOAL_S = 60
 SOLVERS = ("cpsat", "z3")
@@ -68,20 +69,36 @@ def bound_of(solves):
     return found[0]["found"] if found else None
 
 
-def routed_of(solves):
-    """The width the first routing reached: where it was feasible, or where the sweep stopped."""
-    widths = [s for s in solves if s["step"] == "width"]
-    for entry in widths:
-        if entry["status"] == "feasible":
-            return str(entry["found"])
+ROUTED = ("route", "retry", "whole", "start")
+
+
+def routed_of(solves, error):
+    """The width that the search routed, or where it stopped undecided."""
+    for entry in solves:
+        if entry["step"] in ROUTED and entry["status"] == "feasible":
+            return str(entry["width"])
+    widths = [s["width"] for s in solves if s["width"] is not None and s["step"] not in ("count", "draw")]
     if not widths:
         return "-"
-    last = widths[-1]
-    if last["status"] == "limit":
-        return f"limit at {last['width']}"
-    if last["status"] == "infeasible":
-        return f">{last['width']}"
-    return f"error at {last['width']}"
+    return f"undecided at {widths[-1]}" if error else f">{widths[-1]}"
+
+
+def counts_of(solves):
+    """Solves of the search at each width: master, routing, retried, core checks and whole-model solves, and the
+    cuts (a routing solve refused under its placement)."""
+    counts = {}
+    for entry in solves:
+        if entry["width"] is None or entry["step"] in ("bound", "count", "draw"):
+            continue
+        row = counts.setdefault(entry["width"], {"master": 0, "route": 0, "retry": 0, "core": 0, "whole": 0,
+                                                 "refused": 0, "limit": 0})
+        if entry["step"] in row:
+            row[entry["step"]] += 1
+        if entry["step"] in ("route", "retry") and entry["status"] == "infeasible":
+            row["refused"] += 1
+        if entry["step"] == "retry" and entry["status"] == "limit":
+            row["limit"] += 1
+    return counts
 
 
 def devices_of(thresh, library):
@@ -113,43 +130,39 @@ def scaling(args, thresh):
         return None
     devices = devices_of(thresh, args.library)
 
-    # CP-SAT first: z3 checks its solution at its width, as in the build.
+    # Each solver searches on its own, so every run goes into one pool.
     common = ("--thresh", thresh, "--library", str(args.library), *args.options)
+    jobs = [(args.out / "model", args.out / "solve", cell, solver, common) for cell in cells for solver in args.solvers]
     done = {}
-    for solver in [s for s in ("cpsat", "z3") if s in args.solvers]:
-        jobs = []
-        for cell in cells:
-            options = common
-            witness = args.out / "solve" / f"{cell}.cpsat.json"
-            if solver == "z3" and "cpsat" in args.solvers and done[(cell, "cpsat")]["report"]:
-                options = (*common, "--witness", str(witness))
-            jobs.append((args.out / "model", args.out / "solve", cell, solver, options))
-        with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-            futures = {pool.submit(one, job): job for job in jobs}
-            for future in as_completed(futures):
-                result = future.result()
-                done[(result["cell"], result["solver"])] = result
-                status = "failed: " + result["error"] if result["error"] else "proven"
-                print(f"bench: {result['cell']} {result['solver']}: {status}", file=sys.stderr, flush=True)
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {pool.submit(one, job): job for job in jobs}
+        for future in as_completed(futures):
+            result = future.result()
+            done[(result["cell"], result["solver"])] = result
+            status = "failed: " + result["error"] if result["error"] else "proven"
+            print(f"bench: {result['cell']} {result['solver']}: {status}", file=sys.stderr, flush=True)
     results = [done[(cell, solver)] for cell in cells for solver in args.solvers if (cell, solver) in done]
 
-    print(f"{'network':<10} {'devices':>7} {'solver':<6} {'status':<8} {'bound':>5} {'routed':>12} "
+    print(f"{'network':<10} {'devices':>7} {'solver':<6} {'status':<8} {'bound':>5} {'routed':>16} "
           f"{'wall s':>7} {'core s':>7}  proof")
     misses = []
     for result in results:
         cell, solver, report, solves = result["cell"], result["solver"], result["report"], result["solves"]
         wall = sum(s["wall_seconds"] for s in solves)
         core = sum(s["core_seconds"] for s in solves)
-        bound = bound_of(solves)
         status = "proven" if report else "failed"
         proof = report["proof"] if report else result["error"]
-        print(f"{cell:<10} {devices.get(cell, '-'):>7} {solver:<6} {status:<8} {bound or '-':>5} "
-              f"{routed_of(solves):>12} {wall:>7.1f} {core:>7.1f}  {proof}")
+        print(f"{cell:<10} {devices.get(cell, '-'):>7} {solver:<6} {status:<8} {bound_of(solves) or '-':>5} "
+              f"{routed_of(solves, result['error']):>16} {wall:>7.1f} {core:>7.1f}  {proof}")
+        for width, row in sorted(counts_of(solves).items()):
+            at = [s for s in solves if s["width"] == width and s["step"] not in ("count", "draw")]
+            print(f"{'':<10} {'':>7} {'':<6}   at {width}: {row['master']} master, {row['route']} routing "
+                  f"({row['refused']} refused, {row['retry']} retried, {row['limit']} at the limit twice), "
+                  f"{row['core']} core checks, {row['whole']} whole; "
+                  f"{sum(s['wall_seconds'] for s in at):.1f} s, {sum(s['core_seconds'] for s in at):.1f} core-s")
         for entry in solves:
-            where = f"at {entry['width']}" if entry["width"] is not None else "optimised"
-            print(f"{'':<10} {'':>7} {'':<6}   {entry['step']:<6} {where:<10} {entry['status']:<10} "
-                  f"{entry['wall_seconds']:>7.1f} s {entry['core_seconds']:>7.1f} core-s")
             if entry["wall_seconds"] > GOAL_S:
+                where = f"at {entry['width']}" if entry["width"] is not None else "optimised"
                 misses.append(f"{cell} {solver}: {entry['step']} {where}: {entry['wall_seconds']:.0f} s, "
                               f"over the {GOAL_S} s goal")
         if not report:
@@ -240,15 +253,19 @@ def main(argv=None):
     parser.add_argument("--dettime", type=positive_time, help="solve_cell's --dettime (its default if not given)")
     parser.add_argument("--draw-dettime", type=positive_time, help="solve_cell's --draw-dettime")
     parser.add_argument("--rlimit", type=non_negative, help="solve_cell's --rlimit")
+    parser.add_argument("--limit", action="append", default=[], help="solve_cell's --limit KEY=VALUE")
     args = parser.parse_args(argv)
     args.options = []
     for option in ("dettime", "draw_dettime", "rlimit"):
         if getattr(args, option) is not None:
             args.options += ["--" + option.replace("_", "-"), str(getattr(args, option))]
+    for limit in args.limit:
+        args.options += ["--limit", limit]
     args.out = args.out.resolve()
     thresh = os.environ.get("THRESH", str(ROOT / "target/release/thresh"))
-    print(f"bench: CP-SAT on {WORKERS} worker(s), interleave batch {INTERLEAVE_BATCH}; "
-          f"{args.jobs} solve_cell runs side by side on {cores()} cores", file=sys.stderr)
+    print(f"bench: CP-SAT on {WORKERS} worker(s), interleave batch {INTERLEAVE_BATCH}; loop limits "
+          f"{json.dumps(LIMITS, sort_keys=True)}; {args.jobs} solve_cell runs side by side on {cores()} cores",
+          file=sys.stderr)
     misses = []
     if not args.no_scaling:
         found = scaling(args, thresh)

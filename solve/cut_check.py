@@ -25,6 +25,8 @@ def without_cut(args, cell):
         command += ["--library", str(args.library)]
     if args.dettime:
         command += ["--dettime", args.dettime]
+    for limit in args.limit:
+        command += ["--limit", limit]
     made = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if made.returncode != 0:
         lines = made.stderr.strip().splitlines() or [f"exit {made.returncode}"]
@@ -59,6 +61,7 @@ def main(argv=None):
     parser.add_argument("--miss", action="append", default=[],
                         help="a cell whose failure is a listed miss, printed and not failing the check")
     parser.add_argument("--dettime", help="solve_cell's --dettime for the solves without the cut")
+    parser.add_argument("--limit", action="append", default=[], help="solve_cell's --limit KEY=VALUE")
     args = parser.parse_args(argv)
     unknown = sorted(set(args.miss) - set(args.cells))
     if unknown:

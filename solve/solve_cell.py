@@ -1,13 +1,19 @@
-"""Least width of one cell with one solver, proven by the placement bound, and CP-SAT's drawn solution.
+"""Least width of one cell with one solver, proven from the placement bound, and CP-SAT's drawn solution.
 
 The placement model (CELL.place) is the full model without its routing groups, so its least width is a
 lower bound: CP-SAT optimises it (its objective is the width alone), z3 decides its satisfiability from
-one site up. The full model is then decided by satisfiability at the bound and, while it is infeasible,
-at each next width; every infeasible width is a proof. CP-SAT then solves the full model once more at
-the proven width, minimising the whole objective from the feasible solution, and that solve must end
-OPTIMAL within its own deterministic-time limit, because its solution is drawn.
+one site up. From the bound up, each width is searched by placement (search.py): the master (CELL.master)
+proposes placements in the order of its routing estimate, and routing solves of the full model decide them
+under their placement literals; a width is routed, or proven infeasible with a certificate of cuts, or left
+undecided, which fails. Each solver runs its own search. CP-SAT then solves the full model once more at the
+routed width from the routed solution, in two drawing stages with limits of their own, and that is drawn.
 
-With --width W there is no bound and no sweep: the full model is decided at W only (and CP-SAT draws at
+A start (--start, cells/starts/CELL.SOLVER.json) is a solver's own routed solution of an earlier search and
+the certificates of the narrower widths. Each certificate is re-checked, and a certificate that no longer
+holds fails the run. The start is then held whole at its width, and where it holds it stands for that width
+(CP-SAT draws it as it is); where it does not, the width is searched.
+
+With --width W there is no bound and no search: the full model is decided at W only (and CP-SAT draws at
 W). A fault build uses it to solve its patched model at the clean cell's proven width.
 
 With --thresh, the full model of each width is written by `thresh model --sites W` as it is needed, so its
@@ -24,8 +30,9 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from run_solver import (DETTIME, RLIMIT, LimitReached, SolveError, check_report,  # noqa: E402
-                        load_report, non_negative, positive_time, solve_model, write_report)
+from run_solver import (DECLARE, DETTIME, RLIMIT, LimitReached, SolveError, check_report,  # noqa: E402
+                        load_report, non_negative, pinned, positive_time, solve_model, write_report)
+from search import BACKENDS, LIMITS, Loop, load_certificates, recheck  # noqa: E402
 
 EXTENSIONS = {"z3": ".smt2", "cpsat": ".pbtxt"}
 # The drawing solve's own deterministic-time limits, for the fewest Metal2 pieces and then for the wire
@@ -97,6 +104,9 @@ class Models:
     def place(self):
         return self.folder / f"{self.cell}.place{self.ext}"
 
+    def master(self):
+        return self.folder / f"{self.cell}.master{self.ext}"
+
     def full(self, width):
         if self.thresh is None:
             return self.folder / f"{self.cell}{self.ext}"
@@ -118,19 +128,30 @@ class Models:
         return path
 
 
+class Start:
+    """A committed start: the routed solution of an earlier search at its width, and the certificate of each
+    narrower width that the search proved infeasible."""
+
+    def __init__(self, width, values, certificates=None):
+        self.width, self.values, self.certificates = width, values, certificates or {}
+
+
 def started(run, path, width, start):
     """The start's solution at `width`, every variable held at its value or at zero, or None where it is no
-    solution of the model."""
-    if start is None or start[0] != width:
+    solution of the model. CP-SAT holds the values as fixed hints, z3 asserts each of them."""
+    if start is None or start.width != width:
         return None
-    names = DECLARED.findall(path.read_text())
-    unknown = sorted(set(start[1]) - set(names))
+    text = path.read_text()
+    names = DECLARED.findall(text) if path.suffix == ".pbtxt" else [name.strip("|") for name, _ in DECLARE.findall(text)]
+    unknown = sorted(set(start.values) - set(names))
     if unknown:
         run.log(f"solve_cell: {run.cell}: {run.solver}: the start names {unknown[0]}, which the model lacks, "
                 f"so {width} sites are searched")
         return None
-    values = {name: start[1].get(name, 0) for name in names}
+    values = {name: start.values.get(name, 0) for name in names}
     try:
+        if run.solver == "z3":
+            return run.solve("start", path, width, feasible=True, witness=values)
         return run.solve("start", path, width, feasible=True, hint=values, fixed=True, dettime=START_DETTIME)
     except SolveError:
         run.log(f"solve_cell: {run.cell}: {run.solver}: the start's values do not hold at {width} sites, "
@@ -138,20 +159,13 @@ def started(run, path, width, start):
         return None
 
 
-def sweep(run, step, models, first, count, what="", witness=None, start=None):
-    """The first width from `first` on at which the model is satisfiable, and the infeasible ones below it.
-    `models` gives the model file of a width. A witness (width, values) is checked at its width instead of
-    searching there, and a start (width, values) is tried with its values held before the search."""
+def sweep(run, step, models, first, count, what=""):
+    """The first width from `first` on at which the model is satisfiable, and the infeasible ones below it."""
     proofs = []
     width = first
     while True:
         try:
-            if witness is not None and width == witness[0]:
-                report = run.solve("witness", models(width), width, feasible=True, witness=witness[1])
-            else:
-                report = started(run, models(width), width, start)
-                if report is None:
-                    report = run.solve(step, models(width), width, proof=True, feasible=True)
+            report = run.solve(step, models(width), width, proof=True, feasible=True)
         except LimitReached as error:
             raise Undecided(f"{what}at {width} sites: {error}", width, proofs)
         except SolveError as error:
@@ -159,11 +173,53 @@ def sweep(run, step, models, first, count, what="", witness=None, start=None):
         if report["status"] != "infeasible":
             return report, proofs
         proofs.append(width)
-        if step == "width":
-            run.log(f"solve_cell: {run.cell}: {run.solver}: infeasible at {width} sites")
         width += 1
         if width >= first + count:
             raise SolveError(f"{what}infeasible at every width from {first} to {width - 1} sites")
+
+
+def by_placement(run, files, backend, first, count, start=None, limits=None, witness=None):
+    """The least width from `first` on that the search by placement routes, each narrower width proven by its
+    loop or by the start's certificate, re-checked. A witness (width, values) is checked at its width instead of
+    searching there. Returns the routed report, the infeasible widths, their certificates and the loop of each
+    width."""
+    proofs, certificates, loops = [], [], []
+    width = first
+    while True:
+        loop = Loop(run, backend, files.master(), files.full(width), width, limits)
+        loops.append(loop)
+        try:
+            if start is not None and width < start.width and width in start.certificates:
+                recheck(loop, start.certificates[width])
+                outcome, result = "infeasible", start.certificates[width]
+                loop.by = "certificate"
+            elif witness is not None and width == witness[0]:
+                loop.by = "witness"
+                report = run.solve("witness", loop.full_path, width, feasible=True, witness=witness[1])
+                return report, proofs, certificates, loops
+            else:
+                report = started(run, loop.full_path, width, start)
+                if report is not None:
+                    loop.by = "start"
+                    return report, proofs, certificates, loops
+                outcome, result = loop.search()
+                loop.by = "search"
+        except Undecided as error:
+            raise Undecided(str(error), width, proofs)
+        except LimitReached as error:
+            raise Undecided(f"at {width} sites: {error}", width, proofs)
+        except SolveError as error:
+            raise SolveError(f"at {width} sites: {error}" if f"{width} sites" not in str(error) else str(error))
+        if outcome == "routed":
+            report = {"status": "feasible", "width_sites": width, "values": result}
+            return report, proofs, certificates, loops
+        proofs.append(width)
+        certificates.append(result)
+        run.log(f"solve_cell: {run.cell}: {run.solver}: infeasible at {width} sites, {len(result['cuts'])} cuts"
+                f"{' (certificate re-checked)' if loop.by == 'certificate' else ''}")
+        width += 1
+        if width >= first + count:
+            raise SolveError(f"infeasible at every width from {first} to {width - 1} sites")
 
 
 def given(run, path, width):
@@ -180,13 +236,16 @@ def given(run, path, width):
 
 
 def least_width(models, cell, solver, seed=1, rlimit=RLIMIT, dettime=DETTIME, draw_dettime=DRAW_DETTIME,
-                widths=32, width=None, log=print, trace=None, thresh=None, out=None, witness=None, library=None,
-                drops=(), length_dettime=LENGTH_DETTIME, start=None):
+                widths=32, width=None, log=print, trace=None, thresh=None, out=None, library=None,
+                drops=(), length_dettime=LENGTH_DETTIME, start=None, limits=None, witness=None):
     """Final report with the bound and the proof of each narrower width, or of the given width only.
     Raises SolveError, or Undecided where a limit stops the width proof."""
     run = Run(cell, solver, dict(seed=seed, rlimit=rlimit, dettime=dettime), log, trace and Path(trace))
     files = Models(models, cell, solver, thresh, out, library, drops)
-    bound = None
+    limits = {**LIMITS, **(limits or {})}
+    settings = pinned() if solver == "cpsat" else {"workers": 1}
+    backend = BACKENDS[solver](seed, settings)
+    bound, proofs, certificates, loops = None, [], [], []
     if width is None:
         place = files.place()
         if solver == "z3":
@@ -203,20 +262,22 @@ def least_width(models, cell, solver, seed=1, rlimit=RLIMIT, dettime=DETTIME, dr
         if width is None:
             if witness is not None and witness[0] < bound:
                 raise SolveError(f"the witness of {witness[0]} sites is below the placement bound of {bound}")
-            feasible, proofs = sweep(run, "width", files.full, bound, widths, witness=witness, start=start)
+            feasible, proofs, certificates, loops = by_placement(run, files, backend, bound, widths, start, limits,
+                                                                 witness)
         else:
-            feasible, proofs = given(run, files.full(width), width)
+            feasible, _ = given(run, files.full(width), width)
     except Undecided as error:
         error.bound = bound
         error.solves = run.solves
         raise
     proven = feasible["width_sites"]
     log(f"solve_cell: {cell}: {solver}: feasible at {proven} sites")
-    if start is not None and start[0] != proven:
-        log(f"solve_cell: {cell}: {solver}: the start at {start[0]} sites is not used at {proven} sites")
+    if start is not None and start.width != proven:
+        log(f"solve_cell: {cell}: {solver}: the start at {start.width} sites is not used at {proven} sites")
 
-    report = feasible
-    from_start = any(entry["step"] == "start" and entry["status"] == "feasible" for entry in run.solves)
+    report = {"cell": cell, "solver": solver, "seed": seed, "limit": dettime if solver == "cpsat" else rlimit,
+              "limit_kind": "deterministic_time" if solver == "cpsat" else "rlimit", **settings, **feasible}
+    from_start = any(loop.by == "start" for loop in loops)
     if solver == "cpsat" and from_start:
         # The start is the drawn solution of an earlier build, held whole, so it is drawn again as it is.
         log(f"solve_cell: {cell}: {solver}: the start holds at {proven} sites and is drawn as it is")
@@ -225,7 +286,7 @@ def least_width(models, cell, solver, seed=1, rlimit=RLIMIT, dettime=DETTIME, dr
                                       if re.fullmatch(r"m2(r|v)_[^_]+_\d+", name))
         report["limit"] = dettime
     elif solver == "cpsat":
-        # The drawn solution, from the width proof's: the fewest Metal2 pieces, then the whole objective with
+        # The drawn solution, from the routed one: the fewest Metal2 pieces, then the whole objective with
         # that count held, each the best at its own limit, which one worker reaches the same way on any machine.
         try:
             least = run.solve("count", files.full(proven), proven, dettime=draw_dettime, hint=feasible["values"],
@@ -252,9 +313,12 @@ def least_width(models, cell, solver, seed=1, rlimit=RLIMIT, dettime=DETTIME, dr
                            else "infeasible at " + ", ".join(str(w) for w in proofs) + " sites")
         if from_start:
             report["proof"] += ", routed by the start"
-        if witness is not None and proven == witness[0]:
+        if any(loop.by == "witness" for loop in loops):
             report["proof"] += ", CP-SAT's solution checked"
             report["witness"] = "checked"
+        report["certificates"] = certificates
+        report["search"] = [{**loop.report(), "by": loop.by} for loop in loops]
+        report["loop_limits"] = limits
     else:
         report["width_given"] = width
         report["proof"] = "none, the width was given"
@@ -264,8 +328,8 @@ def least_width(models, cell, solver, seed=1, rlimit=RLIMIT, dettime=DETTIME, dr
     return check_report(report)
 
 
-def read_start(path, cell):
-    """Width and values of a start file that solve/start_file.py writes."""
+def read_start(path, cell, solver):
+    """A start file that solve/start_file.py writes: width, values and the certificates of narrower widths."""
     try:
         data = json.loads(Path(path).read_text())
     except (OSError, UnicodeDecodeError) as error:
@@ -274,12 +338,34 @@ def read_start(path, cell):
         raise SolveError(f"{path}: garbled start: {error}")
     if not isinstance(data, dict) or data.get("cell") != cell:
         raise SolveError(f"{path} is no start of {cell}")
+    if data.get("solver") != solver:
+        raise SolveError(f"{path} is a start of {data.get('solver')!r}, not of {solver}")
     width, values = data.get("width_sites"), data.get("values")
     if not isinstance(width, int) or not isinstance(values, dict) or not all(isinstance(v, int) for v in values.values()):
         raise SolveError(f"{path}: a start needs an integer width_sites and integer values")
     if any(abs(v) >= 2 ** 62 for v in values.values()):
         raise SolveError(f"{path}: a start value is out of range")
-    return width, values
+    try:
+        certificates = load_certificates(data, solver)
+    except SolveError as error:
+        raise SolveError(f"{path}: {error}")
+    if any(w >= width for w in certificates):
+        raise SolveError(f"{path}: a certificate at or above the start's {width} sites")
+    return Start(width, values, certificates)
+
+
+def loop_limit(text):
+    """KEY=VALUE, a count limit of the search by placement."""
+    key, _, value = text.partition("=")
+    if key not in LIMITS:
+        raise argparse.ArgumentTypeError(f"{key!r} is no limit of the search ({', '.join(sorted(LIMITS))})")
+    try:
+        number = type(LIMITS[key])(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text}: {value!r} is not a number")
+    if number <= 0:
+        raise argparse.ArgumentTypeError(f"{text}: a limit must be positive")
+    return key, number
 
 
 def main(argv=None):
@@ -306,31 +392,32 @@ def main(argv=None):
     parser.add_argument("--library", type=Path, help="cell library that thresh reads (its default if not given)")
     parser.add_argument("--drop", action="append", default=[], help="group left out of each width's full model")
     parser.add_argument("--start", type=Path,
-                        help="CP-SAT: values of an earlier layout, held at their width before that width is searched")
+                        help="the solver's own start: a routed solution held at its width, and the certificates "
+                             "of the narrower widths, re-checked")
     parser.add_argument("--witness", type=Path,
-                        help="z3: CP-SAT's report, whose solution z3 checks at its width instead of searching there")
+                        help="z3 without a start of its own: CP-SAT's report, whose solution z3 checks at its width "
+                             "instead of searching there")
+    parser.add_argument("--limit", type=loop_limit, action="append", default=[],
+                        help="KEY=VALUE, a limit of the search by placement (default search.LIMITS)")
     args = parser.parse_args(argv)
     if args.width is not None and args.width < 1:
         parser.error("--width must be at least 1 site")
     path = args.out / f"{args.cell}.{args.solver}.json"
-    witness = None
     try:
+        witness = None
         if args.witness is not None:
-            if args.solver != "z3":
-                raise SolveError("only z3 checks a witness")
+            if args.solver != "z3" or args.start is not None:
+                raise SolveError("only z3 without a start checks a witness")
             found = load_report(args.witness)
             if found.get("solver") != "cpsat" or found.get("cell") != args.cell or "values" not in found:
                 raise SolveError(f"{args.witness} is no CP-SAT solution of {args.cell}")
             witness = (found["width_sites"], found["values"])
-        start = None
-        if args.start is not None:
-            if args.solver != "cpsat":
-                raise SolveError("only CP-SAT takes a start")
-            start = read_start(args.start, args.cell)
+        start = None if args.start is None else read_start(args.start, args.cell, args.solver)
         report = least_width(args.models, args.cell, args.solver, args.seed, args.rlimit, args.dettime,
                              args.draw_dettime, args.widths, args.width, trace=args.trace, thresh=args.thresh,
-                             out=args.width_models or args.models.parent / "width" / args.solver, witness=witness,
-                             library=args.library, drops=args.drop, length_dettime=args.length_dettime, start=start)
+                             out=args.width_models or args.models.parent / "width" / args.solver,
+                             library=args.library, drops=args.drop, length_dettime=args.length_dettime, start=start,
+                             limits=dict(args.limit), witness=witness)
     except SolveError as error:
         print(f"solve_cell: {args.cell}: {args.solver}: {error}", file=sys.stderr)
         return 1

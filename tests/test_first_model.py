@@ -94,3 +94,30 @@ def test_a_changed_fixture_value_is_refused(tmp_path):
     result = solve_fixed(tmp_path, "INV_X1", 3, fixes, template)
     assert result.returncode == 1
     assert "infeasible" in result.stderr
+
+
+# The first model's TH22R placement, held by its slot, flip and order literals on the build's own template and
+# groups with the routing free, must route (design review Y4). It reaches the routing limit instead, so the case
+# is a listed miss, row plan:review:Y4, and strict, so that it fails once it routes and the row must go.
+@pytest.mark.xfail(strict=True, reason="row plan:review:Y4: the placement reaches the routing limit at 16 sites")
+def test_first_model_th22r_placement_routes_in_the_built_model(tmp_path):
+    sys.path.insert(0, str(ROOT / "solve"))
+    from admits import admitted
+    report = json.loads((FIXTURES / "TH22R.cpsat.json").read_text())
+    width, statuses = admitted(THRESH, ROOT / "tests/cases/scaling/library.toml", "TH22R", report["values"],
+                               [report["width_sites"]], 30.0, tmp_path)
+    assert width == 16, statuses
+
+
+def test_first_model_placement_takes_the_slots_of_its_line_order():
+    sys.path.insert(0, str(ROOT / "solve"))
+    from admits import placement
+    from run_solver import SolveError
+    held = placement({"line_x_0": 40, "line_x_1": 10, "line_x_2": 25, "flip_MN0": 1, "order_0_1": 0})
+    assert {name for name, value in held.items() if value and name.startswith("slot_")} == {"slot_1_0", "slot_2_1",
+                                                                                          "slot_0_2"}
+    assert len([name for name in held if name.startswith("slot_")]) == 9
+    assert (held["flip_MN0"], held["order_0_1"]) == (1, 0)
+    for values in ({"flip_MN0": 1}, {"line_x_0": 5, "line_x_1": 5}):
+        with pytest.raises(SolveError):
+            placement(values)

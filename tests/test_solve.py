@@ -145,13 +145,15 @@ def test_widths_tried_are_counted(tmp_path):
 @pytest.mark.parametrize("solver, limit, where", [
     ("cpsat", ["--dettime", "0.000001"], "placement model"),
     ("z3", ["--rlimit", "1"], "placement model"),
-    ("cpsat", ["--dettime", "0.06"], "at 8 sites"),
+    ("cpsat", ["--limit", "master_dettime=0.000001"], "at 8 sites: the master reached its limit"),
+    ("cpsat", ["--limit", "routing_dettime=0.06", "--limit", "master_solves=1"],
+     "at 8 sites: 1 master solves reached with 0 cuts and 1 placements undecided"),
 ])
 def test_a_limit_reached_at_any_width_fails(tmp_path, solver, limit, where):
     models = model(tmp_path, "TH22_X1")
     result = run(DRIVER, models, "TH22_X1", solver, "--out", tmp_path / "solve", *limit)
     assert result.returncode == 1
-    assert where in result.stderr and "limit" in result.stderr, result.stderr
+    assert where in result.stderr, result.stderr
     assert not list((tmp_path / "solve").glob("*.json"))
 
 

@@ -11,13 +11,16 @@ CASES = ROOT / "tests" / "cases" / "solver"
 
 sys.path.insert(0, str(ROOT / "solve"))
 from run_solver import DETTIME, load_report  # noqa: E402
+from search import LIMITS  # noqa: E402
 
 THRESH = ROOT / "target" / "release" / "thresh"
 
 
 # Cases of tests/cases/solver. sweep: the placement model's least width is 3, the full model is infeasible
 # at 3 and feasible at 4, and its objective (10 a site plus the wire, at least 6 - width) is 42 at 4 sites.
-# slow: the split problem behind a bound of 2 sites, whose drawing solve needs some search for the optimum.
+# It has no placement literals, so its master is the placement model and each width takes one master and one
+# routing solve without assumptions. slow: the split problem behind a bound of 2 sites, whose drawing solve
+# needs some search for the optimum.
 def solve(tmp_path, cell, solver, *options):
     command = [sys.executable, str(DRIVER), str(CASES), cell, solver, "--out", str(tmp_path), *map(str, options)]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
@@ -46,9 +49,14 @@ def test_cpsat_proves_the_width_then_draws_the_optimum(tmp_path):
     assert (report["objective"], report["values"]) == (42, {"r": 1, "width_sites": 4, "wire": 2})
     assert (report["workers"], report["interleave_batch_size"]) == (1, 12)
     assert (report["limit"], report["draw_limit"], report["limit_kind"]) == (DETTIME, 30.0, "deterministic_time")
-    assert steps(report) == [("bound", None, "optimal"), ("width", 3, "infeasible"), ("width", 4, "feasible"),
-                             ("count", 4, "optimal"), ("draw", 4, "optimal")]
-    assert [entry["limit"] for entry in report["solves"]] == [DETTIME, DETTIME, DETTIME, 30.0, 20.0]
+    assert steps(report) == [("bound", None, "optimal"), ("master", 3, "feasible"), ("route", 3, "infeasible"),
+                             ("master", 4, "feasible"), ("route", 4, "feasible"), ("count", 4, "optimal"),
+                             ("draw", 4, "optimal")]
+    master, routing = LIMITS["master_dettime"], LIMITS["routing_dettime"]
+    assert [entry["limit"] for entry in report["solves"]] == [DETTIME, master, routing, master, routing, 30.0, 20.0]
+    assert report["certificates"] == [{"width": 3, "solver": "cpsat", "cuts": [],
+                                       "empty_core": report["certificates"][0]["empty_core"]}]
+    assert report["loop_limits"] == LIMITS
     assert report["length_limit"] == 20.0
     assert report["draw"] == "optimal"
     check_times(report)
@@ -63,7 +71,9 @@ def test_z3_proves_the_bound_and_the_width_by_satisfiability(tmp_path):
     assert report["workers"] == 1 and "interleave_batch_size" not in report
     assert "objective" not in report and "draw_limit" not in report
     assert steps(report) == [("bound", 1, "infeasible"), ("bound", 2, "infeasible"), ("bound", 3, "feasible"),
-                             ("width", 3, "infeasible"), ("width", 4, "feasible")]
+                             ("master", 3, "feasible"), ("route", 3, "infeasible"), ("master", 4, "feasible"),
+                             ("route", 4, "feasible")]
+    assert [c["width"] for c in report["certificates"]] == [3] and "witness" not in report
     check_times(report)
 
 
@@ -190,57 +200,6 @@ def test_undecided_report_is_gone(tmp_path):
     assert result.returncode == 2
 
 
-# Z3 CHECKS CP-SAT'S SOLUTION AT ITS WIDTH
-def witness(tmp_path, change=None, cell="sweep"):
-    assert solve(tmp_path / "cpsat", "sweep", "cpsat").returncode == 0
-    report = json.loads((tmp_path / "cpsat" / "sweep.cpsat.json").read_text())
-    report["cell"] = cell
-    if change:
-        change(report)
-    path = tmp_path / "witness.json"
-    path.write_text(json.dumps(report))
-    return path
-
-
-def test_z3_checks_the_witness_at_its_width(tmp_path):
-    result = solve(tmp_path, "sweep", "z3", "--witness", witness(tmp_path))
-    assert result.returncode == 0, result.stderr
-    report = load_report(tmp_path / "sweep.z3.json")
-    assert (report["width_sites"], report["bound"], report["infeasible_at"]) == (4, 3, [3])
-    assert steps(report)[-2:] == [("width", 3, "infeasible"), ("witness", 4, "feasible")]
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda r: r["values"].update(wire=r["values"]["wire"] - 1), "breaks the model as z3 reads it"),
-    (lambda r: r["values"].pop("wire"), "does not match the model"),
-    (lambda r: r.update(solver="z3", workers=1), "is no CP-SAT solution"),
-    (lambda r: r.update(width_sites=2), "below the placement bound"),
-])
-def test_a_wrong_witness_fails(tmp_path, change, message):
-    result = solve(tmp_path, "sweep", "z3", "--witness", witness(tmp_path, change))
-    assert result.returncode == 1
-    assert message in result.stderr, result.stderr
-    assert not list(tmp_path.glob("*.z3.json"))
-
-
-def test_a_witness_of_another_cell_fails(tmp_path):
-    result = solve(tmp_path, "sweep", "z3", "--witness", witness(tmp_path, cell="other"))
-    assert result.returncode == 1
-    assert "is no CP-SAT solution of sweep" in result.stderr
-
-
-def test_a_missing_witness_fails(tmp_path):
-    result = solve(tmp_path, "sweep", "z3", "--witness", tmp_path / "none.json")
-    assert result.returncode == 1
-    assert "cannot read" in result.stderr
-
-
-def test_cpsat_takes_no_witness(tmp_path):
-    result = solve(tmp_path, "sweep", "cpsat", "--witness", witness(tmp_path))
-    assert result.returncode == 1
-    assert "only z3 checks a witness" in result.stderr
-
-
 # MODELS BY WIDTH
 def test_thresh_writes_the_model_of_each_width(tmp_path):
     made = subprocess.run([str(THRESH), "model", "--out", str(tmp_path), "INV_X1"], cwd=ROOT, capture_output=True,
@@ -251,7 +210,8 @@ def test_thresh_writes_the_model_of_each_width(tmp_path):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     report = load_report(tmp_path / "solve" / "INV_X1.cpsat.json")
-    assert {entry["model"] for entry in report["solves"] if entry["step"] != "bound"} == {"INV_X1.3.pbtxt"}
+    assert {entry["model"] for entry in report["solves"] if entry["step"] not in ("bound", "master")} == {"INV_X1.3.pbtxt"}
+    assert {entry["model"] for entry in report["solves"] if entry["step"] == "master"} == {"INV_X1.master.pbtxt"}
     assert (tmp_path / "width" / "cpsat" / "model" / "INV_X1.3.pbtxt").is_file()
 
 
@@ -273,9 +233,9 @@ def test_conflict_option_is_gone(tmp_path):
 
 
 # A START FROM AN EARLIER LAYOUT
-def start(tmp_path, values, cell="sweep", width=4):
+def start(tmp_path, values, cell="sweep", width=4, solver="cpsat"):
     path = tmp_path / "start.json"
-    path.write_text(json.dumps({"cell": cell, "width_sites": width, "values": values}))
+    path.write_text(json.dumps({"cell": cell, "solver": solver, "width_sites": width, "values": values}))
     return path
 
 
@@ -287,7 +247,8 @@ def test_a_start_that_holds_is_drawn_as_it_is(tmp_path):
     assert (report["width_sites"], report["infeasible_at"], report["draw"]) == (4, [3], "the start")
     assert report["values"] == {"r": 1, "wire": 3, "width_sites": 4}
     assert report["proof"] == "infeasible at 3 sites, routed by the start"
-    assert steps(report) == [("bound", None, "optimal"), ("width", 3, "infeasible"), ("start", 4, "feasible")]
+    assert steps(report) == [("bound", None, "optimal"), ("master", 3, "feasible"), ("route", 3, "infeasible"),
+                             ("start", 4, "feasible")]
 
 
 def test_a_start_unused_at_the_least_width_is_logged(tmp_path):
@@ -313,7 +274,7 @@ def test_a_start_that_does_not_complete_falls_back_to_the_search(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "the start's values do not hold at 4 sites" in result.stdout
     report = load_report(tmp_path / "sweep.cpsat.json")
-    assert steps(report)[2:4] == [("start", 4, "error"), ("width", 4, "feasible")]
+    assert steps(report)[3:6] == [("start", 4, "error"), ("master", 4, "feasible"), ("route", 4, "feasible")]
     assert report["width_sites"] == 4
 
 
@@ -322,11 +283,12 @@ def test_a_start_below_the_width_proves_nothing(tmp_path):
     result = solve(tmp_path, "sweep", "cpsat", "--start", start(tmp_path, {"wire": 0}, width=3))
     assert result.returncode == 0, result.stderr
     report = load_report(tmp_path / "sweep.cpsat.json")
-    assert steps(report)[1:3] == [("start", 3, "error"), ("width", 3, "infeasible")]
+    assert steps(report)[1:4] == [("start", 3, "error"), ("master", 3, "feasible"), ("route", 3, "infeasible")]
 
 
 @pytest.mark.parametrize("text, message", [("{", "garbled start"), ('{"cell": "other"}', "no start of sweep"),
-                                           ('{"cell": "sweep", "width_sites": 4}', "integer values")])
+                                           ('{"cell": "sweep", "solver": "cpsat", "width_sites": 4}',
+                                            "integer values")])
 def test_a_wrong_start_fails(tmp_path, text, message):
     path = tmp_path / "start.json"
     path.write_text(text)
@@ -335,7 +297,24 @@ def test_a_wrong_start_fails(tmp_path, text, message):
     assert message in result.stderr
 
 
-def test_z3_takes_no_start(tmp_path):
+def test_z3_holds_its_own_start_with_every_value_asserted(tmp_path):
+    result = solve(tmp_path, "sweep", "z3", "--start", start(tmp_path, {"r": 1, "wire": 2, "width_sites": 4},
+                                                            solver="z3"))
+    assert result.returncode == 0, result.stderr
+    report = load_report(tmp_path / "sweep.z3.json")
+    assert steps(report)[-1] == ("start", 4, "feasible")
+    assert report["proof"] == "infeasible at 3 sites, routed by the start"
+
+
+def test_z3_searches_where_its_start_breaks_the_model(tmp_path):
+    result = solve(tmp_path, "sweep", "z3", "--start", start(tmp_path, {"r": 1, "wire": 1}, solver="z3"))
+    assert result.returncode == 0, result.stderr
+    assert "the start's values do not hold at 4 sites" in result.stdout
+    report = load_report(tmp_path / "sweep.z3.json")
+    assert steps(report)[-3:] == [("start", 4, "error"), ("master", 4, "feasible"), ("route", 4, "feasible")]
+
+
+def test_a_start_of_the_other_solver_fails(tmp_path):
     result = solve(tmp_path, "sweep", "z3", "--start", start(tmp_path, {"wire": 2}))
     assert result.returncode == 1
-    assert "only CP-SAT takes a start" in result.stderr
+    assert "is a start of 'cpsat', not of z3" in result.stderr

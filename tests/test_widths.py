@@ -35,7 +35,8 @@ def report(tmp_path, cell, solver, width, bound=None, below=None, **fields):
     below = list(range(bound, width)) if below is None else below
     proof = "the placement bound" if not below else "infeasible at " + ", ".join(map(str, below)) + " sites"
     data = {"cell": cell, "solver": solver, "status": "optimal", "objective": 1, "width_sites": width, "seed": 1,
-            "limit": 1, "values": {"width_sites": width}, "bound": bound, "infeasible_at": below, "proof": proof}
+            "limit": 1, "values": {"width_sites": width}, "bound": bound, "infeasible_at": below, "proof": proof,
+            "certificates": [{"width": w, "solver": solver, "cuts": [{"core": {"flip_A": 1}}]} for w in below]}
     if solver == "cpsat":
         data.update(workers=1, interleave_batch_size=1)
     data.update(fields)
@@ -288,3 +289,47 @@ def test_built_cells_with_two_widths_fail_beside_the_row(tmp_path, broken, passe
     assert (run.returncode == 0) == passes, run.stderr
     if not passes:
         assert "3 core cells have two widths, at most 2 may" in run.stderr
+
+
+# Z3 CHECKING CP-SAT'S SOLUTION
+def checked(tmp_path, cell="INV_X1"):
+    agreeing(tmp_path, 10)
+    report(tmp_path, cell, "z3", 3, witness="checked")
+
+
+def test_a_checked_witness_needs_its_row(tmp_path):
+    checked(tmp_path)
+    run = widths(tmp_path)
+    assert run.returncode == 1
+    assert "has no row plan:model:z3_search:INV_X1" in run.stderr
+
+
+def test_a_checked_witness_passes_with_its_row(tmp_path):
+    checked(tmp_path)
+    run = widths(tmp_path, "plan:model:z3_search:INV_X1")
+    assert run.returncode == 0, run.stderr
+
+
+def test_a_row_without_a_checked_witness_fails(tmp_path):
+    agreeing(tmp_path, 10)
+    run = widths(tmp_path, "plan:model:z3_search:INV_X1")
+    assert run.returncode == 1
+    assert "z3 routed INV_X1 by its own search" in run.stderr
+
+
+def test_a_cpsat_report_on_a_witness_fails(tmp_path):
+    agreeing(tmp_path, 10)
+    report(tmp_path, "INV_X1", "cpsat", 3, witness="checked")
+    run = widths(tmp_path, "plan:model:z3_search:INV_X1")
+    assert run.returncode == 1
+    assert "CP-SAT's width rests on another solver's solution" in run.stderr
+
+
+@pytest.mark.parametrize("certificates, message", [(None, "no certificates"), ([], "certificates of [] sites"),
+                                                   ([{"width": 3}], "without its width or its cuts")])
+def test_a_narrower_width_needs_its_certificate(tmp_path, certificates, message):
+    agreeing(tmp_path, 10)
+    report(tmp_path, "INV_X1", "z3", 4, bound=3, certificates=certificates)
+    run = widths(tmp_path, "plan:model:widths")
+    assert run.returncode == 1
+    assert message in run.stderr

@@ -22,6 +22,19 @@ pub fn build(t: &Template, network: &Network) -> Result<Model, String> {
 
 /// The model with at most `sites` sites, and routing tracks only within them.
 pub fn build_at(t: &Template, network: &Network, sites: Option<i64>) -> Result<Model, String> {
+    built(t, network, sites, |_| ())
+}
+
+/// The master of the search by placement: the placement model with the routing estimate as its
+/// objective. Its width is pinned by the solver runner.
+pub fn master(t: &Template, network: &Network) -> Result<Model, String> {
+    built(t, network, None, |builder| {
+        builder.m = placement(&builder.m);
+        builder.estimate();
+    })
+}
+
+fn built(t: &Template, network: &Network, sites: Option<i64>, finish: impl FnOnce(&mut Builder)) -> Result<Model, String> {
     let folded = fold(t, network)?;
     let mut builder = Builder::new(t, &folded);
     if let Some(sites) = sites {
@@ -32,6 +45,7 @@ pub fn build_at(t: &Template, network: &Network, sites: Option<i64>) -> Result<M
     }
     builder.place()?;
     builder.routing()?;
+    finish(&mut builder);
     Ok(builder.m)
 }
 

@@ -411,6 +411,59 @@ impl<'a> Builder<'a> {
         }
     }
 
+    /// The routing estimate that orders a master's placements: the most nets crossing one gap between
+    /// slots, then the sum of the nets' spans in slots. It bounds nothing, so any placement keeps a value.
+    pub fn estimate(&mut self) {
+        let slots = self.slots() as i64;
+        let mut spans: Vec<(Var, i64)> = Vec::new();
+        let mut crossing: Vec<Vec<(Var, i64)>> = vec![Vec::new(); self.slots().saturating_sub(1)];
+        for net in self.network.nets().into_iter().filter(|n| n != VDD && n != VSS) {
+            let touching: Vec<usize> = (0..self.lines.len())
+                .filter(|&l| {
+                    let line = &self.lines[l];
+                    line.gate == net || [line.n, line.p].into_iter().flatten().any(|d| self.network.devices[d].terminals.contains(&net))
+                })
+                .collect();
+            if touching.len() < 2 {
+                continue;
+            }
+            let tag = name(&net);
+            let lo = self.m.int(&format!("span_lo_{}", tag), 0, slots - 1);
+            let hi = self.m.int(&format!("span_hi_{}", tag), 0, slots - 1);
+            for &l in &touching {
+                for s in 0..self.slots() {
+                    let here = self.at(l, s);
+                    self.m.at_most("estimate", &[here], &[(lo, 1)], s as i64);
+                    self.m.at_least("estimate", &[here], &[(hi, 1)], s as i64);
+                }
+            }
+            spans.push((hi, 1));
+            spans.push((lo, -1));
+
+            // A net crosses a gap unless it starts right of it or ends left of it.
+            for (g, sum) in crossing.iter_mut().enumerate() {
+                let cross = self.m.bool(&format!("cross_{}_{}", tag, g));
+                let right = self.m.bool(&format!("starts_right_{}_{}", tag, g));
+                let left = self.m.bool(&format!("ends_left_{}_{}", tag, g));
+                self.m.at_least("estimate", &[right.lit()], &[(lo, 1)], g as i64 + 1);
+                self.m.at_most("estimate", &[left.lit()], &[(hi, 1)], g as i64);
+                self.m.or("estimate", &[], &[cross.lit(), right.lit(), left.lit()]);
+                sum.push((cross, -1));
+            }
+        }
+        let nets = spans.len() as i64 / 2;
+        let peak = self.m.int("estimate_peak", 0, nets);
+        for sum in &crossing {
+            let mut terms = sum.clone();
+            terms.push((peak, 1));
+            self.m.at_least("estimate", &[], &terms, 0);
+        }
+        let mut objective = vec![(peak, nets * (slots - 1) + 1)];
+        objective.extend(spans);
+        self.m.objective = objective;
+        self.m.objective_offset = 0;
+    }
+
     pub(crate) fn row_lines(&self, row: Row) -> Vec<usize> {
         (0..self.lines.len()).filter(|&l| self.lines[l].device(row).is_some()).collect()
     }

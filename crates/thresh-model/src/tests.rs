@@ -187,3 +187,29 @@ fn metal2_rows_keep_the_rail_margin() {
     assert_eq!(rows, [2, 3, 4, 5, 6]);
     assert!(model.var("v1v_Y_1_0").is_none() && model.var("v1v_Y_2_0").is_some());
 }
+
+#[test]
+fn the_master_is_the_placement_model_with_the_estimate() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+    let template = Template::load(&root.join("template.toml")).unwrap();
+    let text = "kit = \"ihp-sg13g2\"\nnmos = \"n\"\npmos = \"p\"\nlength = 130\n[[cell]]\nname = \"G\"\nkind = \"logic\"\n\
+                inputs = [\"A\", \"B\"]\noutput = \"Y\"\nset = \"A & B\"\ninverted = true\nnmos_width = 740\npmos_width = 1120\n";
+    let library = Library::parse(text).unwrap();
+    let network = Network::build(&library, &library.cells[0]).unwrap();
+    let master = master(&template, &network).unwrap();
+    let place = placement(&build(&template, &network).unwrap());
+    let mut groups = place.groups();
+    groups.push("estimate".to_string());
+    groups.sort();
+    assert_eq!(master.groups(), groups);
+    let kept: Vec<_> = master.constraints.iter().filter(|c| c.group != "estimate").map(|c| format!("{:?}", c)).collect();
+    let placed: Vec<_> = place.constraints.iter().map(|c| format!("{:?}", c)).collect();
+    assert_eq!(kept, placed);
+
+    // NAND2: lines A and B, signal nets A and B on one line each, Y on both, and the inner node n1 on both
+    // NMOS; so Y and n1 can cross the one gap, and the peak outweighs the widest spans (2 nets x 1 gap).
+    let peak = master.var("estimate_peak").unwrap();
+    assert_eq!(master.objective.iter().find(|(v, _)| *v == peak).unwrap().1, 2 * 1 + 1);
+    assert!(master.var("span_lo_Y").is_some() && master.var("span_lo_A").is_none());
+    assert!(master.var("width_sites").is_some() && !master.objective.iter().any(|(v, _)| master.name(*v) == "width_sites"));
+}

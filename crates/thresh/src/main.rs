@@ -8,9 +8,11 @@ const USAGE: &str = "usage: thresh COMMAND [options] [CELL ...]
 commands:
   check                     read template.toml and cells/library.toml
   model [--fix VAR=N]... [--drop GROUP]... [--sites N]
-                            write build/model/CELL.smt2 and CELL.pbtxt, and the
+                            write build/model/CELL.smt2 and CELL.pbtxt, the
                             placement model CELL.place.smt2 and CELL.place.pbtxt,
-                            for every cell; with --sites, the full model at most
+                            and the master of the search by placement
+                            CELL.master.smt2 and CELL.master.pbtxt, for every
+                            cell; with --sites, the full model at most
                             N sites wide as CELL.N.smt2 and CELL.N.pbtxt only
   draw                      write build/gds/CELL.gds and build/lef/CELL.lef
   site                      write the site LEF, OpenROAD tracks and tap step
@@ -128,6 +130,16 @@ fn run(args: Args) -> Result<(), String> {
                 let place = thresh_model::placement(&model);
                 write(&dir.join(format!("{}.place.smt2", desc.name)), &place.to_smt2())?;
                 write(&dir.join(format!("{}.place.pbtxt", desc.name)), &place.to_pbtxt())?;
+                // TAP and FILL1 have no lines to place, so their master is the placement model.
+                let mut master = match desc.kind {
+                    Kind::Logic => thresh_model::master(&template, &Network::build(&library, desc)?)?,
+                    _ => place,
+                };
+                for group in &args.drops {
+                    master.drop_group(group);
+                }
+                write(&dir.join(format!("{}.master.smt2", desc.name)), &master.to_smt2())?;
+                write(&dir.join(format!("{}.master.pbtxt", desc.name)), &master.to_pbtxt())?;
             }
         }
         "draw" => {
@@ -190,6 +202,8 @@ fn run(args: Args) -> Result<(), String> {
             if let Some(row) = open_rows(&args.pending, "plan:model:z3:")?.first() {
                 return Err(format!("{}: the row plan:model:z3:{} stands, but a z3 limit fails the build", pending, row));
             }
+            // A width that rests on the other solver's solution needs its row, and a row needs such a width.
+            let unsearched = open_rows(&args.pending, "plan:model:z3_search:")?;
 
             // EVERY CELL OF THE LIBRARY
             let mut misses = std::collections::BTreeMap::new();
@@ -200,6 +214,19 @@ fn run(args: Args) -> Result<(), String> {
                 let cpsat_path = dir.join(format!("{}.cpsat.json", name));
                 let z3 = if z3_path.exists() { Some(Proof::load(&z3_path)?) } else { None };
                 let cpsat = if cpsat_path.exists() { Some(Proof::load_pinned(&cpsat_path)?) } else { None };
+                if cpsat.as_ref().is_some_and(|p| p.witness) {
+                    return Err(format!("{}: CP-SAT's width rests on another solver's solution", cpsat_path.display()));
+                }
+                let checked = z3.as_ref().is_some_and(|p| p.witness);
+                match (checked, unsearched.contains(name)) {
+                    (true, false) => {
+                        return Err(format!("{}: z3 checked CP-SAT's solution instead of routing by its own search, and {} has no row plan:model:z3_search:{}", z3_path.display(), pending, name))
+                    }
+                    (false, true) => {
+                        return Err(format!("{}: the row plan:model:z3_search:{} stands, but z3 routed {} by its own search", pending, name, name))
+                    }
+                    _ => {}
+                }
 
                 let miss = match (&z3, &cpsat) {
                     (Some(z3), Some(cpsat)) => {
@@ -323,6 +350,8 @@ struct Proof {
     width: i64,
     bound: i64,
     proof: String,
+    /// The width at which the solver checked another solver's solution instead of routing by its own search.
+    witness: bool,
 }
 
 /// Cells named by the open rows of the pending list that start with `prefix`.
@@ -362,7 +391,25 @@ impl Proof {
                 below
             ));
         }
-        Ok(Proof { width: solution.width_sites, bound, proof: proof.to_string() })
+        // Each narrower width is proven by the solver's own search, so its certificate stands in the report.
+        let certified: Vec<i64> = json
+            .get("certificates")
+            .and_then(|c| c.as_array())
+            .ok_or_else(|| format!("{}: no certificates of the narrower widths", path.display()))?
+            .iter()
+            .map(|c| {
+                let cuts = c.get("cuts").and_then(|cuts| cuts.as_array());
+                match (c.get("width").and_then(|w| w.as_i64()), cuts) {
+                    (Some(w), Some(_)) => Ok(w),
+                    _ => Err(format!("{}: a certificate without its width or its cuts", path.display())),
+                }
+            })
+            .collect::<Result<_, _>>()?;
+        if certified != below {
+            return Err(format!("{}: certificates of {:?} sites, but infeasible at {:?}", path.display(), certified, below));
+        }
+        let witness = json.get("witness").is_some();
+        Ok(Proof { width: solution.width_sites, bound, proof: proof.to_string(), witness })
     }
 
     /// A CP-SAT proof, whose report must give the pinned worker count and batch size.

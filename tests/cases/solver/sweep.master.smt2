@@ -1,0 +1,8 @@
+(declare-const r Int)
+(declare-const wire Int)
+(declare-const width_sites Int)
+(assert (! (and (>= r 0) (<= r 1)) :named bool.0))
+(assert (! (and (>= wire 0) (<= wire 9)) :named range.0))
+(assert (! (and (>= width_sites 1) (<= width_sites 20)) :named range.1))
+(assert (! (>= width_sites 3) :named place.0))
+(minimize width_sites)

@@ -110,44 +110,82 @@ the routing groups (`ROUTING_GROUPS` in `route.rs`), with the width alone as its
 is a lower bound.
 
 `thresh model --sites W` writes the full model of one width, with Metal2 tracks and x domains only within W
-sites, and `solve/solve_cell.py --thresh` writes each width's model as the sweep reaches it. CP-SAT optimises
-the placement model for the bound and decides the full model by satisfiability at the bound and at each next
-width while it is infeasible, and each infeasible width is a proof. The drawing solve then starts from that solution in two stages: the fewest
-Metal2 pieces (limit `DRAW_DETTIME`), and the whole objective with that count held (limit `LENGTH_DETTIME`).
-Neither proves its optimum on TH22_X1 or TH22N_X1 within its limit, so each keeps the best solution it has found
-by then, and the report says "best at its limit" and gives the count. On one worker the deterministic time
-counts work, so the same run gives the same solution on any machine. Two runs of TH22_X1's drawing solve at a
-limit of 40 gave the same objective and values (development run). A limit reached while deciding a width fails
-the build.
+sites, and `solve/solve_cell.py --thresh` writes each width's model as the search reaches it. Both solvers
+decide the placement bound first, CP-SAT by optimising the placement model and z3 by its satisfiability from
+one site up. From the bound up, each width is then searched by placement.
 
-A start (`cells/starts/CELL.json`, written by `make starts` from the build's CP-SAT report) is the drawn
-solution of an earlier build, its non-zero values listed and every other variable zero. At the start's width
-CP-SAT first solves with every variable held (`START_DETTIME`), after the search has proven each narrower
-width infeasible. Where the start is a solution of the model, it stands for that width and is drawn again as
-it is, without the drawing stages, so a rebuild reproduces the committed layout. Where it is not (the model
-changed), the width is searched and drawn as without a start, and `make starts` must then be run on a build
-with `NO_STARTS=1` and its starts and views committed together. A held solve that fails proves nothing, so
-no width is ever taken as infeasible from it, and the report's proof names a width routed by its start.
-Held, TH22_X1's start takes 0.006 units against 13.9 for the search (development run).
+## Search by placement
 
-TH22N_X1's routing at its bound of 10 sites was found once from scratch: CP-SAT seed 6 took 230 units
-(538 s), while seeds 1 to 4 stopped at 300 units without a solution (development runs of 23 December
-2026). Its drawing stages then gave 11 Metal2 pieces, and that solution is its committed start. The
-build's search alone would stop at its limit of 240 units, so TH22N_X1 is rebuilt from its start.
+`thresh model` also writes the master (`CELL.master.smt2`, `CELL.master.pbtxt`): the placement model with the
+group `estimate`, whose objective orders placements by the most signal nets that cross one gap between slots,
+then by the sum of the nets' spans in slots. The estimate bounds nothing, so every placement keeps a value, and
+the width is pinned by the runner. `solve/search.py` runs the loop at one width.
 
-z3 decides the placement bound by satisfiability from one site up and each width from the bound up to
-CP-SAT's width by its own search. At CP-SAT's width it checks CP-SAT's drawn solution, every value asserted, in
-its own reading of the model, and an unsatisfiable check is an error. On the second model z3 found no solution
-of TH22_X1 at 8 sites within 10 minutes of its own search, so its own search stays with the bound and the
-infeasible widths. A z3 limit fails the build (design review U1).
+1. The master gives its best placement, and its slot, flip and order literals become the assumptions of a
+   routing solve of the full model at that width, on one worker and without an objective.
+2. A routed result is the width's solution. A refused one returns a core, a few of the literals, and the
+   master gets the core's negation as a cut in the group `core`. Every full-model solution survives every
+   cut, so a master that runs dry on cuts alone proves the width infeasible.
+3. A routing solve at its limit is tried once more at `retry` times the limit. A placement still undecided is
+   excluded by a nogood marked unproven, and once the master runs dry the whole model is solved with every
+   proven cut. Only a limit there or in the master, or the count of master solves, leaves the width undecided,
+   which fails the build.
+4. An empty core counts only after a solve without assumptions confirms that the width routes nowhere, unless
+   the placement had no literals (TAP, FILL1 and the solver test cases).
+
+Cuts belong to their width, because slot literals keep their names across widths. The limits are counts, held
+once in `search.LIMITS` and written into every report with each width's cuts and counts.
+
+CP-SAT's cores are checked. Its presolve can return a core literal of the opposite sign to the assumption, or
+leave out a literal that the refusal needs: the case `loop` of `tests/cases/solver` at 4 sites, refused under
+(line 0 in slot 0, no flip), came back with the single literal "line 0 not in slot 0". So each CP-SAT core,
+with the placement's own values, is solved once more under its literals alone (limit `core_dettime`), and where
+that is not refused the whole placement, which the routing solve did refuse, is the cut. z3's cores are
+subsets of its assumptions and are taken as they are.
+
+z3 runs the same loop with its own master and routing solves. Its master is an incremental solver that finds
+the least estimate by bounds asserted under literals, since z3's optimiser took about a minute for each master
+solve of TH22_X1 where a satisfiability check takes a second or two. Its routing solves turn the integers of
+the full model into bits once (tactics `lia2pb` and `lia2card`) and decide the bits with z3's SAT-based solver
+(`QF_FD`) under the placement literals. With TH22_X1's routed placement held at 8 sites, z3's arithmetic
+solvers reached every rlimit tried, up to 6e9, while the bit-level form routed it at 1.6e9 and refused a
+placement with one flip changed at 1e7 (development runs). A routed result holds no integer values, so it is
+completed on the model as written with every Boolean value held.
+
+## Starts and certificates
+
+`make starts` writes `cells/starts/CELL.SOLVER.json` from the build's reports, which search every cell
+whose start is missing or no longer holds (`NO_STARTS=1 make starts` searches every cell): the
+solver's routed solution (CP-SAT's after its drawing stages), its non-zero values listed and every other
+variable zero, and for each width below it the certificate of its proof (its cuts with their cores, and the
+whole-model or empty-core solve where the width needed one). A rebuild re-checks each certificate: every core
+with one routing solve under its literals, then the master with every cut once, or the whole model where the
+certificate names one. A certificate that no longer holds fails the build with a message that names
+`make starts`. At the start's width the solver then solves with every variable held (CP-SAT) or asserted (z3).
+Where the start is a solution of the model it stands for that width, and CP-SAT draws it again as it is, so
+a rebuild reproduces the committed layout. Where it is not (the model changed), the width is searched, and
+`make starts` must be run and its starts and views committed together.
+
+The drawing solve starts from CP-SAT's routed solution in two stages: the fewest Metal2 pieces (limit
+`DRAW_DETTIME`), and the whole objective with that count held (limit `LENGTH_DETTIME`). Neither proves its
+optimum on TH22_X1 or TH22N_X1 within its limit, so each keeps the best solution it has found by then, and the
+report says "best at its limit" and gives the count. On one worker the deterministic time counts work, so the
+same run gives the same solution on any machine.
+
+TH22N_X1's committed CP-SAT start is the layout of 11 Metal2 pieces that a one-off search found before the
+search by placement (design review X9). The loop from scratch routes TH22N_X1 at 10 sites too, on its second
+placement, and its drawing stages give 17 pieces; the start still holds, so the rebuild keeps the 11-piece
+layout.
 
 CP-SAT runs the pinned `WORKERS` and `INTERLEAVE_BATCH` of `solve/run_solver.py`, never the machine's core count,
 and every CP-SAT report holds both. Its only limit is deterministic time. We run one worker, because on the
 slot model interleaved workers cost several times the CPU time for the same solution (design review W8), and
-four interleaved workers did not find TH22_X1's routing at 8 or 10 sites within 200 units. Each z3 solve runs
-in a fresh context.
+four interleaved workers did not find TH22_X1's routing at 8 or 10 sites within 200 units. Each z3 model is
+read into a fresh context.
 
-`thresh widths` counts the core cells named in `cells/library.toml` on which z3 and CP-SAT prove the same width.
+`thresh widths` counts the core cells named in `cells/library.toml` on which z3 and CP-SAT prove the same width,
+each by its own search: a report must hold a certificate for every narrower width and rest on no other
+solver's solution.
 Each other core cell is a miss (not built yet, no model, two widths). Fewer than 10 agreeing cells need the row
 `plan:model:widths`, at most two core cells may have two widths whether or not the row stands, and a row
 `plan:model:z3:CELL` fails the check.
