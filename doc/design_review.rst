@@ -19,7 +19,8 @@ the rail margin, the drawing solve and z3's part), by an engineer who had no par
 TH22_X1 and INV_X1, and X9 to X12 from a second review, of the starts and the drawing stages, by another
 engineer who ran the solver driver on small cases. X6 to X8 are our own measurements. Y1 to Y5 come from "Design
 review of the architecture", section "Review of the search by placement", and Y6 to Y8 are our own
-measurements while building it. A finding marked open has no test or run yet, or a
+measurements while building it. Y9 to Y13 come from a review of the search's code by an engineer who had no
+part in it and who ran the loop on small cases, on about 850 random models and on INV_X1 and TH22_X1. A finding marked open has no test or run yet, or a
 restriction that stays. Its cover names the later part of the plan that will provide
 one, and that part is listed in ``signoff/pending``.
 
@@ -516,10 +517,11 @@ and arcs on INV_X1, BUF_X2, TH22_X1 and TH22N_X1.
        minutes.
      - z3 has its own committed start, found by its own search by placement and held by the rebuild, with every
        value asserted.
-     - ``cells/starts/CELL.z3.json`` for INV_X1 and BUF_X2, ``solve/solve_cell.py --start`` for z3
-       (``tests/test_solve_cell.py``). Open for TH22_X1 and TH22N_X1, whose z3 search has not routed yet:
-       there z3 checks CP-SAT's solution, and ``thresh widths`` accepts that only under the rows
-       ``plan:model:z3_search:CELL`` (``tests/test_widths.py``, section Z3 checking CP-SAT's solution).
+     - ``cells/starts/CELL.z3.json`` for INV_X1, BUF_X2 and TH22_X1, ``solve/solve_cell.py --start`` for z3
+       (``tests/test_solve_cell.py``). z3's search routed TH22_X1 at 8 sites on its second placement, after
+       the first reached its limit twice (3227 s, on a loaded machine). Open for TH22N_X1, whose z3 search has
+       not routed yet: there z3 checks CP-SAT's solution, and ``thresh widths`` accepts that only under the row
+       ``plan:model:z3_search:TH22N_X1`` (``tests/test_widths.py``, section Z3 checking CP-SAT's solution).
    * - Y2
      - high
      - One routing solve at its limit left a width undecided.
@@ -543,8 +545,9 @@ and arcs on INV_X1, BUF_X2, TH22_X1 and TH22N_X1.
        routing free, at its width and wider.
      - ``solve/admits.py`` and ``tests/test_first_model.py``. The first model's TH22R was solved again at
        16 sites, because at 15 its search reached the limit of that commit's runner. On the built model the
-       placement reached the limit of 120 units at 16, 17 and 18 sites, and routed at 16 sites once M1.b was
-       dropped. Open, row ``plan:review:Y4``.
+       placement reached the limit of 120 units at 16, 17 and 18 sites and of 600 units at 16, and routed at 16
+       sites within 4 units once M1.b was dropped. Dropping V1.c1, cut or pin_access left it at 120 units. Open,
+       row ``plan:review:Y4``.
    * - Y5
      - high
      - Proofs below a start reran the whole search on every landing.
@@ -571,9 +574,42 @@ and arcs on INV_X1, BUF_X2, TH22_X1 and TH22N_X1.
        both orders of the case.
    * - Y8
      - high
-     - With TH22_X1's routed placement held at 8 sites, z3's arithmetic solvers reached every rlimit tried, up
-       to 6e9.
+     - With TH22_X1's routed placement held at 8 sites, z3's arithmetic solvers reached an rlimit of 2e9 in
+       every set-up tried.
      - z3's routing solves turn the integers into bits once (``lia2pb``, ``lia2card``) and decide them with its
        SAT-based solver. That routed the placement at 1.6e9 and refused one with a flip changed at 1e7.
-     - ``Z3BitModel`` in ``solve/search.py`` and the z3 cases of ``tests/test_search.py``. Open as Y1, since z3's
-       own first placements of TH22_X1 and TH22N_X1 reached the routing limit of 2e9.
+     - ``Z3BitModel`` in ``solve/search.py`` and the z3 cases of ``tests/test_search.py``. Open as Y1 for
+       TH22N_X1, whose first two placements reached the routing limit.
+   * - Y9
+     - medium
+     - z3 keeps its rlimit modulo 2^32 and reads a multiple of 2^32 as no limit. The defaults of 6e9 and a
+       retried 8e9 ran at about 1.7e9 and 3.7e9, and a retried limit of exactly 2^32 was unlimited.
+     - Every z3 limit must be at least 1 and below 2^32, the retried one included; the defaults are 4e9 for a
+       whole-model solve and 1e9 for master and routing solves.
+     - ``check_rlimit`` in ``solve/run_solver.py``. ``tests/test_search.py``: 2^32 - 1 taken, 2^32 and 0
+       refused, a retry past the wrap refused before the search.
+   * - Y10
+     - medium
+     - The master's width domain stops below the full model's at wide widths (INV_X1 at 7 sites), and a master
+       with no solution and no cuts was taken as a proof.
+     - A master that has no placement before any cut is confirmed by a solve of the whole model. A group of the
+       placement model or the master is not dropped from the full models alone.
+     - ``tests/test_search.py``: a master capped at 3 sites routes the case at 4 through the whole model, and a
+       drop of Gat.b is refused.
+   * - Y11
+     - low
+     - A loop limit lost its type on the way out of ``solve_cell``, so the bound and proofs were not reported.
+     - ``by_placement`` passes the loop's undecided width on with its bound and proofs.
+     - ``tests/test_search.py::test_an_undecided_width_keeps_its_bound``.
+   * - Y12
+     - low
+     - A certificate core naming a literal that the model lacks crashed CP-SAT's re-check, and z3 took it as a
+       new free variable.
+     - The re-check refuses a core literal that is no placement literal of the model.
+     - ``tests/test_search.py::test_a_core_of_an_unknown_literal_is_refused``, both solvers.
+   * - Y13
+     - low
+     - An integer wider than 16 bits stops z3's bit-level form with a raw exception.
+     - The exception becomes a solve error naming the model. The widest integer of the built models has 12 bits.
+     - ``Z3BitModel`` in ``solve/search.py``.
+

@@ -21,8 +21,10 @@ SETTINGS = ("workers", "interleave_batch_size")
 # Default limits: z3's rlimit, and CP-SAT's deterministic time of one solve. TH22_X1's routing at its bound
 # takes 14 units; TH22N_X1's took 230 units on one seed and more than 300 on four others, so its build holds
 # a start (solve_cell.py --start).
-RLIMIT = 6000000000
+RLIMIT = 4000000000
 DETTIME = 240.0
+# z3 keeps an rlimit modulo 2^32, and reads a multiple of it as no limit at all.
+RLIMIT_CEILING = 2 ** 32
 
 
 class SolveError(Exception):
@@ -52,6 +54,14 @@ def positive_time(text):
     if not math.isfinite(value) or value <= 0:
         raise argparse.ArgumentTypeError(f"{text} is not a positive finite number")
     return value
+
+
+def check_rlimit(limit):
+    """Refuses an rlimit of 0, which z3 reads as no limit, and one of 2^32 or more, which it wraps."""
+    if not isinstance(limit, int) or limit < 1:
+        raise SolveError(f"rlimit {limit!r} must be an integer of at least 1")
+    if limit >= RLIMIT_CEILING:
+        raise SolveError(f"rlimit {limit} is not below 2^32, which z3 wraps")
 
 
 def pinned():
@@ -140,9 +150,7 @@ def solve_z3(text, seed, limit, width, feasible=False, settings=None, hint=None,
     except ImportError:
         raise SolveError("solver package z3-solver is not installed")
 
-    # Refuse an rlimit of 0, because z3 reads it as no limit at all.
-    if limit < 1:
-        raise SolveError("rlimit must be at least 1")
+    check_rlimit(limit)
 
     sorts = {name.strip("|"): sort for name, sort in DECLARE.findall(text)}
     names = list(sorts)

@@ -14,7 +14,7 @@ import json
 import re
 import time
 
-from run_solver import LimitReached, SolveError, check_settings, parse_quietly, unnamed, DECLARE
+from run_solver import DECLARE, SolveError, check_rlimit, check_settings, parse_quietly, unnamed
 
 PLACEMENT = re.compile(r"^(slot_\d+_\d+|flip_.+|order_\d+_\d+)$")
 
@@ -23,13 +23,13 @@ PLACEMENT = re.compile(r"^(slot_\d+_\d+|flip_.+|order_\d+_\d+)$")
 LIMITS = {
     "master_solves": 300,       # master solves at one width
     "master_dettime": 30.0,     # CP-SAT units of one master solve
-    "master_rlimit": 2000000000,
+    "master_rlimit": 1000000000,
     "routing_dettime": 30.0,    # CP-SAT units of one routing solve
-    "routing_rlimit": 2000000000,
+    "routing_rlimit": 1000000000,
     "retry": 4,                 # a routing solve at its limit is tried once more at this many times its limit
     "core_dettime": 10.0,       # CP-SAT units of the check of one core, under its literals alone
     "whole_dettime": 240.0,     # the whole model with every proven cut, for the placements left undecided
-    "whole_rlimit": 6000000000,
+    "whole_rlimit": 4000000000,
 }
 
 
@@ -207,10 +207,11 @@ class Z3Model:
         return self.bounds[bound]
 
     def check(self, limit, literals):
+        check_rlimit(limit)
         self.solver.set("rlimit", limit)
         result = self.solver.check(*literals)
         statistics = self.solver.statistics()
-        total = statistics.get_key_value("rlimit count") if "rlimit count" in statistics.keys() else 0
+        total = int(statistics.get_key_value("rlimit count")) if "rlimit count" in statistics.keys() else 0
         self.spent, spent = total, total - self.spent
         if result == self.z3.sat:
             return "feasible", spent
@@ -282,7 +283,11 @@ class Z3BitModel(Z3Model):
                           z3.With(z3.Tactic("lia2pb", ctx=self.ctx), lia2pb_total_bits=10000000,
                                   lia2pb_max_bits=16),
                           z3.Tactic("lia2card", ctx=self.ctx))
-        reduced = to_bits(goal)
+        try:
+            reduced = to_bits(goal)
+        except z3.Z3Exception as error:
+            detail = error.value.decode() if isinstance(error.value, bytes) else str(error.value)
+            raise SolveError(f"{path.name}: the model does not turn into bits: {' '.join(detail.split())}")
         if len(reduced) != 1:
             raise SolveError(f"{path.name}: the model turned into {len(reduced)} bit-level goals, not one")
         self.solver = z3.SolverFor("QF_FD", ctx=self.ctx)
@@ -296,6 +301,7 @@ class Z3BitModel(Z3Model):
         model = self.solver.model()
         held = [self.variable(name) == model.eval(self.variable(name), model_completion=True)
                 for name, sort in self.sorts.items() if sort == "Bool"]
+        check_rlimit(self.completion)
         self.written.set("rlimit", self.completion)
         if self.written.check(*held) != z3.sat:
             raise SolveError("the bit-level solution does not complete on the model as written "
@@ -340,6 +346,10 @@ class Loop:
         self.limits = {**LIMITS, **(limits or {})}
         self.master_path, self.full_path = master, full
         self.unit = backend.unit
+        if self.unit == "rlimit":
+            for key in ("master_rlimit", "routing_rlimit", "whole_rlimit"):
+                check_rlimit(self.limits[key])
+            check_rlimit(self.limits["retry"] * self.limits["routing_rlimit"])
         self.counts = {"master": 0, "routing": 0, "retries": 0, "confirms": 0, "whole": 0}
         self.cuts, self.nogoods = [], []
 
@@ -383,6 +393,10 @@ class Loop:
                 raise Undecided(f"at {self.width} sites: the master reached its limit of {self.limit('master'):g} "
                                 f"after {len(self.cuts)} cuts")
             if status == "infeasible":
+                if not self.cuts and not self.nogoods:
+                    # A master without a single solution refuses the width before any routing; the whole model
+                    # must agree, in case the master holds a bound that the full model does not.
+                    return self.unproposed()
                 break
             placement = {name: values[name] for name in master.placement}
             status, result, solve = self.route(router, placement)
@@ -436,6 +450,15 @@ class Loop:
             raise Undecided(f"at {self.width} sites: an empty core, and the solve without assumptions reached its limit")
         return "infeasible", self.certificate(empty=whole)
 
+    def unproposed(self):
+        status, result, whole = self.whole([])
+        if status == "feasible":
+            return "routed", result
+        if status == "limit":
+            raise Undecided(f"at {self.width} sites: the master has no placement, and the whole model reached its "
+                            f"limit of {self.limit('whole'):g}")
+        return "infeasible", self.certificate(whole=whole)
+
     def whole(self, cuts):
         self.counts["whole"] += 1
         model = self.backend.router(self.full_path, self.width)
@@ -486,6 +509,10 @@ def recheck(loop, certificate):
     again = "; run make starts"
     router = loop.backend.router(loop.full_path, width)
     for number, cut in enumerate(certificate["cuts"]):
+        unknown = sorted(set(cut["core"]) - set(router.placement))
+        if unknown:
+            raise CertificateError(f"at {width} sites the core of cut {number} names {unknown[0]}, which is no "
+                                   f"placement literal of the model" + again)
         status, _, _ = loop.route(router, cut["core"], step="check")
         if status != "infeasible":
             raise CertificateError(f"at {width} sites the core of cut {number} no longer holds ({status})" + again)

@@ -32,6 +32,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from run_solver import (DECLARE, DETTIME, RLIMIT, LimitReached, SolveError, check_report,  # noqa: E402
                         load_report, non_negative, pinned, positive_time, solve_model, write_report)
+import search  # noqa: E402
 from search import BACKENDS, LIMITS, Loop, load_certificates, recheck  # noqa: E402
 
 EXTENSIONS = {"z3": ".smt2", "cpsat": ".pbtxt"}
@@ -100,6 +101,13 @@ class Models:
         self.library, self.drops = library, drops
         if drops and thresh is None:
             raise SolveError("a group is dropped only from models that thresh writes")
+        # Only the full models of each width lose the group, so a group of the master or the placement model
+        # would leave them no relaxation of the full model.
+        for path in (self.place(), self.master()):
+            text = path.read_text() if path.is_file() else ""
+            for group in drops:
+                if f'name: "{group}"' in text or f":named {group}." in text:
+                    raise SolveError(f"{path.name} holds the group {group}, which is dropped from the full models only")
 
     def place(self):
         return self.folder / f"{self.cell}.place{self.ext}"
@@ -204,7 +212,7 @@ def by_placement(run, files, backend, first, count, start=None, limits=None, wit
                     return report, proofs, certificates, loops
                 outcome, result = loop.search()
                 loop.by = "search"
-        except Undecided as error:
+        except (Undecided, search.Undecided) as error:
             raise Undecided(str(error), width, proofs)
         except LimitReached as error:
             raise Undecided(f"at {width} sites: {error}", width, proofs)

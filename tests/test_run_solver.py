@@ -43,7 +43,7 @@ def check_failure(result, out, cell, solver, message):
 # OPTIMUM
 def test_pair_optimum(tmp_path):
     widths = {}
-    for model, solver, pinned in (("pair.smt2", "z3", {"workers": 1, "limit": 6000000000, "limit_kind": "rlimit"}),
+    for model, solver, pinned in (("pair.smt2", "z3", {"workers": 1, "limit": 4000000000, "limit_kind": "rlimit"}),
                                   ("pair.pbtxt", "cpsat", {"workers": 1, "interleave_batch_size": 12, "limit": DETTIME,
                                                            "limit_kind": "deterministic_time"})):
         result = run(model, tmp_path)
@@ -230,7 +230,7 @@ def test_other_pinned_worker_counts_reach_the_optimum():
 def test_z3_reports_one_worker():
     report = solve_model(CASES / "pair.smt2")
     assert report["workers"] == 1 and "interleave_batch_size" not in report
-    assert (report["limit"], report["limit_kind"]) == (6000000000, "rlimit")
+    assert (report["limit"], report["limit_kind"]) == (4000000000, "rlimit")
 
 
 def test_check_settings_accepts_the_pinned_search():

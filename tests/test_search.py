@@ -286,3 +286,63 @@ def test_th22_x1_routed_placement_survives_every_cut(th22, solver):
         assert not shares(routed, core)
         cuts += 1
     assert cuts == 3
+
+
+# FAULTS FROM THE REVIEW OF THE LOOP
+@pytest.mark.parametrize("limit, refused", [(2 ** 32 - 1, False), (2 ** 32, True), (0, True)])
+def test_z3_limits_stay_below_the_wrap_of_its_counter(limit, refused):
+    from run_solver import SolveError, check_rlimit
+    if refused:
+        with pytest.raises(SolveError):
+            check_rlimit(limit)
+    else:
+        check_rlimit(limit)
+
+
+def test_a_retry_past_the_wrap_is_refused_before_the_search():
+    from run_solver import SolveError
+    with pytest.raises(SolveError, match="not below 2\\^32"):
+        loop("z3", 4, routing_rlimit=2 ** 30, retry=4)
+    loop("z3", 4, routing_rlimit=2 ** 30 - 1, retry=4)
+
+
+@pytest.mark.parametrize("solver", SOLVERS)
+def test_a_master_without_a_placement_is_confirmed_by_the_whole_model(tmp_path, solver):
+    # The master's own width bound stops at 3 sites, and the full model routes at 4.
+    ext = EXTENSIONS[solver]
+    master = (CASES / f"loop.master{ext}").read_text()
+    master = master.replace("(<= width_sites 20)", "(<= width_sites 3)").replace(
+        'name: "width_sites" domain: [1, 20]', 'name: "width_sites" domain: [1, 3]')
+    (tmp_path / f"loop.master{ext}").write_text(master)
+    run = Run("loop", solver, {}, lambda *_: None)
+    search = Loop(run, BACKENDS[solver](1, pinned() if solver == "cpsat" else None), tmp_path / f"loop.master{ext}",
+                  CASES / f"loop{ext}", 4)
+    outcome, values = search.search()
+    assert outcome == "routed" and values["width_sites"] == 4
+    assert steps(search) == [("master", "infeasible"), ("whole", "feasible")]
+
+
+@pytest.mark.parametrize("solver", SOLVERS)
+def test_a_core_of_an_unknown_literal_is_refused(solver):
+    certificate = {"width": 3, "solver": solver, "cuts": [{"core": {"flip_Q": 1}}]}
+    with pytest.raises(CertificateError, match="names flip_Q, which is no placement literal"):
+        recheck(loop(solver, 3), certificate)
+
+
+def test_an_undecided_width_keeps_its_bound():
+    import solve_cell
+    with pytest.raises(solve_cell.Undecided) as raised:
+        solve_cell.least_width(CASES, "loop", "cpsat", log=lambda *_: None, limits={"master_solves": 1})
+    assert (raised.value.bound, raised.value.width, raised.value.proofs) == (3, 4, [3])
+
+
+def test_a_group_of_the_master_is_not_dropped(tmp_path):
+    thresh = ROOT / "target" / "release" / "thresh"
+    made = subprocess.run([str(thresh), "model", "--out", str(tmp_path), "INV_X1"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=120)
+    assert made.returncode == 0, made.stderr
+    command = [sys.executable, str(DRIVER), str(tmp_path / "model"), "INV_X1", "cpsat", "--out", str(tmp_path / "s"),
+               "--thresh", str(thresh), "--drop", "Gat.b"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 1
+    assert "INV_X1.place.pbtxt holds the group Gat.b" in result.stderr

@@ -148,9 +148,13 @@ the least estimate by bounds asserted under literals, since z3's optimiser took 
 solve of TH22_X1 where a satisfiability check takes a second or two. Its routing solves turn the integers of
 the full model into bits once (tactics `lia2pb` and `lia2card`) and decide the bits with z3's SAT-based solver
 (`QF_FD`) under the placement literals. With TH22_X1's routed placement held at 8 sites, z3's arithmetic
-solvers reached every rlimit tried, up to 6e9, while the bit-level form routed it at 1.6e9 and refused a
+solvers reached an rlimit of 2e9 in every set-up tried, while the bit-level form routed it at 1.6e9 and refused a
 placement with one flip changed at 1e7 (development runs). A routed result holds no integer values, so it is
 completed on the model as written with every Boolean value held.
+
+z3 keeps its rlimit modulo 2^32 and reads a multiple of 2^32 as no limit, so every z3 limit, the retried one
+included, must stay below 2^32 (4.29e9) and the runner refuses one that does not. Our earlier runs at 6e9 were
+therefore limited at about 1.7e9.
 
 ## Starts and certificates
 
