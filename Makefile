@@ -166,12 +166,11 @@ rebuild:
 demo-sim: setup
 	$(VPY) demo/tb/run.py
 
-# TH22_X1 and TH22N_X1 without the cut bound, and a solution with Metal2 rows fixed into the model with it.
-# Each search may try one placement, so TH22N_X1, whose first placement does not route within the limit,
-# stays undecided, a listed miss (row plan:review:V4).
+# TH22_X1 and TH22N_X1 without the cut bound, each routed at its placement bound, and a solution with Metal2
+# rows fixed into the model with it. TH22N_X1's routing without the cut does not finish within the limit, a
+# listed miss (row plan:review:V4).
 cut-check: library
-	$(VPY) solve/cut_check.py TH22_X1 TH22N_X1 --dettime 60 --limit master_solves=1 --limit routing_dettime=20 \
-		--limit retry=1 --miss TH22N_X1
+	$(VPY) solve/cut_check.py TH22_X1 TH22N_X1 --dettime 60 --miss TH22N_X1
 
 second-opinions: library
 	$(VPY) -m char.second_opinion

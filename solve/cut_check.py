@@ -16,11 +16,15 @@ def uses_row(values):
     return any(name.startswith("m2r_") and name.count("_") == 2 and value == 1 for name, value in values.items())
 
 
-def without_cut(args, cell):
-    """CP-SAT's report of the cell with the cut dropped."""
+def without_cut(args, cell, built):
+    """CP-SAT's report of the cell with the cut dropped. A cell built at its placement bound needs only a routing
+    at that width, since the placement model holds no cut; any other is searched from its bound."""
     out = args.out / "solve"
     command = [sys.executable, str(ROOT / "solve/solve_cell.py"), str(args.models), cell, "cpsat", "--out", str(out),
                "--thresh", str(args.thresh), "--drop", "cut", "--width-models", str(args.out / "width")]
+    at_bound = built.get("bound") == built["width_sites"]
+    if at_bound:
+        command += ["--width", str(built["width_sites"])]
     if args.library:
         command += ["--library", str(args.library)]
     if args.dettime:
@@ -31,7 +35,10 @@ def without_cut(args, cell):
     if made.returncode != 0:
         lines = made.stderr.strip().splitlines() or [f"exit {made.returncode}"]
         raise SolveError(f"solve without the cut failed: {lines[-1]}")
-    return load_report(out / f"{cell}.cpsat.json")
+    report = load_report(out / f"{cell}.cpsat.json")
+    if at_bound:
+        report["proof"] = "the placement bound, routed there without the cut"
+    return report
 
 
 def fixed_with_cut(args, cell, report):
@@ -75,7 +82,7 @@ def main(argv=None):
             built = load_report(args.solve / f"{cell}.cpsat.json")
             if "width_sites" not in built or "values" not in built:
                 raise SolveError(f"{args.solve / cell}.cpsat.json holds no solution")
-            free = without_cut(args, cell)
+            free = without_cut(args, cell, built)
         except SolveError as error:
             failures.append(f"{cell}: {error}")
             continue

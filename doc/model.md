@@ -204,6 +204,22 @@ side, so NW.a (0.62 um) and pSD.a (0.31 um) allow one site.
 
 ## Scaling study
 
+`make bench-solve` has not been rerun with the search by placement. Single searches from scratch of this
+issue's development build (8 cores shared with other runs, so wall times are high), each with the limits of
+`search.LIMITS` as committed except z3's, which ran at 2e9 and, wrapped, 3.7e9 on retry:
+
+| Network | Solver | Bound | Result | Placements | Wall s |
+| --- | --- | --- | --- | --- | --- |
+| TH22_X1 | CP-SAT | 8 | routed at 8 on the first placement (5.4 units), drawing stages 50 units | 1 | 141 |
+| TH22N_X1 | CP-SAT | 10 | routed at 10 on the second placement, the first at its limit twice | 2 | 596 |
+| TH22_X1 | z3 | 8 | routed at 8 on the second placement, the first at its limit twice | 2 | 3227 |
+| TH22N_X1 | z3 | 10 | first two placements at the routing limit, search stopped | 2 | 4130 |
+| TH22R | CP-SAT | 10 | infeasible at 10 (72 placements, 70 cuts, master dry); 11 not decided when stopped | 72 at 10 | 4950 to 10 |
+| TH33 | CP-SAT | 10 | undecided at 10: 13 placements at the routing limit twice, whole model at its limit of 240 | 24 | 7480 |
+
+The search decides a width when most placements are refused in seconds (TH22R at 10 sites), and stalls where
+routing solves reach their limit (TH33). The earlier table below predates the search.
+
 `make bench-solve` of 23 December 2026 (8 cores, 8 runs side by side, one CP-SAT worker, z3 rlimit 6e9, CP-SAT
 limits of 60 for each width and 120 for the drawing solve) gave the placement bound of every network from both
 solvers, equal in each case. Routed widths and the time of each run, placement bound and width proofs
