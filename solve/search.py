@@ -3,14 +3,13 @@ its placement literals as assumptions, and a refused placement's core comes back
 
 Every full-model solution survives every cut, because a core is a set of placement literals under which the
 full model has no solution. So a master that runs dry with cuts only is a proof that the width is
-infeasible. A routing solve at its limit is retried once at RETRY times the limit; a placement still
+infeasible. A routing solve at its limit is retried once at `retry` times the limit; a placement still
 undecided is excluded by a nogood marked unproven, and when the master runs dry with such nogoods the whole
 model is solved once with every proven cut. Only a limit there, or of the master, leaves the width undecided.
 
 A proven width keeps a certificate: its cuts with their cores, and the whole-model solve where there was one.
 A rebuild re-checks every core with one routing solve and solves the master with every cut once.
 """
-import json
 import re
 import time
 
@@ -39,14 +38,6 @@ class Undecided(SolveError):
 
 class CertificateError(SolveError):
     pass
-
-
-def literal_text(name, value):
-    return name if value else "!" + name
-
-
-def placement_of(values):
-    return {name: int(value) for name, value in values.items() if PLACEMENT.match(name)}
 
 
 def shares(placement, core):
@@ -87,16 +78,13 @@ class CpsatModel:
         i = self.index[name]
         return i if value else -i - 1
 
-    def add_or(self, group, literals):
-        clause = self.proto.constraints.add()
-        clause.name = group
-        clause.bool_or.literals.extend(literals)
-
     def cut(self, group, core):
         """Refuses every solution that holds each literal of `core`."""
-        self.add_or(group, [self.literal(name, 1 - value) for name, value in sorted(core.items())])
+        clause = self.proto.constraints.add()
+        clause.name = group
+        clause.bool_or.literals.extend(self.literal(name, 1 - value) for name, value in sorted(core.items()))
 
-    def solve(self, limit, assumptions=None, objective=True):
+    def solve(self, limit, assumptions=None):
         self.proto.assumptions.clear()
         if assumptions:
             self.proto.assumptions.extend(self.literal(name, value) for name, value in sorted(assumptions.items()))
@@ -542,7 +530,3 @@ def load_certificates(data, solver):
             raise CertificateError("a certificate names no width")
         certificates[certificate["width"]] = check_certificate(certificate, certificate["width"], solver)
     return certificates
-
-
-def dumps(certificate):
-    return json.dumps(certificate, sort_keys=True)
