@@ -384,7 +384,7 @@ class Loop:
                 if not self.cuts and not self.nogoods:
                     # A master without a single solution refuses the width before any routing; the whole model
                     # must agree, in case the master holds a bound that the full model does not.
-                    return self.unproposed()
+                    return self.settled([], "the master has no placement", "whole")
                 break
             placement = {name: values[name] for name in master.placement}
             status, result, solve = self.route(router, placement)
@@ -400,15 +400,9 @@ class Loop:
                 self.nogoods.append({"placement": placement, "solve": solve})
                 master.cut("nogood", placement)
 
-        whole = None
         if self.nogoods:
-            status, result, whole = self.whole(self.cuts)
-            if status == "feasible":
-                return "routed", result
-            if status == "limit":
-                raise Undecided(f"at {self.width} sites: {len(self.nogoods)} placements undecided, and the whole "
-                                f"model with {len(self.cuts)} cuts reached its limit of {self.limit('whole'):g}")
-        return "infeasible", self.certificate(whole=whole)
+            return self.settled(self.cuts, f"{len(self.nogoods)} placements undecided", "whole")
+        return "infeasible", self.certificate()
 
     def confirmed(self, router, placement, core, solve):
         """The core with the placement's own values, once a routing solve under it alone is refused too. CP-SAT's
@@ -431,21 +425,17 @@ class Loop:
         assumptions confirms it, unless the placement had no literals, so the solve had none."""
         if not placement:
             return "infeasible", self.certificate(empty=solve)
-        status, result, whole = self.whole([])
-        if status == "feasible":
-            return "routed", result
-        if status == "limit":
-            raise Undecided(f"at {self.width} sites: an empty core, and the solve without assumptions reached its limit")
-        return "infeasible", self.certificate(empty=whole)
+        return self.settled([], "an empty core", "empty")
 
-    def unproposed(self):
-        status, result, whole = self.whole([])
+    def settled(self, cuts, why, kind):
+        """The width decided by the whole model with `cuts`, where the loop alone cannot decide it."""
+        status, result, whole = self.whole(cuts)
         if status == "feasible":
             return "routed", result
         if status == "limit":
-            raise Undecided(f"at {self.width} sites: the master has no placement, and the whole model reached its "
+            raise Undecided(f"at {self.width} sites: {why}, and the whole model with {len(cuts)} cuts reached its "
                             f"limit of {self.limit('whole'):g}")
-        return "infeasible", self.certificate(whole=whole)
+        return "infeasible", self.certificate(**{kind: whole})
 
     def whole(self, cuts):
         self.counts["whole"] += 1
