@@ -213,7 +213,7 @@ issue's development build (8 cores shared with other runs, so wall times are hig
 | TH22_X1 | CP-SAT | 8 | routed at 8 on the first placement (5.4 units), drawing stages 50 units | 1 | 141 |
 | TH22N_X1 | CP-SAT | 10 | routed at 10 on the second placement, the first at its limit twice | 2 | 596 |
 | TH22_X1 | z3 | 8 | routed at 8 on the second placement, the first at its limit twice | 2 | 3227 |
-| TH22N_X1 | z3 | 10 | first two placements at the routing limit, search stopped | 2 | 4130 |
+| TH22N_X1 | z3 | 10 | three placements at the routing limit, two of them also on retry, search stopped | 3 | 6639 |
 | TH22R | CP-SAT | 10 | infeasible at 10 (72 placements, 70 cuts, master dry); 11 not decided when stopped | 72 at 10 | 4950 for 10 |
 | TH33 | CP-SAT | 10 | undecided at 10: 13 placements at the routing limit twice, whole model at its limit of 240 | 24 | 7480 |
 
