@@ -214,7 +214,7 @@ issue's development build (8 cores shared with other runs, so wall times are hig
 | TH22N_X1 | CP-SAT | 10 | routed at 10 on the second placement, the first at its limit twice | 2 | 596 |
 | TH22_X1 | z3 | 8 | routed at 8 on the second placement, the first at its limit twice | 2 | 3227 |
 | TH22N_X1 | z3 | 10 | three placements at the routing limit, two of them also on retry, search stopped | 3 | 6639 |
-| TH22R | CP-SAT | 10 | infeasible at 10 (72 placements, 70 cuts, master dry); 11 not decided when stopped | 72 at 10 | 4950 for 10 |
+| TH22R | CP-SAT | 10 | infeasible at 10 (72 placements, 70 cuts, master dry); 11 not decided after 71 placements, when stopped | 72 at 10, 71 at 11 | 4950 for 10, 11371 in all |
 | TH33 | CP-SAT | 10 | undecided at 10: 13 placements at the routing limit twice, whole model at its limit of 240 | 24 | 7480 |
 
 The search decides a width when most placements are refused in seconds (TH22R at 10 sites), and stalls where
