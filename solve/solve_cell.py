@@ -11,7 +11,8 @@ routed width from the routed solution, in two drawing stages with limits of thei
 A start (--start, cells/starts/CELL.SOLVER.json) is a solver's own routed solution of an earlier search and
 the certificates of the narrower widths. Each certificate is re-checked, and a certificate that no longer
 holds fails the run. The start is then held whole at its width, and where it holds it stands for that width
-(CP-SAT draws it as it is); where it does not, the width is searched.
+(CP-SAT draws it as it is); where it does not, the width is searched. z3 without a start of its own may be given
+CP-SAT's report (--witness) and checks that solution at CP-SAT's width instead of searching there.
 
 With --width W there is no bound and no search: the full model is decided at W only (and CP-SAT draws at
 W). A fault build uses it to solve its patched model at the clean cell's proven width.

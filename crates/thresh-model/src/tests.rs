@@ -6,6 +6,11 @@ use thresh_cells::network::{Network, Row};
 use thresh_cells::{Library, Template};
 
 fn model(set: &str, inputs: &str) -> Model {
+    let (template, network) = gate(set, inputs);
+    build(&template, &network).unwrap()
+}
+
+fn gate(set: &str, inputs: &str) -> (Template, Network) {
     let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
     let template = Template::load(&root.join("template.toml")).unwrap();
     let text = format!(
@@ -15,8 +20,7 @@ fn model(set: &str, inputs: &str) -> Model {
         inputs, set
     );
     let library = Library::parse(&text).unwrap();
-    let network = Network::build(&library, &library.cells[0]).unwrap();
-    build(&template, &network).unwrap()
+    (template, Network::build(&library, &library.cells[0]).unwrap())
 }
 
 #[test]
@@ -190,12 +194,7 @@ fn metal2_rows_keep_the_rail_margin() {
 
 #[test]
 fn the_master_is_the_placement_model_with_the_estimate() {
-    let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
-    let template = Template::load(&root.join("template.toml")).unwrap();
-    let text = "kit = \"ihp-sg13g2\"\nnmos = \"n\"\npmos = \"p\"\nlength = 130\n[[cell]]\nname = \"G\"\nkind = \"logic\"\n\
-                inputs = [\"A\", \"B\"]\noutput = \"Y\"\nset = \"A & B\"\ninverted = true\nnmos_width = 740\npmos_width = 1120\n";
-    let library = Library::parse(text).unwrap();
-    let network = Network::build(&library, &library.cells[0]).unwrap();
+    let (template, network) = gate("A & B", "\"A\", \"B\"");
     let master = master(&template, &network).unwrap();
     let place = placement(&build(&template, &network).unwrap());
     let mut groups = place.groups();
