@@ -3,9 +3,10 @@
 Not a timed test. Each search runs as in the build without a start: the fixed seed, the runner's pinned
 CP-SAT search (run_solver.WORKERS and run_solver.INTERLEAVE_BATCH) and the loop's count limits
 (search.LIMITS). Only the number of solve_cell runs side by side follows the cores, which changes wall time
-and never a result. For every network and solver it prints the placement bound, the routed width, the
-proof or the width left undecided, the loop's solves at each width and the wall and core time. A failure,
-and every solve longer than the goal, is a miss.
+and never a result. The search goes on past a width that it leaves undecided. For every network and solver it
+prints the placement bound, the routed width, the proof of each narrower width or the widths left undecided,
+the loop's solves at each width and the wall and core time. A failure, an undecided width and every solve
+longer than the goal are misses.
 
 Last, TH22_X1 of cells/library.toml is solved by CP-SAT under `taskset -c 0,1` and on all cores, with the
 same seed and settings, and the two solution files' values are compared.
@@ -58,6 +59,12 @@ def solve(models, out, cell, solver, options=(), prefix=()):
         except SolveError as failure:
             error = str(failure)
     return {"cell": cell, "solver": solver, "report": report, "solves": solves, "error": error}
+
+
+def status_of(report):
+    if not report:
+        return "failed"
+    return "routed" if report.get("undecided_at") else "proven"
 
 
 def one(job):
@@ -131,7 +138,7 @@ def scaling(args, thresh):
     devices = devices_of(thresh, args.library)
 
     # Each solver searches on its own, so every run goes into one pool.
-    common = ("--thresh", thresh, "--library", str(args.library), *args.options)
+    common = ("--thresh", thresh, "--library", str(args.library), "--past-undecided", *args.options)
     jobs = [(args.out / "model", args.out / "solve", cell, solver, common) for cell in cells for solver in args.solvers]
     done = {}
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
@@ -139,7 +146,7 @@ def scaling(args, thresh):
         for future in as_completed(futures):
             result = future.result()
             done[(result["cell"], result["solver"])] = result
-            status = "failed: " + result["error"] if result["error"] else "proven"
+            status = "failed: " + result["error"] if result["error"] else status_of(result["report"])
             print(f"bench: {result['cell']} {result['solver']}: {status}", file=sys.stderr, flush=True)
     results = [done[(cell, solver)] for cell in cells for solver in args.solvers if (cell, solver) in done]
 
@@ -150,7 +157,7 @@ def scaling(args, thresh):
         cell, solver, report, solves = result["cell"], result["solver"], result["report"], result["solves"]
         wall = sum(s["wall_seconds"] for s in solves)
         core = sum(s["core_seconds"] for s in solves)
-        status = "proven" if report else "failed"
+        status = status_of(report)
         proof = report["proof"] if report else result["error"]
         print(f"{cell:<10} {devices.get(cell, '-'):>7} {solver:<6} {status:<8} {bound_of(solves) or '-':>5} "
               f"{routed_of(solves, result['error']):>16} {wall:>7.1f} {core:>7.1f}  {proof}")
@@ -167,12 +174,16 @@ def scaling(args, thresh):
                               f"over the {GOAL_S} s goal")
         if not report:
             misses.append(f"{cell} {solver}: {result['error']}")
+        elif report.get("undecided_at"):
+            misses.append(f"{cell} {solver}: routed at {report['width_sites']} sites, but undecided at "
+                          f"{', '.join(map(str, report['undecided_at']))}")
     for miss in misses:
         print(f"miss: {miss}")
     slow = sum(1 for m in misses if "goal" in m)
     failed = sum(1 for r in results if not r["report"])
-    print(f"{len(results) - failed} of {len(results)} runs proven, {failed} failed, "
-          f"{slow} solves over the {GOAL_S} s goal")
+    open_widths = sum(1 for r in results if r["report"] and r["report"].get("undecided_at"))
+    print(f"{len(results) - failed - open_widths} of {len(results)} runs proven, {open_widths} routed above an "
+          f"undecided width, {failed} failed, {slow} solves over the {GOAL_S} s goal")
     return misses
 
 

@@ -187,14 +187,20 @@ def sweep(run, step, models, first, count, what=""):
             raise SolveError(f"{what}infeasible at every width from {first} to {width - 1} sites")
 
 
-def by_placement(run, files, backend, first, count, start=None, limits=None, witness=None):
+def by_placement(run, files, backend, first, count, start=None, limits=None, witness=None, past_undecided=False):
     """The least width from `first` on that the search by placement routes, each narrower width proven by its
     loop or by the start's certificate, re-checked. A witness (width, values) is checked at its width instead of
-    searching there. Returns the routed report, the infeasible widths, their certificates and the loop of each
-    width."""
-    proofs, certificates, loops = [], [], []
+    searching there. With `past_undecided`, a width that the loop leaves undecided is listed and the search goes
+    on to the next. Returns the routed report, the infeasible widths, their certificates, the loop of each width
+    and the undecided widths."""
+    proofs, certificates, loops, undecided = [], [], [], []
     width = first
     while True:
+        if width >= first + count:
+            if undecided:
+                raise SolveError(f"no width from {first} to {width - 1} sites routes, undecided at "
+                                 f"{', '.join(map(str, undecided))}")
+            raise SolveError(f"infeasible at every width from {first} to {width - 1} sites")
         loop = Loop(run, backend, files.master(), files.full(width), width, limits)
         loops.append(loop)
         try:
@@ -205,30 +211,33 @@ def by_placement(run, files, backend, first, count, start=None, limits=None, wit
             elif witness is not None and width == witness[0]:
                 loop.by = "witness"
                 report = run.solve("witness", loop.full_path, width, feasible=True, witness=witness[1])
-                return report, proofs, certificates, loops
+                return report, proofs, certificates, loops, undecided
             else:
                 report = started(run, loop.full_path, width, start)
                 if report is not None:
                     loop.by = "start"
-                    return report, proofs, certificates, loops
-                outcome, result = loop.search()
+                    return report, proofs, certificates, loops, undecided
                 loop.by = "search"
-        except (Undecided, search.Undecided) as error:
-            raise Undecided(str(error), width, proofs)
-        except LimitReached as error:
-            raise Undecided(f"at {width} sites: {error}", width, proofs)
+                outcome, result = loop.search()
+        except (Undecided, search.Undecided, LimitReached) as error:
+            message = str(error) if f"{width} sites" in str(error) else f"at {width} sites: {error}"
+            if not past_undecided or getattr(loop, "by", None) != "search":
+                raise Undecided(message, width, proofs)
+            loop.by = "undecided"
+            undecided.append(width)
+            run.log(f"solve_cell: {run.cell}: {run.solver}: undecided {message}, going on")
+            width += 1
+            continue
         except SolveError as error:
             raise SolveError(f"at {width} sites: {error}" if f"{width} sites" not in str(error) else str(error))
         if outcome == "routed":
             report = {"status": "feasible", "width_sites": width, "values": result}
-            return report, proofs, certificates, loops
+            return report, proofs, certificates, loops, undecided
         proofs.append(width)
         certificates.append(result)
         run.log(f"solve_cell: {run.cell}: {run.solver}: infeasible at {width} sites, {len(result['cuts'])} cuts"
                 f"{' (certificate re-checked)' if loop.by == 'certificate' else ''}")
         width += 1
-        if width >= first + count:
-            raise SolveError(f"infeasible at every width from {first} to {width - 1} sites")
 
 
 def given(run, path, width):
@@ -246,7 +255,7 @@ def given(run, path, width):
 
 def least_width(models, cell, solver, seed=1, rlimit=RLIMIT, dettime=DETTIME, draw_dettime=DRAW_DETTIME,
                 widths=32, width=None, log=print, trace=None, thresh=None, out=None, library=None,
-                drops=(), length_dettime=LENGTH_DETTIME, start=None, limits=None, witness=None):
+                drops=(), length_dettime=LENGTH_DETTIME, start=None, limits=None, witness=None, past_undecided=False):
     """Final report with the bound and the proof of each narrower width, or of the given width only.
     Raises SolveError, or Undecided where a limit stops the width proof."""
     run = Run(cell, solver, dict(seed=seed, rlimit=rlimit, dettime=dettime), log, trace and Path(trace))
@@ -254,7 +263,7 @@ def least_width(models, cell, solver, seed=1, rlimit=RLIMIT, dettime=DETTIME, dr
     limits = {**LIMITS, **(limits or {})}
     settings = pinned() if solver == "cpsat" else {"workers": 1}
     backend = BACKENDS[solver](seed, settings)
-    bound, proofs, certificates, loops = None, [], [], []
+    bound, proofs, certificates, loops, undecided = None, [], [], [], []
     if width is None:
         place = files.place()
         if solver == "z3":
@@ -271,8 +280,8 @@ def least_width(models, cell, solver, seed=1, rlimit=RLIMIT, dettime=DETTIME, dr
         if width is None:
             if witness is not None and witness[0] < bound:
                 raise SolveError(f"the witness of {witness[0]} sites is below the placement bound of {bound}")
-            feasible, proofs, certificates, loops = by_placement(run, files, backend, bound, widths, start, limits,
-                                                                 witness)
+            feasible, proofs, certificates, loops, undecided = by_placement(run, files, backend, bound, widths, start,
+                                                                            limits, witness, past_undecided)
         else:
             feasible, _ = given(run, files.full(width), width)
     except Undecided as error:
@@ -320,6 +329,12 @@ def least_width(models, cell, solver, seed=1, rlimit=RLIMIT, dettime=DETTIME, dr
         report["infeasible_at"] = proofs
         report["proof"] = ("the placement bound" if not proofs
                            else "infeasible at " + ", ".join(str(w) for w in proofs) + " sites")
+        if undecided:
+            # Not a proof of the least width, which thresh widths refuses, since the narrower widths are not all
+            # infeasible.
+            report["undecided_at"] = undecided
+            report["proof"] = ("" if not proofs else report["proof"] + ", ") + "undecided at " + ", ".join(
+                str(w) for w in undecided) + " sites"
         if from_start:
             report["proof"] += ", routed by the start"
         if any(loop.by == "witness" for loop in loops):
@@ -406,6 +421,8 @@ def main(argv=None):
     parser.add_argument("--witness", type=Path,
                         help="z3 without a start of its own: CP-SAT's report, whose solution z3 checks at its width "
                              "instead of searching there")
+    parser.add_argument("--past-undecided", action="store_true",
+                        help="list a width that the search leaves undecided and go on to the next (scaling study)")
     parser.add_argument("--limit", type=loop_limit, action="append", default=[],
                         help="KEY=VALUE, a limit of the search by placement (default search.LIMITS)")
     args = parser.parse_args(argv)
@@ -426,13 +443,17 @@ def main(argv=None):
                              args.draw_dettime, args.widths, args.width, trace=args.trace, thresh=args.thresh,
                              out=args.width_models or args.models.parent / "width" / args.solver,
                              library=args.library, drops=args.drop, length_dettime=args.length_dettime, start=start,
-                             limits=dict(args.limit), witness=witness)
+                             limits=dict(args.limit), witness=witness, past_undecided=args.past_undecided)
     except SolveError as error:
         print(f"solve_cell: {args.cell}: {args.solver}: {error}", file=sys.stderr)
         return 1
     write_report(path, report)
-    proof = (f"bound {report['bound']}, proven by {report['proof']}" if "bound" in report
-             else "as given, not proven")
+    if "undecided_at" in report:
+        proof = f"bound {report['bound']}, {report['proof']}, so the least width is not proven"
+    elif "bound" in report:
+        proof = f"bound {report['bound']}, proven by {report['proof']}"
+    else:
+        proof = "as given, not proven"
     print(f"solve_cell: {args.cell}: {args.solver}: {report['width_sites']} sites, {proof}, "
           f"{report['wall_seconds']:.1f} s, {report['core_seconds']:.1f} core-s, wrote {path}")
     return 0

@@ -336,6 +336,33 @@ def test_an_undecided_width_keeps_its_bound():
     assert (raised.value.bound, raised.value.width, raised.value.proofs) == (3, 4, [3])
 
 
+# At 4 sites CP-SAT's first two placements of the case loop are refused, so two master solves leave 4 and 5
+# undecided, and 6 routes.
+def test_a_width_left_undecided_is_listed_and_the_search_goes_on():
+    import solve_cell
+    report = solve_cell.least_width(CASES, "loop", "cpsat", log=lambda *_: None, limits={"master_solves": 2},
+                                    past_undecided=True)
+    assert (report["bound"], report["width_sites"], report["infeasible_at"]) == (3, 6, [3])
+    assert report["undecided_at"] == [4, 5]
+    assert report["proof"] == "infeasible at 3 sites, undecided at 4, 5 sites"
+    assert [(entry["width"], entry["by"]) for entry in report["search"]] == [
+        (3, "search"), (4, "undecided"), (5, "undecided"), (6, "search")]
+    assert [certificate["width"] for certificate in report["certificates"]] == [3]
+
+
+def test_without_the_option_an_undecided_width_stops_the_search():
+    import solve_cell
+    with pytest.raises(solve_cell.Undecided, match="at 4 sites: 2 master solves reached"):
+        solve_cell.least_width(CASES, "loop", "cpsat", log=lambda *_: None, limits={"master_solves": 2})
+
+
+def test_every_width_undecided_fails_with_the_list():
+    import solve_cell
+    with pytest.raises(solve_cell.SolveError, match="no width from 3 to 6 sites routes, undecided at 4, 5, 6"):
+        solve_cell.least_width(CASES, "loop", "cpsat", log=lambda *_: None, limits={"master_solves": 1},
+                               past_undecided=True, widths=4)
+
+
 def test_a_group_of_the_master_is_not_dropped(tmp_path):
     thresh = ROOT / "target" / "release" / "thresh"
     made = subprocess.run([str(thresh), "model", "--out", str(tmp_path), "INV_X1"], cwd=ROOT, capture_output=True,

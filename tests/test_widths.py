@@ -222,6 +222,15 @@ def test_width_above_the_bound_needs_every_narrower_width_proven(tmp_path, below
     assert "each narrower width proven infeasible" in run.stderr
 
 
+def test_a_width_left_undecided_is_no_proof(tmp_path):
+    agreeing(tmp_path, 10)
+    report(tmp_path, CORE[0], "z3", 5, bound=3, below=[3], undecided_at=[4],
+           proof="infeasible at 3 sites, undecided at 4 sites")
+    run = widths(tmp_path)
+    assert run.returncode == 1
+    assert "each narrower width proven infeasible, not [3]" in run.stderr
+
+
 def test_width_below_the_bound_fails(tmp_path):
     agreeing(tmp_path, 10)
     report(tmp_path, CORE[0], "cpsat", 3, bound=4, below=[])

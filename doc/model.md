@@ -218,7 +218,11 @@ issue's development build (8 cores shared with other runs, so wall times are hig
 | TH33 | CP-SAT | 10 | undecided at 10: 13 placements at the routing limit twice, whole model at its limit of 240 | 24 | 7480 |
 
 The search decides a width when most placements are refused in seconds (TH22R at 10 sites), and stalls where
-routing solves reach their limit (TH33). The earlier table below predates the search.
+routing solves reach their limit (TH33). For the study, `solve_cell --past-undecided` lists a width that the
+loop leaves undecided and goes on to the next, so a network gets a routed width with the undecided widths
+beneath it named. `make bench-solve` runs with it and counts each undecided width as a miss, and `thresh widths`
+refuses such a report, since its narrower widths are not all proven. The earlier table below predates the
+search.
 
 `make bench-solve` of 23 December 2026 (8 cores, 8 runs side by side, one CP-SAT worker, z3 rlimit 6e9, CP-SAT
 limits of 60 for each width and 120 for the drawing solve) gave the placement bound of every network from both
