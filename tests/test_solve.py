@@ -13,8 +13,8 @@ THRESH = Path(os.environ.get("THRESH", ROOT / "target" / "release" / "thresh"))
 RUNNER = ROOT / "solve" / "run_solver.py"
 DRIVER = ROOT / "solve" / "solve_cell.py"
 LIBRARY = ROOT / "tests" / "cases" / "model" / "library.toml"
-ROUTING = ["route", "tree", "useful", "cut", "pin_access", "M1.b", "M1.c1", "M1.d", "V1.a", "V1.b", "V1.c", "V1.c1",
-           "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d"]
+ROUTING = ["route", "tree", "useful", "cut", "pin_access", "M1.b", "M1.b.column", "M1.b.pad", "M1.c1", "M1.d", "V1.a",
+           "V1.b", "V1.c", "V1.c1", "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d"]
 
 
 def wide_spacing(tmp_path):

@@ -4,8 +4,8 @@ use thresh_cells::network::{Row, VDD, VSS};
 
 /// Groups that only routing needs. The placement model is the full model without them.
 pub const ROUTING_GROUPS: &[&str] = &[
-    "route", "tree", "useful", "cut", "pin_access", "M1.b", "M1.c1", "M1.d", "V1.a", "V1.b", "V1.c", "V1.c1", "M2.a", "M2.b", "M2.c", "M2.c1",
-    "M2.d",
+    "route", "tree", "useful", "cut", "pin_access", "M1.b", "M1.b.column", "M1.b.pad", "M1.c1", "M1.d", "V1.a", "V1.b",
+    "V1.c", "V1.c1", "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d",
 ];
 
 /// A linear expression in grid units.
@@ -47,6 +47,8 @@ struct Terminal {
     parts: Vec<(Lit, i64, i64)>,
     /// The stub whose one-hot track literals reach a piece, for a signal net.
     stub: Option<String>,
+    /// The group of the tracks it takes: `M1.b.column` or `M1.b.pad`.
+    takes: &'static str,
 }
 
 /// Bounds of a shape's bottom and top over all values of its variables.
@@ -515,7 +517,7 @@ impl<'a> Builder<'a> {
                 let anchor = Some((line, Some(dev.row)));
                 shapes.push(Shape { net: net.clone(), x_lo: (x, -half_metal), x_hi: (x, half_metal), y_lo, y_hi, exists: vec![has], anchor });
                 let stub = (net != VDD && net != VSS).then(|| format!("{}_{}", dev.name, t));
-                terminals.push(Terminal { net, x, has, parts, stub });
+                terminals.push(Terminal { net, x, has, parts, stub, takes: "M1.b.column" });
             }
         }
         Ok(())
@@ -548,7 +550,7 @@ impl<'a> Builder<'a> {
                 anchor: Some((l, None)),
             });
             let parts = vec![(on_track.lit(), s0, s1), (on_track.lit().not(), p0, p1)];
-            terminals.push(Terminal { net: line.gate.clone(), x: pad, has: always.lit(), parts, stub: Some(format!("pad{}", l)) });
+            terminals.push(Terminal { net: line.gate.clone(), x: pad, has: always.lit(), parts, stub: Some(format!("pad{}", l)), takes: "M1.b.pad" });
         }
     }
 
@@ -833,7 +835,7 @@ impl<'a> Builder<'a> {
                 }
                 let taken = self.m.bool(&format!("take_{}_{}", i, t));
                 for cause in causes {
-                    self.m.or("M1.b", &cause, &[taken.lit()]);
+                    self.m.or(terminal.takes, &cause, &[taken.lit()]);
                 }
                 row.push(Some(taken));
             }

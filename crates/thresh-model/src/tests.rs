@@ -29,7 +29,7 @@ fn every_rule_is_a_named_group() {
     for rule in [
         "Gat.b", "Gat.d", "Cnt.b", "Cnt.c", "Cnt.e", "Cnt.f", "Act.b", "pSD.c", "M1.b", "M1.c1", "M1.d", "V1.a", "V1.b", "V1.c",
         "V1.c1", "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d", "struct.gate_separation", "symmetry", "tree", "useful", "cut",
-        "pin_access",
+        "pin_access", "M1.b.column", "M1.b.pad",
     ] {
         assert!(groups.iter().any(|g| g == rule), "no group {}", rule);
     }

@@ -22,13 +22,13 @@ Both commands do all their own set-up on a fresh machine (a Python venv in `.ven
 `make sizing CELL=TH22_X1` runs the sizing study of one gate on its schematic,
 `make bench-char` prints the characterisation time per cell and corner on all cores and on two,
 `make bench-solve` searches every network of `tests/cases/scaling/library.toml` from scratch with both solvers and
-prints the placement bound, the routed width, the proof or the width left undecided, the loop's solves at each
-width, the wall and core time and the misses of the 60 s goal, and compares TH22_X1 solved on two cores and on
-all,
+prints the placement bound, the routed width, the proof of each narrower width or the widths left undecided
+(the search goes on past them), the loop's solves at each width, the wall and core time and the misses of the
+60 s goal, and compares TH22_X1 solved on two cores and on all,
 `make starts` writes each solver's solution and certificates to `cells/starts/`, searching every cell whose
 start is missing or no longer holds (with `NO_STARTS=1`, every cell),
 `solve/admits.py tests/cases/first_model/TH22R.cpsat.json` holds the first model's TH22R placement in the built
-model and routes it, and
+model and routes it, with `--drop GROUP` to find the group that refuses it, and
 `make fault-draw CELL=TH22_X1` solves a cell's model at the width of its committed LEF and draws it, for the
 planted faults.
 
