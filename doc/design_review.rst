@@ -545,9 +545,13 @@ and arcs on INV_X1, BUF_X2, TH22_X1 and TH22N_X1.
        routing free, at its width and wider.
      - ``solve/admits.py`` and ``tests/test_first_model.py``. The first model's TH22R was solved again at
        16 sites, because at 15 its search reached the limit of that commit's runner. On the built model the
-       placement reached the limit of 120 units at 16, 17 and 18 sites and of 600 units at 16, and routed at 16
-       sites within 4 units once M1.b was dropped. Dropping V1.c1, cut or pin_access left it at 120 units. Open,
-       row ``plan:review:Y4``.
+       placement reached the limit of 120 units at 16, 17 and 18 sites and of 600 units at 16, and a development
+       run with six CP-SAT workers left it undecided at 16 after 1800 s. The tracks that contact columns and gate
+       pads take under M1.b are now the groups ``M1.b.column`` and ``M1.b.pad``. With ``M1.b.column`` dropped the
+       placement routes at 16 sites in 63 units. Dropping ``M1.b.pad``, V1.c1, cut, or pin_access with cut, leaves
+       it at 120 units. The routing it needs runs other nets' Metal1 within M1.b of a contact column, which the kit
+       forbids, so no modelling error is found. The refusal is not proven either. Open, row
+       ``plan:review:Y4``.
    * - Y5
      - high
      - Proofs below a start reran the whole search on every landing.

@@ -26,6 +26,7 @@ sys.path.insert(0, str(ROOT / "solve"))
 from run_solver import (INTERLEAVE_BATCH, WORKERS, SolveError, load_report, non_negative,  # noqa: E402
                         positive_time)
 from search import LIMITS  # noqa: E402
+from solve_cell import loop_limit  # noqa: E402
 
 GOAL_S = 60
 SOLVERS = ("cpsat", "z3")
@@ -270,12 +271,18 @@ def main(argv=None):
     for option in ("dettime", "draw_dettime", "rlimit"):
         if getattr(args, option) is not None:
             args.options += ["--" + option.replace("_", "-"), str(getattr(args, option))]
+    limits = dict(LIMITS)
     for limit in args.limit:
+        try:
+            key, value = loop_limit(limit)
+        except argparse.ArgumentTypeError as error:
+            parser.error(str(error))
+        limits[key] = value
         args.options += ["--limit", limit]
     args.out = args.out.resolve()
     thresh = os.environ.get("THRESH", str(ROOT / "target/release/thresh"))
     print(f"bench: CP-SAT on {WORKERS} worker(s), interleave batch {INTERLEAVE_BATCH}; loop limits "
-          f"{json.dumps(LIMITS, sort_keys=True)}; {args.jobs} solve_cell runs side by side on {cores()} cores",
+          f"{json.dumps(limits, sort_keys=True)}; {args.jobs} solve_cell runs side by side on {cores()} cores",
           file=sys.stderr)
     misses = []
     if not args.no_scaling:

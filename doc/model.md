@@ -95,7 +95,9 @@ no longer covers it.
 At each Metal2 track, a net with a contacted terminal on each side must cross the track's x on a Metal1 piece
 or a Metal2 row piece, and at most one net crosses on each track and row. A contact column or pad takes a
 Metal1 track from every other net where its Metal1, with its chosen column variant and its stub, comes within
-M1.b of the track and its centre stands less than 0.26 um (half its Metal1 width plus M1.b) from the x. A pin's
+M1.b of the track and its centre stands less than 0.26 um (half its Metal1 width plus M1.b) from the x. The
+literals of the tracks taken are defined in the groups `M1.b.column` and `M1.b.pad`, so that a refused placement
+can be traced to either (design review Y4). A pin's
 access track takes every row from the other nets, so they cross there on Metal1. The group is `cut`. The
 first model's routed INV_X1, TH22_X1 and TH22N_X1 load into the second model with the cut and stay feasible
 at 3, 10 and 11 sites (`tests/test_first_model.py`, with the first model's Metal2 margin of half M2.b), and
