@@ -551,7 +551,8 @@ and arcs on INV_X1, BUF_X2, TH22_X1 and TH22N_X1.
        placement routes at 16 sites in 63 units. Dropping ``M1.b.pad``, V1.c1, cut, or pin_access with cut, leaves
        it at 120 units. The routing it needs runs other nets' Metal1 within M1.b of a contact column, which the kit
        forbids, so no modelling error is found. The refusal is not proven either. Open, row
-       ``plan:review:Y4``.
+       ``plan:review:Y4``. The search's own TH22R, routed at 12 sites in the scaling study, holds in the built
+       model (``tests/test_first_model.py``).
    * - Y5
      - high
      - Proofs below a start reran the whole search on every landing.

@@ -109,6 +109,22 @@ def test_first_model_th22r_placement_routes_in_the_built_model(tmp_path):
     assert width == 16, statuses
 
 
+# TH22R as the search by placement routed it at 12 sites in the scaling study of 24 December (CP-SAT, 12 master
+# solves a width, so 10 and 11 sites were left undecided), held whole in the built model: the model admits a
+# TH22R layout, narrower than the first model's.
+def test_the_loop_routed_th22r_holds_in_the_built_model(tmp_path):
+    sys.path.insert(0, str(ROOT / "solve"))
+    from solve_cell import Run, read_start, started
+    start = read_start(ROOT / "tests/cases/scaling/starts/TH22R.cpsat.json", "TH22R", "cpsat")
+    made = subprocess.run([str(THRESH), "model", "--library", str(ROOT / "tests/cases/scaling/library.toml"), "--out",
+                           str(tmp_path), "--sites", str(start.width), "TH22R"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=120)
+    assert made.returncode == 0, made.stderr
+    run = Run("TH22R", "cpsat", {}, lambda *_: None)
+    report = started(run, tmp_path / "model" / "TH22R.12.pbtxt", 12, start)
+    assert report is not None and report["width_sites"] == 12
+
+
 def test_first_model_placement_takes_the_slots_of_its_line_order():
     sys.path.insert(0, str(ROOT / "solve"))
     from admits import placement

@@ -206,25 +206,42 @@ side, so NW.a (0.62 um) and pSD.a (0.31 um) allow one site.
 
 ## Scaling study
 
-`make bench-solve` has not been rerun with the search by placement. Single searches from scratch of this
-issue's development build (8 cores shared with other runs, so wall times are high), each with the limits of
-`search.LIMITS` as committed except z3's, which ran at 2e9 and, wrapped, 3.7e9 on retry:
+`make bench-solve` of 24 December 2026 ran the search by placement from scratch with
+`--limit master_solves=12` (8 cores, 8 runs side by side, one CP-SAT worker, every other limit as in
+`search.LIMITS`), and was stopped after 80 minutes, when 18 of its 22 runs had started and 10 had ended. A capped width
+whose master solves run out is left undecided, and the search goes on to the next.
+
+| Network | Bound | CP-SAT | CP-SAT s | z3 | z3 s |
+| --- | --- | --- | --- | --- | --- |
+| NAND2 | 4 | 4, first placement | 2 | 4, first placement | 9 |
+| OAI22 | 6 | 6, third placement | 46 | 6, third placement | 84 |
+| OAI222 | 9 | 10, undecided at 9 (12 placements refused) | 1777 | second placement at 9 under way | 3799 |
+| AOI2222 | 11 | 11, first placement on retry | 309 | first placement at 11 under way | 1092 |
+| TH22 | 8 | 8, first placement | 142 | 8, second placement | 3876 |
+| TH22N | 10 | 10, second placement | 573 | second placement at 10 under way | 4389 |
+| TH22R | 10 | 12, second placement on retry; undecided at 10 and 11 (12 placements refused at each) | 2908 | second placement at 10 under way | 4355 |
+| TH23 | 13 | fifth placement at 13 under way, three at the limit twice | 1701 | masters at 13 and 14 at their limit, 15 under way | 778 |
+| TH24COMP | 14 | eleventh placement at 14 under way, six at the limit twice | 4131 | masters at 14 and 15 at their limit | 1837 |
+| TH33, TH33NR | 10, 13 | not started | | not started | |
+
+Times are the sums of each run's solves, wall and core time within 20 % of each other on the loaded machine.
+CP-SAT routes TH22R at 12 sites, narrower than the first model's 15, and `tests/test_first_model.py` holds that
+solution (`tests/cases/scaling/starts/TH22R.cpsat.json`, written by `solve/start_file.py`) in the built model.
+Single searches from scratch of this issue's development build, each with the limits of `search.LIMITS` as
+committed except z3's, which ran at 2e9 and, wrapped, 3.7e9 on retry:
 
 | Network | Solver | Bound | Result | Placements | Wall s |
 | --- | --- | --- | --- | --- | --- |
-| TH22_X1 | CP-SAT | 8 | routed at 8 on the first placement (5.4 units), drawing stages 50 units | 1 | 141 |
-| TH22N_X1 | CP-SAT | 10 | routed at 10 on the second placement, the first at its limit twice | 2 | 596 |
 | TH22_X1 | z3 | 8 | routed at 8 on the second placement, the first at its limit twice | 2 | 3227 |
 | TH22N_X1 | z3 | 10 | three placements at the routing limit, two of them also on retry, search stopped | 3 | 6639 |
 | TH22R | CP-SAT | 10 | infeasible at 10 (72 placements, 70 cuts, master dry); 11 not decided after 71 placements, when stopped | 72 at 10, 71 at 11 | 4950 for 10, 11371 in all |
 | TH33 | CP-SAT | 10 | undecided at 10: 13 placements at the routing limit twice, whole model at its limit of 240 | 24 | 7480 |
 
 The search decides a width when most placements are refused in seconds (TH22R at 10 sites), and stalls where
-routing solves reach their limit (TH33). For the study, `solve_cell --past-undecided` lists a width that the
-loop leaves undecided and goes on to the next, so a network gets a routed width with the undecided widths
-beneath it named. `make bench-solve` runs with it and counts each undecided width as a miss, and `thresh widths`
-refuses such a report, since its narrower widths are not all proven. The earlier table below predates the
-search.
+routing solves reach their limit (TH33, TH24COMP). `solve_cell --past-undecided` lists a width that the loop
+leaves undecided and goes on to the next, so a network gets a routed width with the undecided widths beneath it
+named. `make bench-solve` runs with it and counts each undecided width as a miss, and `thresh widths` refuses
+such a report, since its narrower widths are not all proven. The earlier table below predates the search.
 
 `make bench-solve` of 23 December 2026 (8 cores, 8 runs side by side, one CP-SAT worker, z3 rlimit 6e9, CP-SAT
 limits of 60 for each width and 120 for the drawing solve) gave the placement bound of every network from both
