@@ -206,9 +206,9 @@ side, so NW.a (0.62 um) and pSD.a (0.31 um) allow one site.
 
 ## Scaling study
 
-`make bench-solve` of 24 December 2026 ran the search by placement from scratch with
-`--limit master_solves=12` (8 cores, 8 runs side by side, one CP-SAT worker, every other limit as in
-`search.LIMITS`), and was stopped after 80 minutes, when 18 of its 22 runs had started and 10 had ended. A capped width
+The scaling study of `make bench-solve`, run on 24 December 2026 as `solve/bench.py --limit master_solves=12
+--no-cores`, searched by placement from scratch (8 cores, 8 runs side by side, one CP-SAT worker, every other
+limit as in `search.LIMITS`) and was stopped after 80 minutes, when 18 of its 22 runs had started and 10 had ended. A capped width
 whose master solves run out is left undecided, and the search goes on to the next.
 
 | Network | Bound | CP-SAT | CP-SAT s | z3 | z3 s |
