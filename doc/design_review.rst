@@ -584,7 +584,10 @@ and arcs on INV_X1, BUF_X2, TH22_X1 and TH22N_X1.
      - z3's routing solves turn the integers into bits once (``lia2pb``, ``lia2card``) and decide them with its
        SAT-based solver. That routed the placement at 1.6e9 and refused one with a flip changed at 1e7.
      - ``Z3BitModel`` in ``solve/search.py`` and the z3 cases of ``tests/test_search.py``. Open as Y1 for
-       TH22N_X1, whose first two placements reached the routing limit.
+       TH22N_X1, whose first two placements reached the routing limit. On the model built on 24 December the
+       TH22_X1 placement was undecided after 131 min of the bit-level solve, and neither leaving the tree's flow
+       out, nor levels in order encoding, nor z3's arithmetic solver routed it or CP-SAT's TH22N_X1 placement
+       within 4e9 (``doc/model.md``, section Search by placement).
    * - Y9
      - medium
      - z3 keeps its rlimit modulo 2^32 and reads a multiple of 2^32 as no limit. The defaults of 6e9 and a

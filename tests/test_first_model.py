@@ -17,8 +17,10 @@ VARIABLE = re.compile(r'^variables \{ name: "([^"]+)"', re.MULTILINE)
 ROUTING = ("m1_", "m2", "v1", "x2_", "par_", "lvl_", "root_", "cut_", "take_", "acc_", "flow_", "supply_", "stt_")
 
 
-def model(out, cell, sites, fixes=(), template=None):
+def model(out, cell, sites, fixes=(), template=None, library=None):
     command = [str(THRESH), "model", "--out", str(out), "--sites", str(sites), cell]
+    if library:
+        command += ["--library", str(library)]
     if template:
         command += ["--template", str(template)]
     for name, value in fixes:
@@ -116,13 +118,9 @@ def test_the_loop_routed_th22r_holds_in_the_built_model(tmp_path):
     sys.path.insert(0, str(ROOT / "solve"))
     from solve_cell import Run, read_start, started
     start = read_start(ROOT / "tests/cases/scaling/starts/TH22R.cpsat.json", "TH22R", "cpsat")
-    made = subprocess.run([str(THRESH), "model", "--library", str(ROOT / "tests/cases/scaling/library.toml"), "--out",
-                           str(tmp_path), "--sites", str(start.width), "TH22R"], cwd=ROOT, capture_output=True,
-                          text=True, timeout=120)
-    assert made.returncode == 0, made.stderr
-    run = Run("TH22R", "cpsat", {}, lambda *_: None)
-    report = started(run, tmp_path / "model" / "TH22R.12.pbtxt", 12, start)
-    assert report is not None and report["width_sites"] == 12
+    path = model(tmp_path, "TH22R", start.width, library=ROOT / "tests/cases/scaling/library.toml")
+    report = started(Run("TH22R", "cpsat", {}, lambda *_: None), path, start.width, start)
+    assert report is not None and report["width_sites"] == start.width == 12
 
 
 def test_first_model_placement_takes_the_slots_of_its_line_order():

@@ -154,6 +154,26 @@ solvers reached an rlimit of 2e9 in every set-up tried, while the bit-level form
 placement with one flip changed at 1e7 (development runs). A routed result holds no integer values, so it is
 completed on the model as written with every Boolean value held.
 
+z3's own search has not routed TH22N_X1, so we tried other forms of the routing solve on CP-SAT's routed
+placements (development runs of 24 December on the built models, rlimit 4e9, one thread each):
+
+| Form of the routing solve | TH22_X1 at 8 sites | TH22N_X1 at 10 sites |
+| --- | --- | --- |
+| bit-level, as built | stopped after 131 min, undecided | stopped after 34 min, undecided |
+| bit-level, the tree's flow left out | limit, 1560 s | limit, 1408 s |
+| bit-level, flow left out, levels in order encoding | limit, 1322 s | limit, 1292 s; five checks in a row, 2e10 in 7050 s, still at the limit |
+| z3's arithmetic solver, flow left out | limit, 2622 s | not run |
+| z3's arithmetic solver, flow left out, levels in order encoding | limit, 3148 s | not run |
+| bit-level with `sat.local_search` | stopped after 22 min, undecided | not run |
+| bit-level with `sat.ddfw_search` or `sat.prob_search` | unknown at once | not run |
+
+The flow is a relaxation for CP-SAT's linear programming, and every tree carries a flow, so a solve without it
+refuses only what the model refuses. Leaving it out, or giving the levels one literal for each value, did not
+bring either placement within the limit, so the routing solve stays as built. The TH22_X1 placement that the
+bit-level form routed at 1.6e9 on the model of that time is undecided on today's. The as-built run had not
+reached its rlimit after 131 min, where the others reached 4e9 in 22 to 52 min, so an rlimit bounds z3's
+count of work and not its time.
+
 z3 keeps its rlimit modulo 2^32 and reads a multiple of 2^32 as no limit, so every z3 limit, the retried one
 included, must stay below 2^32 (4.29e9) and the runner refuses one that does not. Our earlier runs at 6e9 were
 therefore limited at about 1.7e9.
@@ -227,6 +247,22 @@ whose master solves run out is left undecided, and the search goes on to the nex
 Times are the sums of each run's solves, wall and core time within 20 % of each other on the loaded machine.
 CP-SAT routes TH22R at 12 sites, narrower than the first model's 15, and `tests/test_first_model.py` holds that
 solution (`tests/cases/scaling/starts/TH22R.cpsat.json`, written by `solve/start_file.py`) in the built model.
+The six networks that the capped run left open then ran uncapped with CP-SAT, as `solve/bench.py --solvers
+cpsat --no-cores --cells ...` with every limit as in `search.LIMITS`, in three runs side by side (five searches
+at once, each network searched once) from 04:30 to 07:30 on 24 December, when we stopped them:
+
+| Network | Bound | CP-SAT | Placements | Wall s |
+| --- | --- | --- | --- | --- |
+| OAI222 | 9 | 10, infeasible at 9: the master ran dry after 72 refused placements | 73 at 9, 8 at 10 | 3155 |
+| TH22R | 10 | infeasible at 10 (72 refused); none of 87 placements at 11 routed | 72 at 10, 87 at 11 | 10714 |
+| TH23 | 13 | 13 under way: 5 placements refused, 18 at the routing limit twice | 24 at 13 | 8496 |
+| TH24COMP | 14 | undecided at 14, the whole model at its limit after 16 placements; 15 under way, 9 placements at the limit twice | 16 at 14, 10 at 15 | 9445 |
+| TH33 | 10 | 10 under way: 5 placements refused, 12 at the routing limit twice | 18 at 10 | 6122 |
+| TH33NR | 13 | infeasible at 13 (96 refused); none of 98 placements at 14 routed | 96 at 13, 98 at 14 | 6210 |
+
+CP-SAT thus proves OAI222 at 10 sites. TH22R and TH33NR refuse most placements in one routing solve, so
+their masters run long but decide. TH23, TH24COMP and TH33 stall on routing solves at their limit.
+
 Single searches from scratch of this issue's development build, each with the limits of `search.LIMITS` as
 committed except z3's, which ran at 2e9 and, wrapped, 3.7e9 on retry:
 
