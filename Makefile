@@ -50,21 +50,18 @@ build/model/%.smt2 build/model/%.pbtxt build/model/%.place.smt2 build/model/%.pl
 
 SOLVE := solve/solve_cell.py solve/run_solver.py solve/search.py $(STAMP)
 
-# Each solver searches by placement from the placement bound up, a master proposing placements and routing
-# solves refusing them with cores, and a limit reached fails the build. Each width's full model is written as
-# it is needed, with routing tracks only within that width. A committed start (cells/starts/CELL.SOLVER.json,
-# written by make starts) is the routed solution of the solver's own search and the certificate of each
-# narrower width: the rebuild re-checks every certificate and holds the start at its width. CP-SAT then
-# solves the drawn layout, which a start that holds already is.
-START = $(if $(NO_STARTS),,$(if $(wildcard cells/starts/$(1).json),--start cells/starts/$(1).json))
+# The build searches no width. Each solver holds its committed start (cells/starts/CELL.SOLVER.json, written
+# by make starts): the routed solution of its own search, the certificate of each narrower width, checked by
+# its model digests and one master solve, and the narrower widths the search left unproven. A missing start,
+# one that no longer holds or a stale certificate fails and names make starts. CP-SAT draws the start as it is.
+START = $(if $(wildcard cells/starts/$(1).json),--start cells/starts/$(1).json)
 .SECONDEXPANSION:
 build/solve/%.cpsat.json: build/model/%.pbtxt build/model/%.master.pbtxt $(SOLVE) $$(wildcard cells/starts/$$*.cpsat.json)
 	$(VPY) solve/solve_cell.py build/model $* cpsat --out build/solve --thresh $(THRESH) $(call START,$*.cpsat)
 
-# A cell that CP-SAT builds from a start and z3 has none for: z3 checks CP-SAT's solution at CP-SAT's width
-# instead of routing there, which needs the row plan:model:z3_search:CELL (thresh widths). NO_STARTS=1 makes
-# z3 search.
-WITNESS = $(if $(NO_STARTS)$(wildcard cells/starts/$(1).z3.json),,$(if $(wildcard cells/starts/$(1).cpsat.json),build/solve/$(1).cpsat.json))
+# A cell that CP-SAT builds from a start and z3 has none for: z3 checks CP-SAT's solution at CP-SAT's width,
+# which needs the row plan:model:z3_search:CELL (thresh widths).
+WITNESS = $(if $(wildcard cells/starts/$(1).z3.json),,$(if $(wildcard cells/starts/$(1).cpsat.json),build/solve/$(1).cpsat.json))
 build/solve/%.z3.json: build/model/%.smt2 build/model/%.master.smt2 $(SOLVE) $$(wildcard cells/starts/$$*.z3.json) $$(call WITNESS,$$*)
 	$(VPY) solve/solve_cell.py build/model $* z3 --out build/solve --thresh $(THRESH) $(call START,$*.z3) \
 		$(if $(call WITNESS,$*),--witness $(call WITNESS,$*))
@@ -99,10 +96,17 @@ build/views/done: build/char/done $(foreach c,$(CELLS),build/gds/$(c).gds)
 	$(VPY) -m char.datasheet
 	mkdir -p $(@D) && touch $@
 
-# Each solver's solution and certificates as the next build's starts. A start that holds is kept and the rest
-# are searched, so a changed model is built with NO_STARTS=1 make starts, which searches every cell anew.
-starts: library
-	$(VPY) solve/start_file.py $(LOGIC)
+# Each solver's solution, certificates and unproven widths as the build's starts, and the starts of the cut
+# check searched without the cut. A start that the build holds is kept and the rest are searched, widest first
+# or with FROM_BOUND=1 from the placement bound up; NO_STARTS=1 searches every one anew. Name cells with
+# STARTS="TH22R_X1 ...".
+CUT_CELLS := TH22_X1 TH22N_X1
+NOCUT = $(if $(STARTS),$(filter $(CUT_CELLS),$(STARTS)),$(CUT_CELLS))
+STARTS_OPTIONS = $(if $(NO_STARTS),--fresh) $(if $(FROM_BOUND),--from-bound)
+starts: setup $(foreach c,$(CELLS),build/model/$(c).pbtxt)
+	$(VPY) solve/start_file.py $(or $(STARTS),$(CELLS)) --jobs $(JOBS) $(STARTS_OPTIONS)
+	$(if $(NOCUT),$(VPY) solve/start_file.py $(NOCUT) --solvers cpsat --drop cut --out cells/starts/nocut \
+		--jobs $(JOBS) $(STARTS_OPTIONS))
 
 views: library
 	cp build/lef/*.lef lef/
@@ -153,7 +157,7 @@ test: setup
 
 unit: setup
 	cargo test --release --locked --quiet
-	$(VPY) -m pytest -q tests
+	$(VPY) -m pytest -q -n $(JOBS) --durations=10 tests
 
 rebuild:
 	rm -rf build
@@ -166,11 +170,10 @@ rebuild:
 demo-sim: setup
 	$(VPY) demo/tb/run.py
 
-# TH22_X1 and TH22N_X1 without the cut bound, each routed at its placement bound, and a solution with Metal2
-# rows fixed into the model with it. TH22N_X1's routing without the cut does not finish within the limit, a
-# listed miss (row plan:review:V4).
+# TH22_X1 and TH22N_X1 hold their starts searched without the cut bound at the build's widths, and each of
+# those solutions holds in the model with the cut.
 cut-check: library
-	$(VPY) solve/cut_check.py TH22_X1 TH22N_X1 --dettime 60 --miss TH22N_X1
+	$(VPY) solve/cut_check.py $(CUT_CELLS)
 
 second-opinions: library
 	$(VPY) -m char.second_opinion

@@ -1,28 +1,29 @@
 Design review findings
 ======================
 
-We track the failures found in the plan and what covers each of them in the project. R1 to R12 come from
-"Design review of the architecture", section Findings, and the plan (ember-thresh architecture) was changed for
-each of them. R13 was found by the first kit-deck run of INV_X1. C1 to C3 come from a second design review of
-the plan. Their fixes are planned but not built, none of them has been simulated, and their severities are our
-own. S1 to S5 come from the same document, section "Review of the plan changes after the first cells". T1 to
-T8 come from our own review of the plan changes for the state-holding models (role widths, sizing, statetable,
-arc measurement, stated loads and widths that z3 leaves undecided), by an engineer who had no part in them. B1
-to B6 come from a review of the changes for BUF_X2, folding, the flow platform and the first routed block, by an
-engineer who had no part in them and worked cases with OpenROAD's tapcell, the kit deck and OpenSTA. U1 to
-U5 and V1 to V5 come from "Design review of the architecture", sections "Review of the second constraint
-model" and "Second look at the revised section". W1 to W7 come from a review of the placement in slots, the
-pinned runner and the models of TAP and FILL1, by an engineer who had no part in them and who ran CP-SAT on
-the first model and on a development build of the slot model. W8 to W10 are our own measurements on the slot
-model. X1 to X5 come from a review of the routing of the second model (Metal2 rows, the tree, the cut bound,
-the rail margin, the drawing solve and z3's part), by an engineer who had no part in it and who ran CP-SAT on
-TH22_X1 and INV_X1, and X9 to X12 from a second review, of the starts and the drawing stages, by another
-engineer who ran the solver driver on small cases. X6 to X8 are our own measurements. Y1 to Y5 come from "Design
-review of the architecture", section "Review of the search by placement", and Y6 to Y8 are our own
-measurements while building it. Y9 to Y13 come from a review of the search's code by an engineer who had no
-part in it and who ran the loop on small cases, on about 850 random models and on INV_X1 and TH22_X1. A finding marked open has no test or run yet, or a
-restriction that stays. Its cover names the later part of the plan that will provide
-one, and that part is listed in ``signoff/pending``.
+We track the failures found in the plan and what covers each of them in the project. R1 to R12 come from "Design
+review of the architecture", section Findings, and the plan (ember-thresh architecture) was changed for each of
+them. R13 was found by the first kit-deck run of INV_X1. C1 to C3 come from a second design review of the plan.
+Their fixes are planned but not built, none of them has been simulated, and their severities are our own. S1 to S5
+come from the same document, section "Review of the plan changes after the first cells". T1 to T8 come from our own
+review of the plan changes for the state-holding models (role widths, sizing, statetable, arc measurement, stated
+loads and widths that z3 leaves undecided), by an engineer who had no part in them. B1 to B6 come from a review of
+the changes for BUF_X2, folding, the flow platform and the first routed block, by an engineer who had no part in
+them and worked cases with OpenROAD's tapcell, the kit deck and OpenSTA. U1 to U5 and V1 to V5 come from "Design
+review of the architecture", sections "Review of the second constraint model" and "Second look at the revised
+section". W1 to W7 come from a review of the placement in slots, the pinned runner and the models of TAP and FILL1,
+by an engineer who had no part in them and who ran CP-SAT on the first model and on a development build of the slot
+model. W8 to W10 are our own measurements on the slot model. X1 to X5 come from a review of the routing of the
+second model (Metal2 rows, the tree, the cut bound, the rail margin, the drawing solve and z3's part), by an
+engineer who had no part in it and who ran CP-SAT on TH22_X1 and INV_X1, and X9 to X12 from a second review, of the
+starts and the drawing stages, by another engineer who ran the solver driver on small cases. X6 to X8 are our own
+measurements. Y1 to Y5 come from "Design review of the architecture", section "Review of the search by placement",
+and Y6 to Y8 are our own measurements while building it. Y9 to Y13 come from a review of the search's code by an
+engineer who had no part in it and who ran the loop on small cases, on about 850 random models and on INV_X1 and
+TH22_X1. Z1 to Z5 come from "Design review of the architecture", section "Review of routing on candidate positions
+and unproven widths", Z6 is the probe added to that section, and Z7 and Z8 are our own measurements of CI and of
+``make starts``. A finding marked open has no test or run yet, or a restriction that stays. Its cover names the
+later part of the plan that will provide one, and that part is listed in ``signoff/pending``.
 
 Signoff runs with ``signoff run signoff/ember_thresh.toml``, in CI through ``make test``. The drc, abutment,
 lvs, pex, lef, original and logic checks pass on INV_X1, BUF_X2, TH22_X1, TH22N_X1, TAP and FILL1, and liberty
@@ -359,8 +360,9 @@ and arcs on INV_X1, BUF_X2, TH22_X1 and TH22N_X1.
      - medium
      - The cut-bound test could not see the Metal2 rows.
      - TH22_X1 and TH22N_X1 are also solved with the cut group dropped by name.
-     - ``make cut-check`` in CI: TH22_X1 and TH22N_X1 without the group ``cut``, and a solution with Metal2 rows
-       fixed into the model with it.
+     - ``make cut-check`` in CI: the starts of TH22_X1 and TH22N_X1 searched without the group ``cut`` give the
+       build's 8 and 10 sites, and both solutions, each with Metal2 rows, hold in the model with it (Z5). Both
+       cells are built at their placement bound, so no narrower width is compared yet.
    * - V5
      - medium
      - Cell Metal2 came 0.175 um from the Metal2 pad that the power grid puts on a rail.
@@ -621,3 +623,75 @@ and arcs on INV_X1, BUF_X2, TH22_X1 and TH22N_X1.
      - The exception becomes a solve error naming the model. The widest integer of the built models has 12 bits.
      - ``Z3BitModel`` in ``solve/search.py``.
 
+   * - Z1
+     - high
+     - Re-checking every core on every landing overruns the models line. TH22R at 10 sites holds 70 cuts, about
+       700 units of routing solves for one width.
+     - A certificate records the SHA-256 digests of its width's full model and of the master and the solver's
+       version. ``make starts`` routes every core again before it writes a start; the build compares digests and
+       version and solves the master with every cut once. A certificate that names a whole-model solve has that
+       solve run again, since the master with its cuts is not refused there.
+     - ``held``, ``same_models`` and ``recheck`` in ``solve/search.py``, ``rechecked`` in
+       ``solve/start_file.py``. ``tests/test_search.py``: one master solve and no routing, a changed full model or
+       master and another solver version refused before any solve, garbled digests refused.
+   * - Z2
+     - high
+     - th24comp_swap changes TH24COMP_X1's network, so its fault build lays the cell out again, and at 17 sites
+       every placement tried reached its limit.
+     - A fault that exchanges two nets holds the clean start with those nets exchanged, checked as a held
+       solution of the patched model.
+     - Open until TH24COMP_X1 is built, row ``plan:faults:th24comp_swap``.
+   * - Z3
+     - medium
+     - A missing or broken start sent the build into the loop, whose counts run past CI's limit (TH22N_X1 from
+       scratch took 689 s with CP-SAT).
+     - The build runs no loop. A missing start, one that no longer holds, a stale certificate or a width that the
+       start neither certifies nor lists unproven fails at once and names ``make starts``. Only ``make starts``
+       and the scaling study search (``solve_cell --search``), and only they take ``NO_STARTS``. A width that
+       ``make starts`` leaves undecided is listed unproven in the start, and ``thresh widths`` wants the row
+       ``plan:model:unproven:CELL`` naming it.
+     - ``held_widths`` and ``searched`` in ``solve/solve_cell.py``, ``thresh widths``.
+       ``tests/test_solve_cell.py``: no start, a broken start, an unlisted width and garbled unproven entries
+       fail; an unproven width is held and named; the widest-first order. ``tests/test_widths.py``: the
+       unproven row in both solvers' reports, missing, not naming the width and standing alone.
+   * - Z4
+     - medium
+     - A bench goal on the candidate form alone could be met by a form that decides nothing, and a span form
+       without the full model's structural limits finds routings that the full model refuses.
+     - The candidate form carries the structural limits from the same groups, and its bench counts accepted
+       routings, refusals with a full-model core and placements at a limit apart.
+     - Open, row ``plan:model:candidate_form``.
+   * - Z5
+     - medium
+     - A cut check that holds the cell's own start passes by construction, since that start was found with the
+       cut group in.
+     - ``make starts`` searches TH22_X1 and TH22N_X1 with the group ``cut`` dropped and commits
+       ``cells/starts/nocut/``. The cut check holds those starts in the model without the cut, compares their
+       widths with the build's and fixes each solution into the model with the cut.
+     - ``solve/cut_check.py``, ``make cut-check``, ``tests/test_cut_check.py``.
+   * - Z6
+     - high
+     - The candidate form's first draft took the master's slot x. TH22N's first placement at 10 sites routes in
+       13 units with its slot, flip and order literals held, and is refused in 0.02 units with the master's slot,
+       line and pad x fixed too.
+     - The candidate form keeps each slot's x as an integer under the placement's gap distances.
+     - Open with the candidate form, row ``plan:model:candidate_form``.
+   * - Z7
+     - medium
+     - The unit tests took 503 s on 8 cores in the CI run of the landed tree, over the 3 min line, because
+       pytest ran them one at a time and z3's optimiser spent 136 s on NAND2_X1's full model.
+     - pytest runs on every core (pytest-xdist), and z3's cross-check without the bound decides NAND2_X1's full
+       model by satisfiability from one site up.
+     - ``make unit`` prints the ten slowest tests, and ``.ci/step`` the step's time.
+   * - Z8
+     - medium
+     - Searching widest first is slow where wider cells route worse. Searching the starts of the cut check widest
+       first (24 December, one CP-SAT worker, ``search.LIMITS``), TH22N_X1 without the cut had not decided 14
+       sites after 28 min, when we stopped it, and TH22_X1 took 17, 7 and 1 min to route 12, 11 and 10 sites and had not decided 9 after
+       31 min, when we stopped it. From the bound up, TH22N_X1 routed 10 sites on its first placement in 61 s, and
+       TH22_X1 routed 8 on its third in 17 min, its first two placements at the routing limit twice.
+     - ``make starts FROM_BOUND=1`` searches from the placement bound up, as the scaling study does; the widest
+       first stays the default for a cell without a start. Where the widest does not route, the search goes up
+       from the bound and not wider.
+     - ``tests/test_start_file.py`` and ``tests/test_solve_cell.py``: both orders and the case where the widest
+       is left undecided. The starts in ``cells/starts/nocut/`` were searched from the bound.

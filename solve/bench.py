@@ -1,12 +1,12 @@
 """Scaling study: every network of a library searched by placement from scratch with both solvers.
 
-Not a timed test. Each search runs as in the build without a start: the fixed seed, the runner's pinned
-CP-SAT search (run_solver.WORKERS and run_solver.INTERLEAVE_BATCH) and the loop's count limits
-(search.LIMITS). Only the number of solve_cell runs side by side follows the cores, which changes wall time
-and never a result. The search goes on past a width that it leaves undecided. For every network and solver it
-prints the placement bound, the routed width, the proof of each narrower width or the widths left undecided,
-the loop's solves at each width and the wall and core time. A failure, an undecided width and every solve
-longer than the goal are misses.
+Not a timed test. Each search runs as make starts does without a start, but from the bound up: the fixed
+seed, the runner's pinned CP-SAT search (run_solver.WORKERS and run_solver.INTERLEAVE_BATCH) and the loop's
+count limits (search.LIMITS). Only the number of solve_cell runs side by side follows the cores, which changes
+wall time and never a result. The search goes on past a width that it leaves undecided. For every network and
+solver it prints the placement bound, the routed width, the proof of each narrower width or the widths left
+undecided, the loop's solves at each width and the wall and core time. A failure, an undecided width and every
+solve longer than the goal are misses.
 
 Last, TH22_X1 of cells/library.toml is solved by CP-SAT under `taskset -c 0,1` and on all cores, with the
 same seed and settings, and the two solution files' values are compared.
@@ -139,7 +139,7 @@ def scaling(args, thresh):
     devices = devices_of(thresh, args.library)
 
     # Each solver searches on its own, so every run goes into one pool.
-    common = ("--thresh", thresh, "--library", str(args.library), "--past-undecided", *args.options)
+    common = ("--thresh", thresh, "--library", str(args.library), "--search", "--past-undecided", *args.options)
     jobs = [(args.out / "model", args.out / "solve", cell, solver, common) for cell in cells for solver in args.solvers]
     done = {}
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
@@ -212,7 +212,8 @@ def same_on_cores(args, thresh):
     runs = {}
     for name, prefix in (("cores 0,1", ["taskset", "-c", "0,1"]), (f"all {cores()} cores", [])):
         folder = out / name.replace(" ", "_").replace(",", "_")
-        result = solve(out / "model", folder / "solve", CORES_CELL, "cpsat", ("--thresh", thresh, *args.options), prefix)
+        options = ("--thresh", thresh, "--search", *args.options)
+        result = solve(out / "model", folder / "solve", CORES_CELL, "cpsat", options, prefix)
         runs[name] = result
         report = result["report"]
         if not report:

@@ -7,15 +7,21 @@ infeasible. A routing solve at its limit is retried once at `retry` times the li
 undecided is excluded by a nogood marked unproven, and when the master runs dry with such nogoods the whole
 model is solved once with every proven cut. Only a limit there, or of the master, leaves the width undecided.
 
-A proven width keeps a certificate: its cuts with their cores, and the whole-model solve where there was one.
-A rebuild re-checks every core with one routing solve and solves the master with every cut once.
+A proven width keeps a certificate: its cuts with their cores, the whole-model solve where there was one,
+the digests of the full model and the master it was proven on and the solver's version. `make starts` re-checks
+every core with one routing solve before it commits a certificate. The build compares the digests and version
+and solves the master with every cut once, since a core proven on a byte-equal model holds again.
 """
+import hashlib
 import re
 import time
+from importlib import metadata
+from pathlib import Path
 
 from run_solver import DECLARE, SolveError, check_rlimit, check_settings, parse_quietly, unnamed
 
 PLACEMENT = re.compile(r"^(slot_\d+_\d+|flip_.+|order_\d+_\d+)$")
+DIGEST = re.compile(r"^sha256:[0-9a-f]{64}$")
 
 # LOOP LIMITS
 # Counts, never seconds. Every report holds them.
@@ -38,6 +44,24 @@ class Undecided(SolveError):
 
 class CertificateError(SolveError):
     pass
+
+
+PACKAGES = {"cpsat": "ortools", "z3": "z3-solver"}
+
+
+def digest(path):
+    try:
+        return "sha256:" + hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise SolveError(f"cannot read {path}: {error.strerror}")
+
+
+def version(solver):
+    """The installed version of the solver's package, as pip names it."""
+    try:
+        return f"{PACKAGES[solver]} {metadata.version(PACKAGES[solver])}"
+    except metadata.PackageNotFoundError:
+        raise SolveError(f"solver package {PACKAGES[solver]} is not installed")
 
 
 def shares(placement, core):
@@ -340,6 +364,7 @@ class Loop:
             check_rlimit(self.limits["retry"] * self.limits["routing_rlimit"])
         self.counts = {"master": 0, "routing": 0, "retries": 0, "confirms": 0, "whole": 0}
         self.cuts, self.nogoods = [], []
+        self.by, self.reason, self.models = None, None, None
 
     def limit(self, kind):
         return self.limits[f"{kind}_{'dettime' if self.unit == 'dettime' else 'rlimit'}"]
@@ -445,7 +470,9 @@ class Loop:
         return self.timed("whole", model, self.limit("whole"))
 
     def certificate(self, whole=None, empty=None):
-        certificate = {"width": self.width, "solver": self.backend.solver, "cuts": self.cuts}
+        certificate = {"width": self.width, "solver": self.backend.solver, "cuts": self.cuts,
+                       "models": {"full": digest(self.full_path), "master": digest(self.master_path)},
+                       "version": version(self.backend.solver)}
         if whole is not None:
             certificate["whole"] = whole
         if empty is not None:
@@ -453,8 +480,11 @@ class Loop:
         return certificate
 
     def report(self):
-        return {"width": self.width, "counts": dict(self.counts), "cuts": len(self.cuts),
-                "unproven": len(self.nogoods)}
+        report = {"width": self.width, "counts": dict(self.counts), "cuts": len(self.cuts),
+                  "unproven": len(self.nogoods)}
+        if self.models:
+            report.update(models=self.models, version=version(self.backend.solver))
+        return report
 
 
 # CERTIFICATES
@@ -476,31 +506,82 @@ def check_certificate(certificate, width, solver):
                                    f"literals")
     if not cuts and "empty_core" not in certificate and "whole" not in certificate:
         raise CertificateError(f"the certificate of {width} sites is empty")
+    check_models(certificate, f"the certificate of {width} sites")
     return certificate
 
 
+def check_models(entry, what):
+    """Refuses an entry of a start without the digests of its full model and master or its solver version."""
+    models = entry.get("models")
+    if (not isinstance(models, dict) or set(models) != {"full", "master"}
+            or not all(isinstance(text, str) and DIGEST.match(text) for text in models.values())):
+        raise CertificateError(f"{what} has no digests of its full model and master")
+    if not isinstance(entry.get("version"), str):
+        raise CertificateError(f"{what} names no solver version")
+
+
+def same_models(loop, certificate):
+    """Refuses a certificate, or an unproven entry, whose models or solver version are not the ones it was
+    proven or searched on."""
+    width, again = loop.width, "; run make starts"
+    changed = [part for part, path in (("full model", loop.full_path), ("master", loop.master_path))
+               if certificate["models"][part.split()[0]] != digest(path)]
+    if changed:
+        raise CertificateError(f"at {width} sites the {' and the '.join(changed)} differ from those of the start" + again)
+    installed = version(loop.backend.solver)
+    if certificate["version"] != installed:
+        raise CertificateError(f"at {width} sites the start was searched with {certificate['version']}, and "
+                               f"{installed} is installed" + again)
+
+
 def recheck(loop, certificate):
-    """Re-checks a width's certificate: every core refused by one routing solve under its literals, then the
-    master with every cut, or the whole model where the width needed it. Raises CertificateError."""
+    """Re-checks a width's certificate in full, as make starts does before it commits one: the digests, every
+    core refused by one routing solve under its literals, then the master with every cut, or the whole model
+    where the width needed it. Raises CertificateError."""
     check_certificate(certificate, loop.width, loop.backend.solver)
+    same_models(loop, certificate)
     width = loop.width
     again = "; run make starts"
     router = loop.backend.router(loop.full_path, width)
     for number, cut in enumerate(certificate["cuts"]):
-        unknown = sorted(set(cut["core"]) - set(router.placement))
-        if unknown:
-            raise CertificateError(f"at {width} sites the core of cut {number} names {unknown[0]}, which is no "
-                                   f"placement literal of the model" + again)
+        known(router, number, cut, width)
         status, _, _ = loop.route(router, cut["core"], step="check")
         if status != "infeasible":
             raise CertificateError(f"at {width} sites the core of cut {number} no longer holds ({status})" + again)
         loop.cuts.append(cut)
+    closed(loop, certificate)
+
+
+def held(loop, certificate):
+    """The build's check of a certificate: the models byte for byte and the solver version as certified, then the
+    master with every cut, or the whole model where the width needed it. No core is routed again. Raises
+    CertificateError."""
+    check_certificate(certificate, loop.width, loop.backend.solver)
+    same_models(loop, certificate)
+    master = loop.backend.master(loop.master_path, loop.width)
+    for number, cut in enumerate(certificate["cuts"]):
+        known(master, number, cut, loop.width)
+        loop.cuts.append(cut)
+    closed(loop, certificate, master)
+
+
+def known(model, number, cut, width):
+    unknown = sorted(set(cut["core"]) - set(model.placement))
+    if unknown:
+        raise CertificateError(f"at {width} sites the core of cut {number} names {unknown[0]}, which is no "
+                               f"placement literal of the model; run make starts")
+
+
+def closed(loop, certificate, master=None):
+    """The width refused with every cut: by the whole model where the certificate names one, else by the
+    master."""
+    width, again = loop.width, "; run make starts"
     if "empty_core" in certificate or "whole" in certificate:
         status, _, _ = loop.whole(certificate["cuts"])
         if status != "infeasible":
             raise CertificateError(f"at {width} sites the whole model with every cut is {status}" + again)
         return
-    master = loop.backend.master(loop.master_path, width)
+    master = master or loop.backend.master(loop.master_path, width)
     for cut in certificate["cuts"]:
         master.cut("core", cut["core"])
     loop.counts["master"] += 1

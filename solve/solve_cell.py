@@ -1,18 +1,20 @@
-"""Least width of one cell with one solver, proven from the placement bound, and CP-SAT's drawn solution.
+"""Least width of one cell with one solver, from the placement bound, and CP-SAT's drawn solution.
 
 The placement model (CELL.place) is the full model without its routing groups, so its least width is a
 lower bound: CP-SAT optimises it (its objective is the width alone), z3 decides its satisfiability from
-one site up. From the bound up, each width is searched by placement (search.py): the master (CELL.master)
-proposes placements in the order of its routing estimate, and routing solves of the full model decide them
-under their placement literals; a width is routed, or proven infeasible with a certificate of cuts, or left
-undecided, which fails. Each solver runs its own search. CP-SAT then solves the full model once more at the
-routed width from the routed solution, in two drawing stages with limits of their own, and that is drawn.
+one site up.
 
-A start (--start, cells/starts/CELL.SOLVER.json) is a solver's own routed solution of an earlier search and
-the certificates of the narrower widths. Each certificate is re-checked, and a certificate that no longer
-holds fails the run. The start is then held whole at its width, and where it holds it stands for that width
-(CP-SAT draws it as it is); where it does not, the width is searched. z3 without a start of its own may be given
-CP-SAT's report (--witness) and checks that solution at CP-SAT's width instead of searching there.
+The build searches nothing. It holds a start (--start, cells/starts/CELL.SOLVER.json, written by make starts):
+each width below the start's carries a certificate, whose model digests and solver version must match and whose
+master with every cut is refused once, or is listed unproven; the start's own solution is held whole at its
+width, and CP-SAT draws it as it is. A missing start, a start that no longer holds or a stale certificate fails
+at once and names make starts. z3 without a start may be given CP-SAT's report (--witness) and checks that
+solution at CP-SAT's width.
+
+With --search (make starts, the scaling study) each width from the bound up is searched by placement
+(search.py), or with --widest-first the widest first; a width is routed, proven infeasible with a certificate of
+cuts, or left undecided. CP-SAT then solves the full model once more at the routed width from the routed
+solution, in two drawing stages with limits of their own, and that is drawn.
 
 With --width W there is no bound and no search: the full model is decided at W only (and CP-SAT draws at
 W). A fault build uses it to solve its patched model at the clean cell's proven width.
@@ -34,7 +36,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from run_solver import (DECLARE, DETTIME, RLIMIT, LimitReached, SolveError, check_report,  # noqa: E402
                         load_report, non_negative, pinned, positive_time, solve_model, write_report)
 import search  # noqa: E402
-from search import BACKENDS, LIMITS, Loop, load_certificates, recheck  # noqa: E402
+from search import (BACKENDS, LIMITS, Loop, check_models, digest, held, load_certificates,  # noqa: E402
+                    same_models)
 
 EXTENSIONS = {"z3": ".smt2", "cpsat": ".pbtxt"}
 # The drawing solve's own deterministic-time limits, for the fewest Metal2 pieces and then for the wire
@@ -138,11 +141,12 @@ class Models:
 
 
 class Start:
-    """A committed start: the routed solution of an earlier search at its width, and the certificate of each
-    narrower width that the search proved infeasible."""
+    """A committed start: the routed solution of an earlier search at its width, the certificate of each
+    narrower width that the search proved infeasible, and the entry of each narrower width it left undecided."""
 
-    def __init__(self, width, values, certificates=None):
+    def __init__(self, width, values, certificates=None, unproven=None):
         self.width, self.values, self.certificates = width, values, certificates or {}
+        self.unproven = unproven or {}
 
 
 def started(run, path, width, start):
@@ -154,8 +158,7 @@ def started(run, path, width, start):
     names = DECLARED.findall(text) if path.suffix == ".pbtxt" else [name.strip("|") for name, _ in DECLARE.findall(text)]
     unknown = sorted(set(start.values) - set(names))
     if unknown:
-        run.log(f"solve_cell: {run.cell}: {run.solver}: the start names {unknown[0]}, which the model lacks, "
-                f"so {width} sites are searched")
+        run.log(f"solve_cell: {run.cell}: {run.solver}: the start names {unknown[0]}, which the model lacks")
         return None
     values = {name: start.values.get(name, 0) for name in names}
     try:
@@ -163,8 +166,7 @@ def started(run, path, width, start):
             return run.solve("start", path, width, feasible=True, witness=values)
         return run.solve("start", path, width, feasible=True, hint=values, fixed=True, dettime=START_DETTIME)
     except SolveError:
-        run.log(f"solve_cell: {run.cell}: {run.solver}: the start's values do not hold at {width} sites, "
-                f"so the width is searched")
+        run.log(f"solve_cell: {run.cell}: {run.solver}: the start's values do not hold at {width} sites")
         return None
 
 
@@ -187,57 +189,121 @@ def sweep(run, step, models, first, count, what=""):
             raise SolveError(f"{what}infeasible at every width from {first} to {width - 1} sites")
 
 
-def by_placement(run, files, backend, first, count, start=None, limits=None, witness=None, past_undecided=False):
-    """The least width from `first` on that the search by placement routes, each narrower width proven by its
-    loop or by the start's certificate, re-checked. A witness (width, values) is checked at its width instead of
-    searching there. With `past_undecided`, a width that the loop leaves undecided is listed and the search goes
-    on to the next. Returns the routed report, the infeasible widths, their certificates, the loop of each width
-    and the undecided widths."""
-    proofs, certificates, loops, undecided = [], [], [], []
-    width = first
-    while True:
-        if width >= first + count:
-            if undecided:
-                raise SolveError(f"no width from {first} to {width - 1} sites routes, undecided at "
-                                 f"{', '.join(map(str, undecided))}")
-            raise SolveError(f"infeasible at every width from {first} to {width - 1} sites")
+def held_widths(run, files, backend, first, count, start, limits, witness):
+    """The build: the least width from `first` on, each narrower width certified or listed unproven by the start,
+    and the start held at its width, or z3's check of CP-SAT's solution (a witness) where z3 has no start. No
+    width is searched. Returns the routed report, the certified widths, their certificates, the loop of each
+    width and the unproven widths."""
+    proofs, certificates, loops, unproven = [], [], [], []
+    again = "; run make starts"
+    if start is not None and start.width < first:
+        raise SolveError(f"the start's {start.width} sites are below the placement bound of {first}" + again)
+    for width in range(first, first + count):
         loop = Loop(run, backend, files.master(), files.full(width), width, limits)
         loops.append(loop)
+        if witness is not None and width == witness[0]:
+            loop.by = "witness"
+            report = run.solve("witness", loop.full_path, width, feasible=True, witness=witness[1])
+            return report, proofs, certificates, loops, unproven
+        if start is None:
+            raise SolveError(f"{width} sites are below the witness's {witness[0]}, and a witness without a start of "
+                             f"z3's own stands only at the placement bound")
+        if width == start.width:
+            report = started(run, loop.full_path, width, start)
+            if report is None:
+                raise SolveError(f"the start no longer holds at {width} sites" + again)
+            loop.by = "start"
+            return report, proofs, certificates, loops, unproven
+        if width in start.certificates:
+            try:
+                held(loop, start.certificates[width])
+            except LimitReached as error:
+                raise SolveError(f"at {width} sites the certificate's check reached its limit: {error}" + again)
+            loop.by = "certificate"
+            proofs.append(width)
+            certificates.append(start.certificates[width])
+            run.log(f"solve_cell: {run.cell}: {run.solver}: infeasible at {width} sites, "
+                    f"{len(start.certificates[width]['cuts'])} cuts (certificate held)")
+        elif width in start.unproven:
+            # The width was left undecided on these very models, so it stays unproven and is not searched.
+            same_models(loop, start.unproven[width])
+            loop.by, loop.reason = "unproven", start.unproven[width]["reason"]
+            unproven.append(width)
+            run.log(f"solve_cell: {run.cell}: {run.solver}: {width} sites unproven in the start: {loop.reason}")
+        else:
+            raise SolveError(f"the start has no certificate of {width} sites and does not list them unproven" + again)
+    raise SolveError(f"no start or witness routes a width from {first} to {first + count - 1} sites" + again)
+
+
+def searched(run, files, backend, first, count, limits, past_undecided=False, wide=None):
+    """The search by placement, in make starts and the scaling study. From `first` up, or with `wide`, the widest
+    first: from `wide` sites over the bound down while it routes, then each width below the routed one up from
+    the bound, or every width from the bound up where the widest did not route. With `past_undecided` (always
+    with `wide`), a width that the loop leaves undecided is listed and the search goes on. Returns as
+    held_widths does."""
+    loops, outcomes = [], {}
+
+    def attempt(width):
+        loop = Loop(run, backend, files.master(), files.full(width), width, limits)
+        loop.by = "search"
+        loops.append(loop)
         try:
-            if start is not None and width < start.width and width in start.certificates:
-                recheck(loop, start.certificates[width])
-                outcome, result = "infeasible", start.certificates[width]
-                loop.by = "certificate"
-            elif witness is not None and width == witness[0]:
-                loop.by = "witness"
-                report = run.solve("witness", loop.full_path, width, feasible=True, witness=witness[1])
-                return report, proofs, certificates, loops, undecided
-            else:
-                report = started(run, loop.full_path, width, start)
-                if report is not None:
-                    loop.by = "start"
-                    return report, proofs, certificates, loops, undecided
-                loop.by = "search"
-                outcome, result = loop.search()
-        except (Undecided, search.Undecided, LimitReached) as error:
+            outcome, result = loop.search()
+        except (search.Undecided, LimitReached) as error:
             message = str(error) if f"{width} sites" in str(error) else f"at {width} sites: {error}"
-            if not past_undecided or getattr(loop, "by", None) != "search":
-                raise Undecided(message, width, proofs)
-            loop.by = "undecided"
-            undecided.append(width)
+            if not past_undecided:
+                raise Undecided(message, width, [w for w in sorted(outcomes) if outcomes[w][0] == "infeasible"])
+            loop.by, loop.reason = "undecided", message
+            loop.models = {"full": digest(loop.full_path), "master": digest(loop.master_path)}
             run.log(f"solve_cell: {run.cell}: {run.solver}: undecided {message}, going on")
-            width += 1
-            continue
+            outcomes[width] = ("undecided", message)
+            return "undecided"
         except SolveError as error:
             raise SolveError(f"at {width} sites: {error}" if f"{width} sites" not in str(error) else str(error))
-        if outcome == "routed":
-            report = {"status": "feasible", "width_sites": width, "values": result}
-            return report, proofs, certificates, loops, undecided
-        proofs.append(width)
-        certificates.append(result)
-        run.log(f"solve_cell: {run.cell}: {run.solver}: infeasible at {width} sites, {len(result['cuts'])} cuts"
-                f"{' (certificate re-checked)' if loop.by == 'certificate' else ''}")
-        width += 1
+        outcomes[width] = (outcome, result)
+        if outcome == "infeasible":
+            run.log(f"solve_cell: {run.cell}: {run.solver}: infeasible at {width} sites, {len(result['cuts'])} cuts")
+        return outcome
+
+    def nothing_routes(last):
+        undecided = [w for w in sorted(outcomes) if outcomes[w][0] == "undecided"]
+        if undecided:
+            return SolveError(f"no width from {first} to {last} sites routes, undecided at "
+                              f"{', '.join(map(str, undecided))}")
+        return SolveError(f"infeasible at every width from {first} to {last} sites")
+
+    best = None
+    if wide is None:
+        for width in range(first, first + count):
+            if attempt(width) == "routed":
+                best = width
+                break
+        else:
+            raise nothing_routes(first + count - 1)
+    else:
+        width = first + wide
+        while width >= first and attempt(width) == "routed":
+            best, width = width, width - 1
+        # Up from the bound: each width below the routed one, or, where the widest did not route, every width
+        # until one routes.
+        width = first
+        while best is None or width < best:
+            if width >= first + count:
+                raise nothing_routes(width - 1)
+            if width not in outcomes:
+                attempt(width)
+            if outcomes[width][0] == "routed":
+                best = width
+                break
+            width += 1
+
+    proofs = [w for w in sorted(outcomes) if w < best and outcomes[w][0] == "infeasible"]
+    unproven = [w for w in sorted(outcomes) if w < best and outcomes[w][0] == "undecided"]
+    report = {"status": "feasible", "width_sites": best, "values": outcomes[best][1]}
+    for loop in loops:
+        if loop.width > best:
+            loop.by = "wider"
+    return report, proofs, [outcomes[w][1] for w in proofs], loops, unproven
 
 
 def given(run, path, width):
@@ -255,9 +321,15 @@ def given(run, path, width):
 
 def least_width(models, cell, solver, seed=1, rlimit=RLIMIT, dettime=DETTIME, draw_dettime=DRAW_DETTIME,
                 widths=32, width=None, log=print, trace=None, thresh=None, out=None, library=None,
-                drops=(), length_dettime=LENGTH_DETTIME, start=None, limits=None, witness=None, past_undecided=False):
-    """Final report with the bound and the proof of each narrower width, or of the given width only.
-    Raises SolveError, or Undecided where a limit stops the width proof."""
+                drops=(), length_dettime=LENGTH_DETTIME, start=None, limits=None, witness=None, past_undecided=False,
+                searching=False, wide=None):
+    """Final report with the bound and the proof of each narrower width, or of the given width only. Without
+    `searching` the widths come from the start (or z3's witness) alone. Raises SolveError, or Undecided where a
+    limit stops the width proof."""
+    if width is None and not searching and start is None and witness is None:
+        raise SolveError(f"no start of {cell} for {solver}, and the build searches no width; run make starts")
+    if searching and (start is not None or witness is not None):
+        raise SolveError("a search takes no start or witness")
     run = Run(cell, solver, dict(seed=seed, rlimit=rlimit, dettime=dettime), log, trace and Path(trace))
     files = Models(models, cell, solver, thresh, out, library, drops)
     limits = {**LIMITS, **(limits or {})}
@@ -280,8 +352,11 @@ def least_width(models, cell, solver, seed=1, rlimit=RLIMIT, dettime=DETTIME, dr
         if width is None:
             if witness is not None and witness[0] < bound:
                 raise SolveError(f"the witness of {witness[0]} sites is below the placement bound of {bound}")
-            feasible, proofs, certificates, loops, undecided = by_placement(run, files, backend, bound, widths, start,
-                                                                            limits, witness, past_undecided)
+            if searching:
+                found = searched(run, files, backend, bound, widths, limits, past_undecided or wide is not None, wide)
+            else:
+                found = held_widths(run, files, backend, bound, widths, start, limits, witness)
+            feasible, proofs, certificates, loops, undecided = found
         else:
             feasible, _ = given(run, files.full(width), width)
     except Undecided as error:
@@ -290,8 +365,6 @@ def least_width(models, cell, solver, seed=1, rlimit=RLIMIT, dettime=DETTIME, dr
         raise
     proven = feasible["width_sites"]
     log(f"solve_cell: {cell}: {solver}: feasible at {proven} sites")
-    if start is not None and start.width != proven:
-        log(f"solve_cell: {cell}: {solver}: the start at {start.width} sites is not used at {proven} sites")
 
     report = {"cell": cell, "solver": solver, "seed": seed, "limit": dettime if solver == "cpsat" else rlimit,
               "limit_kind": "deterministic_time" if solver == "cpsat" else "rlimit", **settings, **feasible}
@@ -330,18 +403,19 @@ def least_width(models, cell, solver, seed=1, rlimit=RLIMIT, dettime=DETTIME, dr
         report["proof"] = ("the placement bound" if not proofs
                            else "infeasible at " + ", ".join(str(w) for w in proofs) + " sites")
         if undecided:
-            # Not a proof of the least width, which thresh widths refuses, since the narrower widths are not all
-            # infeasible.
+            # Not a proof of the least width, so thresh widths counts the cell as a miss and wants the row
+            # plan:model:unproven:CELL.
             report["undecided_at"] = undecided
-            report["proof"] = ("" if not proofs else report["proof"] + ", ") + "undecided at " + ", ".join(
-                str(w) for w in undecided) + " sites"
+            report["proof"] = ("" if not proofs else report["proof"] + ", ") + (
+                "undecided at " if searching else "unproven at ") + ", ".join(str(w) for w in undecided) + " sites"
         if from_start:
             report["proof"] += ", routed by the start"
         if any(loop.by == "witness" for loop in loops):
             report["proof"] += ", CP-SAT's solution checked"
             report["witness"] = "checked"
         report["certificates"] = certificates
-        report["search"] = [{**loop.report(), "by": loop.by} for loop in loops]
+        report["search"] = [{**loop.report(), "by": loop.by, **({"reason": loop.reason} if loop.reason else {})}
+                            for loop in loops]
         report["loop_limits"] = limits
     else:
         report["width_given"] = width
@@ -352,8 +426,9 @@ def least_width(models, cell, solver, seed=1, rlimit=RLIMIT, dettime=DETTIME, dr
     return check_report(report)
 
 
-def read_start(path, cell, solver):
-    """A start file that solve/start_file.py writes: width, values and the certificates of narrower widths."""
+def read_start(path, cell, solver, drops=()):
+    """A start file that solve/start_file.py writes: width, values, the certificates of narrower widths and the
+    widths left unproven, searched with the groups `drops` left out of the full models and no others."""
     try:
         data = json.loads(Path(path).read_text())
     except (OSError, UnicodeDecodeError) as error:
@@ -364,6 +439,9 @@ def read_start(path, cell, solver):
         raise SolveError(f"{path} is no start of {cell}")
     if data.get("solver") != solver:
         raise SolveError(f"{path} is a start of {data.get('solver')!r}, not of {solver}")
+    if data.get("drops", []) != sorted(drops):
+        raise SolveError(f"{path} was searched without the groups {data.get('drops', [])}, and this build drops "
+                         f"{sorted(drops)}")
     width, values = data.get("width_sites"), data.get("values")
     if not isinstance(width, int) or not isinstance(values, dict) or not all(isinstance(v, int) for v in values.values()):
         raise SolveError(f"{path}: a start needs an integer width_sites and integer values")
@@ -375,7 +453,20 @@ def read_start(path, cell, solver):
         raise SolveError(f"{path}: {error}")
     if any(w >= width for w in certificates):
         raise SolveError(f"{path}: a certificate at or above the start's {width} sites")
-    return Start(width, values, certificates)
+    unproven = {}
+    for entry in data.get("unproven", []) if isinstance(data.get("unproven", []), list) else [None]:
+        if (not isinstance(entry, dict) or not isinstance(entry.get("width"), int)
+                or not isinstance(entry.get("reason"), str) or not entry["reason"]):
+            raise SolveError(f"{path}: an unproven width needs its width and reason")
+        try:
+            check_models(entry, f"the unproven entry of {entry['width']} sites")
+        except SolveError as error:
+            raise SolveError(f"{path}: {error}")
+        if entry["width"] >= width or entry["width"] in certificates or entry["width"] in unproven:
+            raise SolveError(f"{path}: {entry['width']} sites listed unproven at or above the start's {width} "
+                             f"sites, twice, or with a certificate")
+        unproven[entry["width"]] = entry
+    return Start(width, values, certificates, unproven)
 
 
 def loop_limit(text):
@@ -421,13 +512,20 @@ def main(argv=None):
     parser.add_argument("--witness", type=Path,
                         help="z3 without a start of its own: CP-SAT's report, whose solution z3 checks at its width "
                              "instead of searching there")
+    parser.add_argument("--search", action="store_true",
+                        help="search each width by placement instead of holding a start (make starts, scaling study)")
     parser.add_argument("--past-undecided", action="store_true",
-                        help="list a width that the search leaves undecided and go on to the next (scaling study)")
+                        help="list a width that the search leaves undecided and go on to the next")
+    parser.add_argument("--widest-first", type=non_negative, metavar="SITES",
+                        help="search from SITES over the bound down while it routes, then the narrower widths up "
+                             "from the bound (make starts for a cell without a start)")
     parser.add_argument("--limit", type=loop_limit, action="append", default=[],
                         help="KEY=VALUE, a limit of the search by placement (default search.LIMITS)")
     args = parser.parse_args(argv)
     if args.width is not None and args.width < 1:
         parser.error("--width must be at least 1 site")
+    if (args.past_undecided or args.widest_first is not None) and not args.search:
+        parser.error("--past-undecided and --widest-first need --search")
     path = args.out / f"{args.cell}.{args.solver}.json"
     try:
         witness = None
@@ -438,12 +536,13 @@ def main(argv=None):
             if found.get("solver") != "cpsat" or found.get("cell") != args.cell or "values" not in found:
                 raise SolveError(f"{args.witness} is no CP-SAT solution of {args.cell}")
             witness = (found["width_sites"], found["values"])
-        start = None if args.start is None else read_start(args.start, args.cell, args.solver)
+        start = None if args.start is None else read_start(args.start, args.cell, args.solver, args.drop)
         report = least_width(args.models, args.cell, args.solver, args.seed, args.rlimit, args.dettime,
                              args.draw_dettime, args.widths, args.width, trace=args.trace, thresh=args.thresh,
                              out=args.width_models or args.models.parent / "width" / args.solver,
                              library=args.library, drops=args.drop, length_dettime=args.length_dettime, start=start,
-                             limits=dict(args.limit), witness=witness, past_undecided=args.past_undecided)
+                             limits=dict(args.limit), witness=witness, past_undecided=args.past_undecided,
+                             searching=args.search, wide=args.widest_first)
     except SolveError as error:
         print(f"solve_cell: {args.cell}: {args.solver}: {error}", file=sys.stderr)
         return 1

@@ -11,8 +11,8 @@ DRIVER = ROOT / "solve" / "solve_cell.py"
 
 sys.path.insert(0, str(ROOT / "solve"))
 from run_solver import pinned  # noqa: E402
-from search import (BACKENDS, LIMITS, CertificateError, Loop, Undecided, check_certificate, recheck,  # noqa: E402
-                    shares)
+from search import (BACKENDS, LIMITS, CertificateError, Loop, Undecided, check_certificate, digest, held,  # noqa: E402
+                    recheck, shares, version)
 from solve_cell import Run  # noqa: E402
 
 EXTENSIONS = {"cpsat": ".pbtxt", "z3": ".smt2"}
@@ -42,6 +42,13 @@ def loop(solver, width, cell="loop", **limits):
 
 def steps(search):
     return [(entry["step"], entry["status"]) for entry in search.run.solves]
+
+
+def signed(certificate, cell="loop"):
+    """A hand-made certificate with the digests and solver version of the case's models."""
+    ext = EXTENSIONS[certificate["solver"]]
+    models = {"full": digest(CASES / f"{cell}{ext}"), "master": digest(CASES / f"{cell}.master{ext}")}
+    return {**certificate, "models": models, "version": version(certificate["solver"])}
 
 
 def solve(tmp_path, cell, solver, *options):
@@ -138,7 +145,7 @@ def test_a_refused_placement_gives_a_core(solver):
 def proven(solver):
     search = loop(solver, 4, cell="loop")
     search.search()
-    return {"width": 4, "solver": solver, "cuts": search.cuts}
+    return signed({"width": 4, "solver": solver, "cuts": search.cuts})
 
 
 @pytest.mark.parametrize("solver", SOLVERS)
@@ -159,6 +166,47 @@ def test_a_certificate_of_a_width_without_routing_holds(solver):
     recheck(loop(solver, 3), json.loads(json.dumps(certificate)))
 
 
+# THE BUILD'S CHECK
+# The build solves the master with every cut once and routes no core, so a core that no longer holds on a
+# byte-equal model cannot arise; any change to either model or the solver sends the width back to make starts.
+@pytest.mark.parametrize("solver", SOLVERS)
+def test_the_build_holds_a_certificate_with_one_master_solve(solver):
+    _, certificate = loop(solver, 3).search()
+    certificate = dict(certificate, cuts=[{"core": {"flip_A": 0}}, {"core": {"flip_A": 1}}])
+    del certificate["empty_core"]
+    search = loop(solver, 3)
+    held(search, json.loads(json.dumps(certificate)))
+    assert steps(search) == [("master", "infeasible")]
+
+
+@pytest.mark.parametrize("solver", SOLVERS)
+@pytest.mark.parametrize("part", ["full", "master"])
+def test_the_build_refuses_a_certificate_of_a_changed_model(tmp_path, solver, part):
+    _, certificate = loop(solver, 3).search()
+    ext = EXTENSIONS[solver]
+    for name in (f"loop{ext}", f"loop.master{ext}"):
+        text = (CASES / name).read_text()
+        changed = name == (f"loop{ext}" if part == "full" else f"loop.master{ext}")
+        (tmp_path / name).write_text(text + ("\n" if changed else ""))
+    run = Run("loop", solver, {}, lambda *_: None)
+    search = Loop(run, BACKENDS[solver](1, pinned() if solver == "cpsat" else None), tmp_path / f"loop.master{ext}",
+                  tmp_path / f"loop{ext}", 3)
+    what = "full model" if part == "full" else "master"
+    with pytest.raises(CertificateError, match=f"at 3 sites the {what} differ from those of the start; run make"):
+        held(search, certificate)
+    assert search.run.solves == []
+
+
+@pytest.mark.parametrize("solver", SOLVERS)
+def test_the_build_refuses_a_certificate_of_another_solver_version(solver):
+    _, certificate = loop(solver, 3).search()
+    certificate["version"] = version(solver) + ".1"
+    search = loop(solver, 3)
+    with pytest.raises(CertificateError, match="searched with .*\\.1, and .* is installed; run make starts"):
+        held(search, certificate)
+    assert search.run.solves == []
+
+
 @pytest.mark.parametrize("solver", SOLVERS)
 def test_a_core_that_no_longer_holds_is_refused(solver):
     certificate = proven(solver)
@@ -176,6 +224,12 @@ def test_a_core_that_no_longer_holds_is_refused(solver):
     ({"width": 3, "solver": "cpsat", "cuts": [{"core": {"flip_A": 2}}]}, "no core of placement literals"),
     ({"width": 4, "solver": "cpsat", "cuts": [{"core": {"flip_A": 1}}]}, "names width 4"),
     ({"width": 3, "solver": "z3", "cuts": [{"core": {"flip_A": 1}}]}, "solver 'z3'"),
+    ({"width": 3, "solver": "cpsat", "cuts": [{"core": {"flip_A": 1}}]}, "no digests"),
+    ({"width": 3, "solver": "cpsat", "cuts": [{"core": {"flip_A": 1}}], "models": {"full": "sha256:0"}}, "no digests"),
+    ({"width": 3, "solver": "cpsat", "cuts": [{"core": {"flip_A": 1}}],
+      "models": {"full": "sha256:" + "0" * 64, "master": "md5:" + "0" * 32}}, "no digests"),
+    ({"width": 3, "solver": "cpsat", "cuts": [{"core": {"flip_A": 1}}],
+      "models": {"full": "sha256:" + "0" * 64, "master": "sha256:" + "0" * 64}}, "names no solver version"),
 ])
 def test_a_garbled_or_empty_certificate_is_refused(certificate, message):
     with pytest.raises(CertificateError, match=message):
@@ -194,11 +248,11 @@ def start(tmp_path, solver, width=4, certificates=None, **fields):
 
 @pytest.mark.parametrize("solver", SOLVERS)
 def test_a_start_with_its_certificate_rebuilds_without_a_search(tmp_path, solver):
-    assert solve(tmp_path / "first", "loop", solver).returncode == 0
+    assert solve(tmp_path / "first", "loop", solver, "--search").returncode == 0
     report = json.loads((tmp_path / "first" / f"loop.{solver}.json").read_text())
     result = solve(tmp_path, "loop", solver, "--start", start(tmp_path, solver, certificates=report["certificates"]))
     assert result.returncode == 0, result.stderr
-    assert "infeasible at 3 sites, 0 cuts (certificate re-checked)" in result.stdout
+    assert "infeasible at 3 sites, 0 cuts (certificate held)" in result.stdout
     again = json.loads((tmp_path / f"loop.{solver}.json").read_text())
     assert again["proof"] == "infeasible at 3 sites, routed by the start"
     assert [entry["step"] for entry in again["solves"] if entry["step"] != "bound"] == ["whole", "start"]
@@ -207,7 +261,7 @@ def test_a_start_with_its_certificate_rebuilds_without_a_search(tmp_path, solver
 @pytest.mark.parametrize("solver", SOLVERS)
 def test_a_start_whose_certificate_proves_nothing_fails(tmp_path, solver):
     # Every core holds at 3 sites, but one cut leaves the master placements to propose.
-    certificate = {"width": 3, "solver": solver, "cuts": [{"core": {"flip_A": 1}}]}
+    certificate = signed({"width": 3, "solver": solver, "cuts": [{"core": {"flip_A": 1}}]})
     result = solve(tmp_path, "loop", solver, "--start", start(tmp_path, solver, certificates=[certificate]))
     assert result.returncode == 1
     assert "at 3 sites the master with every cut is feasible; run make starts" in result.stderr
@@ -217,7 +271,7 @@ def test_a_start_whose_certificate_proves_nothing_fails(tmp_path, solver):
     ({"as_solver": "z3"}, "a start of 'z3', not of cpsat"),
     ({"certificates": {"3": []}}, "certificates are not a list"),
     ({"certificates": [{"cuts": []}]}, "a certificate names no width"),
-    ({"certificates": [{"width": 4, "solver": "cpsat", "cuts": [{"core": {"flip_A": 1}}]}]},
+    ({"certificates": [signed({"width": 4, "solver": "cpsat", "cuts": [{"core": {"flip_A": 1}}]})]},
      "a certificate at or above the start's 4 sites"),
 ])
 def test_a_wrong_start_file_fails(tmp_path, fields, message):
@@ -234,21 +288,27 @@ def test_a_wrong_loop_limit_is_refused(tmp_path, option, message):
     assert message in result.stderr
 
 
-def test_a_report_without_its_cuts_gives_no_start(tmp_path, capsys):
+def test_a_report_without_its_cuts_gives_no_start(tmp_path):
     import start_file
-    for solver in SOLVERS:
-        assert solve(tmp_path, "loop", solver).returncode == 0
-    arguments = ["loop", "--solve", str(tmp_path), "--out", str(tmp_path / "starts")]
-    assert start_file.main(arguments) == 0
-    written = json.loads((tmp_path / "starts" / "loop.z3.json").read_text())
+    from run_solver import SolveError
+    assert solve(tmp_path, "loop", "z3", "--search").returncode == 0
+    report = json.loads((tmp_path / "loop.z3.json").read_text())
+    written = start_file.start_of(report, tmp_path / "loop.z3.json", "loop", "z3")
     assert [c["width"] for c in written["certificates"]] == [3] and written["width_sites"] == 4
-
-    path = tmp_path / "loop.cpsat.json"
-    report = json.loads(path.read_text())
+    assert written["unproven"] == []
     del report["certificates"]
-    path.write_text(json.dumps(report))
-    assert start_file.main(arguments) == 1
-    assert "has no certificates of its narrower widths" in capsys.readouterr().err
+    with pytest.raises(SolveError, match="has no certificates of its narrower widths"):
+        start_file.start_of(report, tmp_path / "loop.z3.json", "loop", "z3")
+
+
+def test_an_undecided_width_enters_the_start_with_its_reason(tmp_path):
+    import solve_cell
+    import start_file
+    report = solve_cell.least_width(CASES, "loop", "cpsat", log=lambda *_: None, limits={"master_solves": 2},
+                                    past_undecided=True, searching=True)
+    written = start_file.start_of(report, tmp_path / "loop.cpsat.json", "loop", "cpsat")
+    assert [entry["width"] for entry in written["unproven"]] == [4, 5]
+    assert all("2 master solves reached" in entry["reason"] for entry in written["unproven"])
 
 
 # TH22_X1 AT 8 SITES
@@ -324,7 +384,7 @@ def test_a_master_without_a_placement_is_confirmed_by_the_whole_model(tmp_path, 
 
 @pytest.mark.parametrize("solver", SOLVERS)
 def test_a_core_of_an_unknown_literal_is_refused(solver):
-    certificate = {"width": 3, "solver": solver, "cuts": [{"core": {"flip_Q": 1}}]}
+    certificate = signed({"width": 3, "solver": solver, "cuts": [{"core": {"flip_Q": 1}}]})
     with pytest.raises(CertificateError, match="names flip_Q, which is no placement literal"):
         recheck(loop(solver, 3), certificate)
 
@@ -332,7 +392,8 @@ def test_a_core_of_an_unknown_literal_is_refused(solver):
 def test_an_undecided_width_keeps_its_bound():
     import solve_cell
     with pytest.raises(solve_cell.Undecided) as raised:
-        solve_cell.least_width(CASES, "loop", "cpsat", log=lambda *_: None, limits={"master_solves": 1})
+        solve_cell.least_width(CASES, "loop", "cpsat", log=lambda *_: None, limits={"master_solves": 1},
+                               searching=True)
     assert (raised.value.bound, raised.value.width, raised.value.proofs) == (3, 4, [3])
 
 
@@ -341,7 +402,7 @@ def test_an_undecided_width_keeps_its_bound():
 def test_a_width_left_undecided_is_listed_and_the_search_goes_on():
     import solve_cell
     report = solve_cell.least_width(CASES, "loop", "cpsat", log=lambda *_: None, limits={"master_solves": 2},
-                                    past_undecided=True)
+                                    past_undecided=True, searching=True)
     assert (report["bound"], report["width_sites"], report["infeasible_at"]) == (3, 6, [3])
     assert report["undecided_at"] == [4, 5]
     assert report["proof"] == "infeasible at 3 sites, undecided at 4, 5 sites"
@@ -353,14 +414,15 @@ def test_a_width_left_undecided_is_listed_and_the_search_goes_on():
 def test_without_the_option_an_undecided_width_stops_the_search():
     import solve_cell
     with pytest.raises(solve_cell.Undecided, match="at 4 sites: 2 master solves reached"):
-        solve_cell.least_width(CASES, "loop", "cpsat", log=lambda *_: None, limits={"master_solves": 2})
+        solve_cell.least_width(CASES, "loop", "cpsat", log=lambda *_: None, limits={"master_solves": 2},
+                               searching=True)
 
 
 def test_every_width_undecided_fails_with_the_list():
     import solve_cell
     with pytest.raises(solve_cell.SolveError, match="no width from 3 to 6 sites routes, undecided at 4, 5, 6"):
         solve_cell.least_width(CASES, "loop", "cpsat", log=lambda *_: None, limits={"master_solves": 1},
-                               past_undecided=True, widths=4)
+                               past_undecided=True, widths=4, searching=True)
 
 
 def test_a_group_of_the_master_is_not_dropped(tmp_path):
@@ -369,7 +431,7 @@ def test_a_group_of_the_master_is_not_dropped(tmp_path):
                           text=True, timeout=120)
     assert made.returncode == 0, made.stderr
     command = [sys.executable, str(DRIVER), str(tmp_path / "model"), "INV_X1", "cpsat", "--out", str(tmp_path / "s"),
-               "--thresh", str(thresh), "--drop", "Gat.b"]
+               "--thresh", str(thresh), "--drop", "Gat.b", "--search"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 1
     assert "INV_X1.place.pbtxt holds the group Gat.b" in result.stderr

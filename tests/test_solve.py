@@ -59,17 +59,32 @@ def test_placement_model_is_a_subset_of_the_full_model(tmp_path):
     assert not {re.search(r'name: "([^"]+)"', line).group(1) for line in place_constraints} & set(ROUTING)
 
 
+def least_without_the_bound(tmp_path, models, solver, ext):
+    """CP-SAT minimises the full model; z3 decides it from one site up, since its optimiser took over two minutes
+    on NAND2_X1's full model where these checks take seconds."""
+    if solver == "cpsat":
+        plain = run(RUNNER, models / f"NAND2_X1.{ext}", "--out", tmp_path / "plain")
+        assert plain.returncode == 0, plain.stderr
+        return report(tmp_path / "plain/NAND2_X1.cpsat.json")["width_sites"]
+    for width in range(1, 8):
+        plain = run(RUNNER, models / f"NAND2_X1.{ext}", "--out", tmp_path / f"plain{width}", "--width", str(width),
+                    "--proof", "--feasible")
+        assert plain.returncode == 0, plain.stderr
+        if report(tmp_path / f"plain{width}/NAND2_X1.z3.json")["status"] != "infeasible":
+            return width
+    raise AssertionError("no width up to 7 sites")
+
+
 @pytest.mark.parametrize("solver, ext", [("cpsat", "pbtxt"), ("z3", "smt2")])
 def test_small_cell_without_the_bound_reaches_the_same_width(tmp_path, solver, ext):
     models = model(tmp_path, "NAND2_X1")
-    plain = run(RUNNER, models / f"NAND2_X1.{ext}", "--out", tmp_path / "plain")
-    assert plain.returncode == 0, plain.stderr
-    driven = run(DRIVER, models, "NAND2_X1", solver, "--out", tmp_path / "bound")
+    plain = least_without_the_bound(tmp_path, models, solver, ext)
+    driven = run(DRIVER, models, "NAND2_X1", solver, "--out", tmp_path / "bound", "--search")
     assert driven.returncode == 0, driven.stderr
     by_bound = report(tmp_path / f"bound/NAND2_X1.{solver}.json")
     # Hand width: 0.52 um to the first gate, a contacted pitch of 0.51 um for the
     # PMOS drain between the gates, 0.65 um past the second gate: 1.68 um, 4 sites.
-    assert report(tmp_path / f"plain/NAND2_X1.{solver}.json")["width_sites"] == by_bound["width_sites"] == 4
+    assert plain == by_bound["width_sites"] == 4
     assert by_bound["bound"] == 4 and by_bound["proof"] == "the placement bound"
 
 
@@ -126,7 +141,7 @@ def test_dropping_an_unknown_group_fails(tmp_path):
 @pytest.mark.parametrize("solver", ["cpsat", "z3"])
 def test_routed_width_above_the_bound_is_proven(tmp_path, solver):
     models = model(tmp_path, "INV_X1", "--template", wide_spacing(tmp_path))
-    result = run(DRIVER, models, "INV_X1", solver, "--out", tmp_path / "solve")
+    result = run(DRIVER, models, "INV_X1", solver, "--out", tmp_path / "solve", "--search")
     assert result.returncode == 0, result.stderr
     final = report(tmp_path / f"solve/INV_X1.{solver}.json")
     assert (final["bound"], final["width_sites"]) == (3, 4)
@@ -136,7 +151,7 @@ def test_routed_width_above_the_bound_is_proven(tmp_path, solver):
 
 def test_widths_tried_are_counted(tmp_path):
     models = model(tmp_path, "INV_X1", "--template", wide_spacing(tmp_path))
-    result = run(DRIVER, models, "INV_X1", "cpsat", "--out", tmp_path / "solve", "--widths", "1")
+    result = run(DRIVER, models, "INV_X1", "cpsat", "--out", tmp_path / "solve", "--widths", "1", "--search")
     assert result.returncode == 1
     assert "infeasible at every width from 3 to 3 sites" in result.stderr
     assert not list((tmp_path / "solve").glob("*.json"))
@@ -151,14 +166,14 @@ def test_widths_tried_are_counted(tmp_path):
 ])
 def test_a_limit_reached_at_any_width_fails(tmp_path, solver, limit, where):
     models = model(tmp_path, "TH22_X1")
-    result = run(DRIVER, models, "TH22_X1", solver, "--out", tmp_path / "solve", *limit)
+    result = run(DRIVER, models, "TH22_X1", solver, "--out", tmp_path / "solve", "--search", *limit)
     assert result.returncode == 1
     assert where in result.stderr, result.stderr
     assert not list((tmp_path / "solve").glob("*.json"))
 
 
 def test_missing_model_fails(tmp_path):
-    result = run(DRIVER, tmp_path, "TH22_X1", "cpsat", "--out", tmp_path / "solve")
+    result = run(DRIVER, tmp_path, "TH22_X1", "cpsat", "--out", tmp_path / "solve", "--search")
     assert result.returncode == 1
     assert "cannot read" in result.stderr
 

@@ -219,16 +219,84 @@ def test_width_above_the_bound_needs_every_narrower_width_proven(tmp_path, below
     report(tmp_path, CORE[0], "z3", 5, bound=3, below=below)
     run = widths(tmp_path)
     assert run.returncode == 1
-    assert "each narrower width proven infeasible" in run.stderr
+    assert "each narrower width proven infeasible or listed unproven once" in run.stderr
 
 
-def test_a_width_left_undecided_is_no_proof(tmp_path):
+# WIDTHS LEFT UNPROVEN BY MAKE STARTS
+def unproven(tmp_path, solver, at=(4,)):
     agreeing(tmp_path, 10)
-    report(tmp_path, CORE[0], "z3", 5, bound=3, below=[3], undecided_at=[4],
-           proof="infeasible at 3 sites, undecided at 4 sites")
-    run = widths(tmp_path)
+    report(tmp_path, CORE[0], "z3", 5, bound=3, below=[3, 4])
+    report(tmp_path, CORE[0], "cpsat", 5, bound=3, below=[3, 4])
+    below = [w for w in (3, 4) if w not in at]
+    report(tmp_path, CORE[0], solver, 5, bound=3, below=below, undecided_at=list(at),
+           proof="unproven at " + ", ".join(map(str, at)) + " sites, routed by the start")
+
+
+def pending(tmp_path, *lines):
+    path = tmp_path / "pending"
+    path.write_text("".join(line + "\n" for line in lines))
+    return path
+
+
+@pytest.mark.parametrize("solver", ["z3", "cpsat"])
+def test_an_unproven_width_needs_its_row(tmp_path, solver):
+    unproven(tmp_path, solver)
+    run = widths(tmp_path, "plan:model:widths")
     assert run.returncode == 1
-    assert "each narrower width proven infeasible, not [3]" in run.stderr
+    assert f"{CORE[0]}: unproven at [4] sites, and" in run.stderr and f"plan:model:unproven:{CORE[0]}" in run.stderr
+
+
+@pytest.mark.parametrize("solver", ["z3", "cpsat"])
+def test_an_unproven_width_with_its_row_is_a_miss(tmp_path, solver):
+    unproven(tmp_path, solver)
+    rows = pending(tmp_path, "plan:model:widths  9 agree", f"plan:model:unproven:{CORE[0]}  4 sites undecided")
+    run = widths(tmp_path, pending=rows)
+    assert run.returncode == 0, run.stderr
+    assert f"miss: {CORE[0]} unproven at 4 sites" in run.stdout
+    assert "9 of 12 core cells agree" in run.stdout
+
+
+def test_a_row_that_does_not_name_the_unproven_width_fails(tmp_path):
+    unproven(tmp_path, "cpsat", at=(3, 4))
+    rows = pending(tmp_path, "plan:model:widths  9 agree", f"plan:model:unproven:{CORE[0]}  3 sites undecided")
+    run = widths(tmp_path, pending=rows)
+    assert run.returncode == 1
+    assert f"plan:model:unproven:{CORE[0]} does not name 4 sites" in run.stderr
+
+
+@pytest.mark.parametrize("reason", ["make starts reached 300 master solves, see review V4",
+                                    "undecided at 14 sites", "4sites undecided"])
+def test_a_row_with_the_width_only_in_other_words_fails(tmp_path, reason):
+    unproven(tmp_path, "z3")
+    rows = pending(tmp_path, "plan:model:widths  9 agree", f"plan:model:unproven:{CORE[0]}  {reason}")
+    run = widths(tmp_path, pending=rows)
+    assert run.returncode == 1
+    assert f"plan:model:unproven:{CORE[0]} does not name 4 sites" in run.stderr
+
+
+@pytest.mark.parametrize("reason", ["undecided at 3 and 4 sites", "undecided at 3, 4 sites.", "4 sites (3 too)"])
+def test_a_row_naming_each_width_passes(tmp_path, reason):
+    unproven(tmp_path, "cpsat", at=(3, 4))
+    rows = pending(tmp_path, "plan:model:widths  9 agree", f"plan:model:unproven:{CORE[0]}  {reason}")
+    run = widths(tmp_path, pending=rows)
+    assert (run.returncode == 0) == (reason != "4 sites (3 too)"), run.stderr
+
+
+def test_an_unproven_row_without_an_unproven_width_fails(tmp_path):
+    agreeing(tmp_path, 10)
+    rows = pending(tmp_path, f"plan:model:unproven:{CORE[0]}  4 sites undecided")
+    run = widths(tmp_path, pending=rows)
+    assert run.returncode == 1
+    assert f"the row plan:model:unproven:{CORE[0]} stands, but no width of {CORE[0]} is unproven" in run.stderr
+
+
+@pytest.mark.parametrize("below, at", [([3, 4], [4]), ([3], [3, 4]), ([3], [4, 5])])
+def test_a_width_both_certified_and_unproven_or_past_the_width_fails(tmp_path, below, at):
+    agreeing(tmp_path, 10)
+    report(tmp_path, CORE[0], "z3", 5, bound=3, below=below, undecided_at=at)
+    run = widths(tmp_path, "plan:model:widths", f"plan:model:unproven:{CORE[0]}")
+    assert run.returncode == 1
+    assert "listed unproven once" in run.stderr
 
 
 def test_width_below_the_bound_fails(tmp_path):
@@ -340,5 +408,14 @@ def test_a_narrower_width_needs_its_certificate(tmp_path, certificates, message)
     agreeing(tmp_path, 10)
     report(tmp_path, "INV_X1", "z3", 4, bound=3, certificates=certificates)
     run = widths(tmp_path, "plan:model:widths")
+    assert run.returncode == 1
+    assert message in run.stderr
+
+
+@pytest.mark.parametrize("at, message", [("4", "the unproven widths are not a list"), ([4.5], "is not an integer")])
+def test_a_garbled_unproven_list_fails(tmp_path, at, message):
+    agreeing(tmp_path, 10)
+    report(tmp_path, CORE[0], "z3", 5, bound=3, below=[3], undecided_at=at)
+    run = widths(tmp_path, "plan:model:widths", f"plan:model:unproven:{CORE[0]}")
     assert run.returncode == 1
     assert message in run.stderr

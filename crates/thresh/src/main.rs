@@ -18,7 +18,8 @@ commands:
   site                      write the site LEF, OpenROAD tracks and tap step
   widths [--pending FILE]   compare the widths that z3 and CP-SAT proved and count
                             the core cells on which they agree; below 10 needs the
-                            row plan:model:widths in FILE (signoff/pending)
+                            row plan:model:widths in FILE (signoff/pending), and a
+                            width left unproven the row plan:model:unproven:CELL
   netlist                   print the transistor networks as SPICE
   function                  print each logic cell's function as JSON
 
@@ -204,6 +205,8 @@ fn run(args: Args) -> Result<(), String> {
             }
             // A width that rests on the other solver's solution needs its row, and a row needs such a width.
             let unsearched = open_rows(&args.pending, "plan:model:z3_search:")?;
+            // Widths that make starts left unproven need a row that names each of them, and a row needs them.
+            let unproven_rows = row_reasons(&args.pending, "plan:model:unproven:")?;
 
             // EVERY CELL OF THE LIBRARY
             let mut misses = std::collections::BTreeMap::new();
@@ -228,12 +231,38 @@ fn run(args: Args) -> Result<(), String> {
                     _ => {}
                 }
 
+                let mut unproven: Vec<i64> = z3.iter().chain(cpsat.iter()).flat_map(|p| p.unproven.iter().copied()).collect();
+                unproven.sort();
+                unproven.dedup();
+                match (unproven.is_empty(), unproven_rows.iter().find(|(cell, _)| cell == name)) {
+                    (false, None) => {
+                        return Err(format!("{}: unproven at {:?} sites, and {} has no row plan:model:unproven:{}", name, unproven, pending, name))
+                    }
+                    (true, Some(_)) => {
+                        return Err(format!("{}: the row plan:model:unproven:{} stands, but no width of {} is unproven", pending, name, name))
+                    }
+                    (false, Some((_, reason))) => {
+                        let named = widths_named(reason);
+                        if let Some(width) = unproven.iter().find(|w| !named.contains(w)) {
+                            return Err(format!("{}: the row plan:model:unproven:{} does not name {} sites", pending, name, width));
+                        }
+                    }
+                    (true, None) => {}
+                }
+
                 let miss = match (&z3, &cpsat) {
                     (Some(z3), Some(cpsat)) => {
                         if z3.bound != cpsat.bound {
                             return Err(format!("{}: placement bounds differ, z3 {} and cpsat {} sites", name, z3.bound, cpsat.bound));
                         }
-                        (z3.width != cpsat.width).then(|| format!("two widths, z3 {} and cpsat {} sites", z3.width, cpsat.width))
+                        if z3.width != cpsat.width {
+                            Some(format!("two widths, z3 {} and cpsat {} sites", z3.width, cpsat.width))
+                        } else if !unproven.is_empty() {
+                            let list: Vec<String> = unproven.iter().map(|w| w.to_string()).collect();
+                            Some(format!("unproven at {} sites", list.join(", ")))
+                        } else {
+                            None
+                        }
                     }
                     _ => {
                         let missing: Vec<&str> = [("z3", &z3_path), ("cpsat", &cpsat_path)]
@@ -352,16 +381,46 @@ struct Proof {
     proof: String,
     /// The width at which the solver checked another solver's solution instead of routing by its own search.
     witness: bool,
+    /// Narrower widths that make starts left undecided, listed unproven in the start.
+    unproven: Vec<i64>,
+}
+
+/// The widths that a row's reason names as "N sites", "N, M sites" or "N and M sites".
+fn widths_named(reason: &str) -> Vec<i64> {
+    let words: Vec<&str> = reason.split_whitespace().collect();
+    let mut named = Vec::new();
+    for (i, word) in words.iter().enumerate() {
+        if !word.trim_end_matches(|c: char| c.is_ascii_punctuation()).eq("sites") {
+            continue;
+        }
+        for before in words[..i].iter().rev() {
+            let number = before.trim_end_matches(',');
+            if let Ok(width) = number.parse::<i64>() {
+                named.push(width);
+            } else if number != "and" {
+                break;
+            }
+        }
+    }
+    named
 }
 
 /// Cells named by the open rows of the pending list that start with `prefix`.
 fn open_rows(path: &Path, prefix: &str) -> Result<Vec<String>, String> {
+    Ok(row_reasons(path, prefix)?.into_iter().map(|(cell, _)| cell).collect())
+}
+
+/// The cell and the reason of each open row that starts with `prefix`.
+fn row_reasons(path: &Path, prefix: &str) -> Result<Vec<(String, String)>, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
     Ok(text
         .lines()
-        .filter_map(|line| line.split_whitespace().next())
-        .filter_map(|key| key.strip_prefix(prefix))
-        .map(str::to_string)
+        .filter_map(|line| {
+            let line = line.trim_start();
+            let key = line.split_whitespace().next()?;
+            let cell = key.strip_prefix(prefix)?;
+            Some((cell.to_string(), line[key.len()..].trim().to_string()))
+        })
         .collect())
 }
 
@@ -379,16 +438,28 @@ impl Proof {
             .iter()
             .map(|w| w.as_i64().ok_or_else(|| format!("{}: an infeasible width is not an integer", path.display())))
             .collect::<Result<_, _>>()?;
+        let unproven: Vec<i64> = match json.get("undecided_at") {
+            None => Vec::new(),
+            Some(list) => list
+                .as_array()
+                .ok_or_else(|| format!("{}: the unproven widths are not a list", path.display()))?
+                .iter()
+                .map(|w| w.as_i64().ok_or_else(|| format!("{}: an unproven width is not an integer", path.display())))
+                .collect::<Result<_, _>>()?,
+        };
         if solution.width_sites < bound {
             return Err(format!("{}: {} sites is below the placement bound of {}", path.display(), solution.width_sites, bound));
         }
-        if below != (bound..solution.width_sites).collect::<Vec<_>>() {
+        let mut decided: Vec<i64> = below.iter().chain(unproven.iter()).copied().collect();
+        decided.sort();
+        if decided != (bound..solution.width_sites).collect::<Vec<_>>() {
             return Err(format!(
-                "{}: {} sites above the bound of {} needs each narrower width proven infeasible, not {:?}",
+                "{}: {} sites above the bound of {} needs each narrower width proven infeasible or listed unproven once, not {:?} and {:?}",
                 path.display(),
                 solution.width_sites,
                 bound,
-                below
+                below,
+                unproven
             ));
         }
         // Each narrower width is proven by the solver's own search, so its certificate stands in the report.
@@ -409,7 +480,7 @@ impl Proof {
             return Err(format!("{}: certificates of {:?} sites, but infeasible at {:?}", path.display(), certified, below));
         }
         let witness = json.get("witness").is_some();
-        Ok(Proof { width: solution.width_sites, bound, proof: proof.to_string(), witness })
+        Ok(Proof { width: solution.width_sites, bound, proof: proof.to_string(), witness, unproven })
     }
 
     /// A CP-SAT proof, whose report must give the pinned worker count and batch size.

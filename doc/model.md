@@ -101,8 +101,10 @@ can be traced to either (design review Y4). A pin's
 access track takes every row from the other nets, so they cross there on Metal1. The group is `cut`. The
 first model's routed INV_X1, TH22_X1 and TH22N_X1 load into the second model with the cut and stay feasible
 at 3, 10 and 11 sites (`tests/test_first_model.py`, with the first model's Metal2 margin of half M2.b), and
-`make cut-check` solves TH22_X1 and TH22N_X1 without the group and fixes a solution with Metal2 rows into the
-model with it.
+`make cut-check` holds the starts of TH22_X1 and TH22N_X1 that `make starts` searched without the group
+(`cells/starts/nocut/`), compares their widths with the build's and fixes each of those solutions into the model
+with the group, at least one of them with Metal2 rows. The cells' own starts were found with the group in, so
+they would pass that last step by construction and are not used (design review Z5).
 
 ## Objective and proofs
 
@@ -121,7 +123,8 @@ one site up. From the bound up, each width is then searched by placement.
 `thresh model` also writes the master (`CELL.master.smt2`, `CELL.master.pbtxt`): the placement model with the
 group `estimate`, whose objective orders placements by the most signal nets that cross one gap between slots,
 then by the sum of the nets' spans in slots. The estimate bounds nothing, so every placement keeps a value, and
-the width is pinned by the runner. `solve/search.py` runs the loop at one width.
+the width is pinned by the runner. `solve/search.py` runs the loop at one width, in `make starts` and the
+scaling study only.
 
 1. The master gives its best placement, and its slot, flip and order literals become the assumptions of a
    routing solve of the full model at that width, on one worker and without an objective.
@@ -180,17 +183,33 @@ therefore limited at about 1.7e9.
 
 ## Starts and certificates
 
-`make starts` writes `cells/starts/CELL.SOLVER.json` from the build's reports, which search every cell
-whose start is missing or no longer holds (`NO_STARTS=1 make starts` searches every cell): the
-solver's routed solution (CP-SAT's after its drawing stages), its non-zero values listed and every other
-variable zero, and for each width below it the certificate of its proof (its cuts with their cores, and the
-whole-model or empty-core solve where the width needed one). A rebuild re-checks each certificate: every core
-with one routing solve under its literals, then the master with every cut once, or the whole model where the
-certificate names one. A certificate that no longer holds fails the build with a message that names
-`make starts`. At the start's width the solver then solves with every variable held (CP-SAT) or asserted (z3).
-Where the start is a solution of the model it stands for that width, and CP-SAT draws it again as it is, so
-a rebuild reproduces the committed layout. Where it is not (the model changed), the width is searched, and
-`make starts` must be run and its starts and views committed together.
+The build searches no width. Each cell and solver has a committed start, `cells/starts/CELL.SOLVER.json`,
+written by `make starts` and held by the build. It holds the solver's routed solution (CP-SAT's after its
+drawing stages, its non-zero values listed and every other variable zero), a certificate for each narrower width
+that the search proved infeasible, and each narrower width that the search left undecided, listed unproven with
+the loop's reason. A certificate holds the cuts with their cores (and the whole-model or empty-core solve where
+the width needed one), the SHA-256 digests of the full model of its width and of the master as `thresh` writes
+them, and the solver's package version.
+
+The build checks each certificate by its digests and version and solves the master with every cut once, since a
+core proven on a byte-equal model holds again. Where the certificate names a whole-model solve, that solve is
+run again instead. At the start's width the solver then solves with every variable held (CP-SAT) or asserted
+(z3), and CP-SAT draws the start as it is, so a rebuild reproduces the committed layout. A missing start, a start
+that no longer holds, a changed model or solver version, or a width that the start neither certifies nor lists
+fails the build at once with a message that names `make starts`. An unproven width is never searched by the
+build, but its entry carries the digests and version it was searched on, which the build checks as it checks a
+certificate's. `thresh widths` prints its cell as a miss, and the row `plan:model:unproven:CELL` must name each
+such width as "N sites" or "N, M sites".
+
+`make starts` (`solve/start_file.py`) keeps every start that the build holds and searches the others, or every one
+with `NO_STARTS=1`, and `STARTS="CELL ..."` names the cells. A search without a start runs widest first: from four
+sites over the placement bound down while it routes, then each narrower width up from the bound (every width from
+the bound up where the widest does not route), going on past a width the loop leaves undecided. `FROM_BOUND=1`
+searches from the bound up instead, as the scaling study does. Before a start is
+written every core of its certificates is routed again in a solve of its own, with the digests compared. `make
+starts` also writes `cells/starts/nocut/` for the cut check, the same search with the group `cut` dropped from the
+full models. A z3 search of a cell whose row `plan:model:z3_search:CELL` stands is not started, and the row must be
+removed to run it.
 
 The drawing solve starts from CP-SAT's routed solution in two stages: the fewest Metal2 pieces (limit
 `DRAW_DETTIME`), and the whole objective with that count held (limit `LENGTH_DETTIME`). Neither proves its
