@@ -96,16 +96,21 @@ build/views/done: build/char/done $(foreach c,$(CELLS),build/gds/$(c).gds)
 	$(VPY) -m char.datasheet
 	mkdir -p $(@D) && touch $@
 
-# Each solver's solution, certificates and unproven widths as the build's starts, and the starts of the cut
-# check searched without the cut. A start that the build holds is kept and the rest are searched, widest first
-# or with FROM_BOUND=1 from the placement bound up; NO_STARTS=1 searches every one anew. Name cells with
-# STARTS="TH22R_X1 ...".
+# Each solver's solution, certificates and unproven widths as the build's starts, the cut check's starts
+# searched without the cut, and CP-SAT's starts of the template test layout. A start that the build holds is
+# kept and the rest are searched, widest first or with FROM_BOUND=1 from the placement bound up; NO_STARTS=1
+# searches every one anew. STARTS="TH22R_X1 ..." names the cells, and then the template test layout is left out.
 CUT_CELLS := TH22_X1 TH22N_X1
+ROWS_LIBRARY := tests/cases/template_rows/library.toml
 NOCUT = $(if $(STARTS),$(filter $(CUT_CELLS),$(STARTS)),$(CUT_CELLS))
 STARTS_OPTIONS = $(if $(NO_STARTS),--fresh) $(if $(FROM_BOUND),--from-bound)
 starts: setup $(foreach c,$(CELLS),build/model/$(c).pbtxt)
 	$(VPY) solve/start_file.py $(or $(STARTS),$(CELLS)) --jobs $(JOBS) $(STARTS_OPTIONS)
 	$(if $(NOCUT),$(VPY) solve/start_file.py $(NOCUT) --solvers cpsat --drop cut --out cells/starts/nocut \
+		--jobs $(JOBS) $(STARTS_OPTIONS))
+	$(if $(STARTS),,$(THRESH) model --library $(ROWS_LIBRARY) --out build/template_rows && \
+		$(VPY) solve/start_file.py INV_FULL TAP --solvers cpsat --library $(ROWS_LIBRARY) \
+		--models build/template_rows/model --out tests/cases/template_rows/starts --work build/starts/template_rows \
 		--jobs $(JOBS) $(STARTS_OPTIONS))
 
 views: library

@@ -527,7 +527,8 @@ def same_models(loop, certificate):
     changed = [part for part, path in (("full model", loop.full_path), ("master", loop.master_path))
                if certificate["models"][part.split()[0]] != digest(path)]
     if changed:
-        raise CertificateError(f"at {width} sites the {' and the '.join(changed)} differ from those of the start" + again)
+        raise CertificateError(f"at {width} sites the {' and the '.join(changed)} differ from those of the start"
+                               + again)
     installed = version(loop.backend.solver)
     if certificate["version"] != installed:
         raise CertificateError(f"at {width} sites the start was searched with {certificate['version']}, and "

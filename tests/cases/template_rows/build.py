@@ -13,6 +13,7 @@ from pathlib import Path
 CASE = Path(__file__).resolve().parent
 ROOT = CASE.parents[2]
 LIBRARY = CASE / "library.toml"
+STARTS = CASE / "starts"  # written by make starts
 BUILD = ROOT / "build" / "template_rows"
 TOP = "TEMPLATE_ROWS"
 BOUNDARY = (189, 4)
@@ -138,7 +139,7 @@ def generate():
     run([thresh, "model", "--library", library, "--out", out])
     for cell in (INVERTER, TAP):
         run([solver, "solve/solve_cell.py", out / "model", cell, "cpsat", "--out", out / "solve", "--thresh", thresh,
-             "--library", library])
+             "--library", library, "--start", STARTS.relative_to(ROOT) / f"{cell}.cpsat.json"])
     run([thresh, "draw", "--library", library, "--out", out])
 
 
