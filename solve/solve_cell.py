@@ -215,10 +215,7 @@ def held_widths(run, files, backend, first, count, start, limits, witness):
             loop.by = "start"
             return report, proofs, certificates, loops, unproven
         if width in start.certificates:
-            try:
-                held(loop, start.certificates[width])
-            except LimitReached as error:
-                raise SolveError(f"at {width} sites the certificate's check reached its limit: {error}" + again)
+            held(loop, start.certificates[width])
             loop.by = "certificate"
             proofs.append(width)
             certificates.append(start.certificates[width])
