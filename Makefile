@@ -26,7 +26,7 @@ export THRESH
 export SOLVER_PYTHON := $(abspath $(VPY))
 
 .SECONDARY:
-.PHONY: all setup library views test unit rebuild demo-sim second-opinions sizing sizing-check template-rows widths cut-check starts signoff bench-char bench-solve fault-draw clean
+.PHONY: all setup library views test unit rebuild demo-sim interpolation second-opinions sizing sizing-check template-rows widths cut-check starts signoff bench-char bench-solve fault-draw clean
 
 all: setup library
 
@@ -150,6 +150,7 @@ demo: library $(FLOW_PLATFORM)/config.mk
 test: setup
 	$(STEP) unit $(MAKE) --no-print-directory unit
 	$(STEP) rebuild $(MAKE) --no-print-directory rebuild
+	$(STEP) interpolation $(MAKE) --no-print-directory interpolation
 	$(STEP) second-opinions $(MAKE) --no-print-directory second-opinions
 	$(STEP) cut-check $(MAKE) --no-print-directory cut-check
 	$(STEP) sizing-check $(MAKE) --no-print-directory sizing-check
@@ -179,6 +180,11 @@ demo-sim: setup
 # those solutions holds in the model with the cut.
 cut-check: library
 	$(VPY) solve/cut_check.py $(CUT_CELLS)
+
+# Every arc of every logic cell at the centre of each cell of its grid and at the stated load, against the
+# Liberty read bilinearly
+interpolation: library
+	$(VPY) -m char.interpolation $(LOGIC)
 
 second-opinions: library
 	$(VPY) -m char.second_opinion

@@ -12,10 +12,11 @@ from char.measure import MeasureError, crossing, integrate, slowest, transition,
 ROOT = Path(__file__).resolve().parents[1]
 
 # GRID
-# Five of the kit's seven index values on each axis
-SLEWS_NS = [0.0186, 0.174, 0.6408, 1.263, 2.5074]
-LOADS_PF = [0.001, 0.039, 0.108, 0.18, 0.3]
-SEARCH_POINTS = [(0, 0), (4, 4)]
+# The kit's seven index values on each axis, with a slew of 50 ps and loads of 4 and 11 fF added where the
+# figures bend most, so that a table read bilinearly holds between its points (char/interpolation.py)
+SLEWS_NS = [0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+LOADS_PF = [0.001, 0.004, 0.011, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+SEARCH_POINTS = [(0, 0), (len(SLEWS_NS) - 1, len(LOADS_PF) - 1)]
 STAGE, FEEDBACK = "z", "fb"   # inner nets of the hold loop, as the networks and the CDL name them
 SLEW_SHARE = 0.6            # 20 to 80 % of a straight ramp
 SETTLED = 0.01              # of VDD, at the end of every window
@@ -64,8 +65,8 @@ def circuit(cell, corner, netlist, sources, extra=()):
 
 
 def grid_deck(cell, corner, netlist, arc, points):
-    """One transient per point: the inputs go from a vector that stores the arc's starting output to the
-    arc's start state, and then the measured pin ramps at START."""
+    """One transient per (label, slew, load) point: the inputs go from a vector that stores the arc's
+    starting output to the arc's start state, and then the measured pin ramps at START."""
     before = 1 if arc.output_edge == "fall" else 0
     preset = cell.preset(before)
     start = start_state(arc)
@@ -79,15 +80,14 @@ def grid_deck(cell, corner, netlist, arc, points):
     lines = circuit(cell, corner, netlist, sources)
     lines.append(f".param t1={START_NS:g}n ramp=0.1n")
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for i, j in points:
-        slew, load = SLEWS_NS[i], LOADS_PF[j]
+    for label, slew, load in points:
         ramp, window = ramp_ns(slew), window_ns(slew, load)
         stop = START_NS + 1.01 * window
         step = min(max(max(ramp, STEP_NS_PER_PF * load) / 50, 0.0002), MAX_STEP_NS)
         lines += [f"alterparam ramp={ramp:.6g}n", "reset",
                   f"alter cload = {load:g}p",
                   f"tran {step / 5:.6g}n {stop:.6g}n 0 {step:.6g}n",
-                  f"wrdata p{i}{j}.txt v({node(arc.pin)}) v({node(cell.output)}) i(vvdd) i(v{node(arc.pin)})",
+                  f"wrdata {label}.txt v({node(arc.pin)}) v({node(cell.output)}) i(vvdd) i(v{node(arc.pin)})",
                   "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -190,7 +190,19 @@ def measure_leakage(folder, cell, corner, states):
 
 
 # JOBS
+def grid_points(indices):
+    """(label, slew, load) of grid points given as (slew index, load index)."""
+    return [(f"p{i}_{j}", SLEWS_NS[i], LOADS_PF[j]) for i, j in indices]
+
+
+def grid_index(label):
+    i, j = label[1:].split("_")
+    return int(i), int(j)
+
+
 class Job:
+    """Leakage of a cell, or one arc at (label, slew, load) points; an arc gives its edges by label."""
+
     def __init__(self, cell, corner, netlist, folder, arc=None, points=()):
         self.cell, self.corner, self.netlist, self.folder = cell, corner, netlist, Path(folder)
         self.arc, self.points = arc, list(points)
@@ -203,8 +215,8 @@ class Job:
                           f"leakage{output}")
             return measure_leakage(self.folder, self.cell, self.corner, states)
         spice.run(grid_deck(self.cell, self.corner, self.netlist, self.arc, self.points), self.folder, "grid")
-        return {(i, j): measure_point(self.folder / f"p{i}{j}.txt", self.cell, self.corner, self.arc,
-                                      SLEWS_NS[i], LOADS_PF[j]) for i, j in self.points}
+        return {label: measure_point(self.folder / f"{label}.txt", self.cell, self.corner, self.arc, slew, load)
+                for label, slew, load in self.points}
 
 
 def run_jobs(jobs, workers):
@@ -244,14 +256,14 @@ def characterise(cell, corners, netlist, folder, workers):
         here = Path(folder) / corner.name
         for arcs in candidates.values():
             if len(arcs) > 1:
-                jobs += [Job(cell, corner, netlist, here / f"search_{arc_name(arc)}", arc, SEARCH_POINTS)
+                jobs += [Job(cell, corner, netlist, here / f"search_{arc_name(arc)}", arc, grid_points(SEARCH_POINTS))
                          for arc in arcs]
         jobs.append(Job(cell, corner, netlist, here / "leakage"))
     first = run_jobs(jobs, workers)
     leakage = {job.corner.name: result for job, result in zip(jobs, first) if job.arc is None}
     chosen = {}
     for corner in corners:
-        delays = {job.arc: sum(result[point]["delay_ns"] for point in SEARCH_POINTS)
+        delays = {job.arc: sum(edge["delay_ns"] for edge in result.values())
                   for job, result in zip(jobs, first) if job.arc is not None and job.corner is corner}
         for key, arc in choose(candidates, delays).items():
             chosen[(corner.name, *key)] = arc
@@ -264,11 +276,12 @@ def characterise(cell, corners, netlist, folder, workers):
             if name != corner.name:
                 continue
             for i in range(len(SLEWS_NS)):
-                points = [(i, j) for j in range(len(LOADS_PF))]
+                points = grid_points((i, j) for j in range(len(LOADS_PF)))
                 jobs.append(Job(cell, corner, netlist, here / f"grid_{arc_name(arc)}_{i}", arc, points))
     measured = {}
     for job, result in zip(jobs, run_jobs(jobs, workers)):
-        measured.setdefault((job.corner.name, job.arc), {}).update(result)
+        measured.setdefault((job.corner.name, job.arc), {}).update(
+            {grid_index(label): edge for label, edge in result.items()})
 
     return {corner.name: assemble(cell, corner, chosen, measured, leakage[corner.name]) for corner in corners}
 

@@ -133,9 +133,13 @@ def sheet(cell, corners, libraries, kits):
             mine, theirs = liberty.fo4(ours, cell.name, pin, cell.output), liberty.fo4(kit, "sg13g2_inv_1", "A", "Y")
             mean = (mine["rise"] + mine["fall"]) / 2
             kit_mean = (theirs["rise"] + theirs["fall"]) / 2
-            lines += ["", f"Driven by its twin and loaded by four more (FO4), {cell.name} rises in {ps(mine['rise'])} ps "
-                          f"and falls in {ps(mine['fall'])} ps, against {ps(theirs['rise'])} and {ps(theirs['fall'])} ps "
-                          f"for sg13g2_inv_1, a ratio of {mean / kit_mean:.3f} on the mean."]
+            loads = liberty.lookup(kit, "sg13g2_inv_1", "Y", "A", "cell_rise")[1]
+            k, _ = liberty.bracket(loads, theirs["load"], "load")
+            lines += ["", f"At the FO4 point of the Liberty (input at its twin's output transition, four more inputs "
+                          f"as load), {cell.name} rises in {ps(mine['rise'])} ps and falls in {ps(mine['fall'])} ps. "
+                          f"sg13g2_inv_1 at its FO4 point in the kit's Liberty, read between its loads of "
+                          f"{ps(loads[k])} and {ps(loads[k + 1])} fF, rises in {ps(theirs['rise'])} ps and falls in "
+                          f"{ps(theirs['fall'])} ps, a ratio of {mean / kit_mean:.3f} on the mean."]
         leak = float(ours.one("cell", cell.name).attributes["cell_leakage_power"])
         twin = KIT_TWINS.get(cell.name, KIT_CELLS[0])[0]
         kit_leak = float(kit.one("cell", twin).attributes["cell_leakage_power"])

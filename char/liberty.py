@@ -49,6 +49,10 @@ def table(kind, template, where, slews, loads, values, indent):
     return lines
 
 
+def template(kind, slews, loads):
+    return f"{kind}_{len(slews)}x{len(loads)}"
+
+
 def header(corner, slews, loads, source):
     name = corner.library_name
     return [
@@ -86,13 +90,13 @@ def header(corner, slews, loads, source):
         "  default_input_pin_cap : 0;",
         "  default_output_pin_cap : 0;",
         "  default_leakage_power_density : 0;",
-        "  lu_table_template (delay_5x5) {",
+        f"  lu_table_template ({template('delay', slews, loads)}) {{",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
         f'    index_1 ("{row(slews)}");',
         f'    index_2 ("{row(loads)}");',
         "  }",
-        "  power_lut_template (energy_5x5) {",
+        f"  power_lut_template ({template('energy', slews, loads)}) {{",
         "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
         f'    index_1 ("{row(slews)}");',
@@ -159,13 +163,13 @@ def logic_cell(cell, area, result):
             arc = arcs.get((pin, edge))
             if arc is None:
                 raise LibertyError(f"{name}: no arc from {pin} to a {edge} of {cell.output}")
-            lines += table(kind, "delay_5x5", f"{name}/{pin}/{kind}", slews, loads, arc[key], 8)
+            lines += table(kind, template("delay", slews, loads), f"{name}/{pin}/{kind}", slews, loads, arc[key], 8)
         lines.append("      }")
     for pin in cell.inputs:
         lines += ["      internal_power () {", f'        related_pin : "{pin}";']
         for edge in ("rise", "fall"):
-            lines += table(f"{edge}_power", "energy_5x5", f"{name}/{pin}/{edge}_power", slews, loads,
-                           arcs[(pin, edge)]["energy_pj"], 8)
+            lines += table(f"{edge}_power", template("energy", slews, loads), f"{name}/{pin}/{edge}_power", slews,
+                           loads, arcs[(pin, edge)]["energy_pj"], 8)
         lines.append("      }")
     return lines + ["    }", "  }"]
 

@@ -28,7 +28,7 @@ FINE_STEP_NS = 0.0001
 DELAY_RATIO = (0.95, 1.05)
 
 # Output rise at the largest load: the supply gives the load's C V^2 and a little more
-ENERGY_POINT = (0, 4)
+ENERGY_SLEW_NS, ENERGY_LOAD_PF = 0.0186, 0.3
 ENERGY_RATIO = (0.98, 1.05)
 FALL_ENERGY_SHARE = 0.05
 LIBERTY_ENERGY_PJ = 1e-4
@@ -314,7 +314,10 @@ def internal_rise_energy(result, arc, i, j, vdd):
 
 
 def energy_opinion(corner, result, library, cell, pin, bounds, fall_share=None):
-    i, j = ENERGY_POINT
+    try:
+        i, j = result["slews_ns"].index(ENERGY_SLEW_NS), result["loads_pf"].index(ENERGY_LOAD_PF)
+    except ValueError:
+        raise OpinionError(f"{cell} at {corner.name}: no grid point at {ENERGY_SLEW_NS:g} ns and {ENERGY_LOAD_PF:g} pF")
     slew, load = result["slews_ns"][i], result["loads_pf"][j]
     arcs = {}
     for arc in result["arcs"]:

@@ -21,9 +21,10 @@ measurements. Y1 to Y5 come from "Design review of the architecture", section "R
 and Y6 to Y8 are our own measurements while building it. Y9 to Y13 come from a review of the search's code by an
 engineer who had no part in it and who ran the loop on small cases, on about 850 random models and on INV_X1 and
 TH22_X1. Z1 to Z5 come from "Design review of the architecture", section "Review of routing on candidate positions
-and unproven widths", Z6 is the probe added to that section, and Z7 and Z8 are our own measurements of CI and of
-``make starts``. A finding marked open has no test or run yet, or a restriction that stays. Its cover names the
-later part of the plan that will provide one, and that part is listed in ``signoff/pending``.
+and unproven widths", Z6 is the probe added to that section, and Z7 to Z9 are our own measurements of CI, of
+``make starts`` and of the Liberty between its grid points. A finding marked open has no test or run yet, or a
+restriction that stays. Its cover names the later part of the plan that will provide one, and that part is listed
+in ``signoff/pending``.
 
 Signoff runs with ``signoff run signoff/ember_thresh.toml``, in CI through ``make test``. The drc, abutment,
 lvs, pex, lef, original and logic checks pass on INV_X1, BUF_X2, TH22_X1, TH22N_X1, TAP and FILL1, and liberty
@@ -50,8 +51,8 @@ and arcs on INV_X1, BUF_X2, TH22_X1 and TH22N_X1.
      - high
      - Characterisation alone needed 32 min on 2 cores, for 77 min in all. The FIFO simulations and fault
        rebuilds were counted inside and outside signoff.
-     - Budget set for 2 cores, a 5 x 5 grid from the kit's index values, FIFO simulations only as signoff
-       benches, and fault builds that remake only what their patch touches.
+     - Budget set for 2 cores, FIFO simulations only as signoff benches, and fault builds that remake only what
+       their patch touches.
      - ``.ci/run`` prints the time of each step and is run once on all cores and once under a 2-core limit.
        Characterisation runs inside the rebuild step, and ``make bench-char`` times it per cell and corner on
        all cores and on two. Steps not built yet are timed when they arrive.
@@ -695,3 +696,8 @@ and arcs on INV_X1, BUF_X2, TH22_X1 and TH22N_X1.
        from the bound and not wider.
      - ``tests/test_start_file.py`` and ``tests/test_solve_cell.py``: both orders and the case where the widest
        is left undecided. The starts in ``cells/starts/nocut/`` were searched from the bound.
+   * - Z9
+     - high
+     - Between its points the 5 x 5 grid read up to 23 % short below 39 fF, INV_X1's stated-load delays 12 %.
+     - Kit indices plus a 50 ps slew and 4 and 11 fF loads.
+     - ``make interpolation``, ``tests/test_interpolation.py``.

@@ -210,14 +210,15 @@ def fake_ngspice(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("mode, message", [
     ("none", "ngspice wrote no output"),
-    ("garbled", "p00.txt:2: garbled result line"),
+    ("garbled", "p0_0.txt:2: garbled result line"),
     ("flat", "the output does not switch on the input rise"),
     ("error", "ngspice failed: Error: unknown subckt"),
 ])
 def test_grid_job_fails_clearly(fake_ngspice, tmp_path, monkeypatch, mode, message):
     monkeypatch.setenv("FAKE_MODE", mode)
     rise = next(a for a in CELLS["INV"].arcs() if a.input_edge == "rise")
-    job = characterise.Job(CELLS["INV"], TT, fake_ngspice, tmp_path / "run", rise, [(0, 0)])
+    points = characterise.grid_points([(0, 0)])
+    job = characterise.Job(CELLS["INV"], TT, fake_ngspice, tmp_path / "run", rise, points)
     with pytest.raises((spice.SpiceError, characterise.CharError, MeasureError), match=message):
         job()
 
@@ -260,7 +261,7 @@ def test_output_stuck_between_rails_fails(tmp_path):
 
 # LIBERTY WRITER
 def inverter_result(hole=None):
-    grid = [[0.01 * (i + j + 1) for j in range(5)] for i in range(5)]
+    grid = [[0.01 * (i + j + 1) for j in range(len(characterise.LOADS_PF))] for i in range(len(characterise.SLEWS_NS))]
     arcs = []
     for input_edge, output_edge in (("rise", "fall"), ("fall", "rise")):
         tables = {key: [row[:] for row in grid] for key in
@@ -282,10 +283,12 @@ def write_inverter(result):
 def test_liberty_round_trip():
     library = liberty.parse(write_inverter(inverter_result()))
     assert library.args == ["ember_thresh_tt_1p20V_25C"]
-    assert liberty.pin_capacitance(library, "INV", "A") == pytest.approx(0.05)
+    mean = 0.01 * ((len(characterise.SLEWS_NS) - 1) / 2 + (len(characterise.LOADS_PF) - 1) / 2 + 1)
+    assert liberty.pin_capacitance(library, "INV", "A") == pytest.approx(mean)
     found = liberty.lookup(library, "INV", "Y", "A", "cell_rise")
     assert liberty.interpolate(found, 0.0186, 0.001) == pytest.approx(0.01)
-    assert liberty.interpolate(found, (0.0186 + 0.174) / 2, 0.039) == pytest.approx(0.025)
+    slews, loads = characterise.SLEWS_NS, characterise.LOADS_PF
+    assert liberty.interpolate(found, (slews[0] + slews[1]) / 2, loads[1]) == pytest.approx(0.025)
     assert library.one("cell", "FILL").attributes["is_filler_cell"] == "true"
 
 
@@ -298,7 +301,7 @@ def test_liberty_writer_refuses_a_missing_point(hole):
 def test_liberty_writer_refuses_a_short_table():
     result = inverter_result()
     result["arcs"][0]["transition_ns"].pop()
-    with pytest.raises(liberty.LibertyError, match="not 5 x 5"):
+    with pytest.raises(liberty.LibertyError, match=f"not {len(characterise.SLEWS_NS)} x {len(characterise.LOADS_PF)}"):
         write_inverter(result)
 
 

@@ -59,23 +59,23 @@ the estimate, which catches a factor of 2 either way.
 ## Second opinions
 
 `make second-opinions` (`char/second_opinion.py`) runs in CI after the rebuild and compares one figure of each
-kind with a second source. The figures below are from its run on the build of 23 December 2026, with INV_X1
-drawn from the placement in slots.
+kind with a second source. The figures below are from its run on the build of 25 December 2026, whose Liberty has
+the 8 x 9 grid.
 
 | Figure | Corner | Liberty or characteriser | Second source | Ratio | Bounds |
 | --- | --- | --- | --- | --- | --- |
-| cell_rise, 108 fF | tt | 325.9 ps | 325.1 ps, driven run | 1.003 | 0.95 to 1.05 |
-| cell_fall, 108 fF | tt | 271.1 ps | 278.3 ps, driven run | 0.974 | 0.95 to 1.05 |
-| cell_rise, 108 fF | ss | 511.9 ps | 511.2 ps, driven run | 1.001 | 0.95 to 1.05 |
-| cell_fall, 108 fF | ss | 449.3 ps | 459.4 ps, driven run | 0.978 | 0.95 to 1.05 |
-| capacitance of A | tt | 3.08 fF | 3.75 fF, by hand | 0.821 | 0.70 to 1.00 |
-| capacitance of A | ss | 2.96 fF | 3.65 fF, by hand | 0.811 | 0.70 to 1.00 |
-| supply energy of the output rise, 18.6 ps, 300 fF | tt | 436.2 fJ | 432.0 fJ, C V² | 1.010 | 0.98 to 1.05 |
-| supply energy of the output rise, 18.6 ps, 300 fF | ss | 353.3 fJ | 349.9 fJ, C V² | 1.010 | 0.98 to 1.05 |
+| cell_rise, 108 fF | tt | 326.7 ps | 325.8 ps, driven run | 1.003 | 0.95 to 1.05 |
+| cell_fall, 108 fF | tt | 271.9 ps | 279.2 ps, driven run | 0.974 | 0.95 to 1.05 |
+| cell_rise, 108 fF | ss | 513.4 ps | 512.7 ps, driven run | 1.001 | 0.95 to 1.05 |
+| cell_fall, 108 fF | ss | 450.8 ps | 461.1 ps, driven run | 0.978 | 0.95 to 1.05 |
+| capacitance of A | tt | 3.05 fF | 3.75 fF, by hand | 0.814 | 0.70 to 1.00 |
+| capacitance of A | ss | 2.93 fF | 3.65 fF, by hand | 0.804 | 0.70 to 1.00 |
+| supply energy of the output rise, 18.6 ps, 300 fF | tt | 436.4 fJ | 432.0 fJ, C V² | 1.010 | 0.98 to 1.05 |
+| supply energy of the output rise, 18.6 ps, 300 fF | ss | 353.4 fJ | 349.9 fJ, C V² | 1.010 | 0.98 to 1.05 |
 
 In the driven run a real INV_X1, loaded with 10 fF more, drives INV_X1 from a 31 ps ramp, and four INV_X1 inputs
 and 96 fF load it. The step is 0.1 ps and `reltol` 1e-5. The Liberty delay is read at the input slew that the
-run measured (42 and 57 ps at tt, 69 and 87 ps at ss) and at the load of four Liberty pin capacitances plus
+run measured (43 and 57 ps at tt, 71 and 89 ps at ss) and at the load of four Liberty pin capacitances plus
 96 fF. At this load the rise and fall delays differ by 17 %, so a swapped edge falls outside the bounds, and the
 script fails if the other edge would also pass. The output fall must draw less than 5 % of C V² from VDD, and the
 Liberty `rise_power` must equal the supply energy less C V² and leakage within 0.1 fJ.

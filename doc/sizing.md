@@ -48,16 +48,17 @@ The sweep prints ten pairs a cell; the tables keep the chosen pair and its neigh
 start widths, 0.74 / 1.12 um. TH22N_X1 needs a wider P row, 0.74 / 1.19 um, because its NULL edge charges the
 larger load through the output PMOS.
 
-Extracted cells at the stated load, from the Liberty of the build of 23 December 2026, with both cells drawn
-from the placement in slots (`make sizing-check`):
+Extracted cells at the stated load, from the Liberty of the build of 25 December 2026 on its 8 x 9 grid
+(`make sizing-check`):
 
 | Cell | Load (fF) | DATA (ps) | NULL (ps) | Slower / faster | Sites | Bound |
 | --- | --- | --- | --- | --- | --- | --- |
-| TH22_X1 | 11.85 | 235.7 | 255.3 | 1.083 | 10 | 8 |
-| TH22N_X1 | 48.78 | 419.8 | 454.1 | 1.082 | 11 | 10 |
+| TH22_X1 | 11.73 | 232.5 | 249.9 | 1.075 | 8 | 8 |
+| TH22N_X1 | 52.32 | 448.0 | 481.2 | 1.074 | 10 | 10 |
 
-The schematic and the extracted cell agree within 1 ps on TH22_X1 and within 5 % on TH22N_X1. At tt the
-TH22N_X1 balance is 1.12 (datasheet), which the goal at ss does not bound.
+The schematic and the extracted cell agree within 2.2 % on both gates, though the sweep drove them at the older
+FO4 slews and the check at those of this Liberty (86.8 ps rise, 70.3 ps fall). At tt the TH22N_X1 balance is
+1.11 (datasheet), which the goal at ss does not bound.
 
 ## Hold path
 

@@ -20,15 +20,15 @@ The specify delays of the Verilog model are the tt row. The load is 8 INV_X1.A, 
 
 | Corner | Input | Load (fF) | Output rise | Output fall | Fall / rise |
 | --- | --- | --- | --- | --- | --- |
-| tt | A | 24.42 | 100.4 | 95.7 | 0.954 |
-| ss | A | 23.47 | 162.1 | 155.7 | 0.961 |
+| tt | A | 24.42 | 102.0 | 97.5 | 0.956 |
+| ss | A | 23.47 | 160.9 | 155.5 | 0.966 |
 
 sg13g2_buf_2 at the same load and input slews, from the kit's Liberty of each corner:
 
 | Corner | Output rise | Output fall |
 | --- | --- | --- |
-| tt | 113.0 | 106.8 |
-| ss | 181.4 | 171.6 |
+| tt | 110.9 | 104.6 |
+| ss | 176.6 | 166.6 |
 
 ## Delays at tt (1.2 V, 25 C)
 

@@ -20,8 +20,8 @@ The specify delays of the Verilog model are the tt row. The load is 4 INV_X1.A, 
 
 | Corner | Input | Load (fF) | Output rise | Output fall | Fall / rise |
 | --- | --- | --- | --- | --- | --- |
-| tt | A | 12.21 | 59.5 | 55.8 | 0.937 |
-| ss | A | 11.73 | 95.7 | 92.6 | 0.967 |
+| tt | A | 12.21 | 62.5 | 61.0 | 0.976 |
+| ss | A | 11.73 | 98.2 | 97.4 | 0.991 |
 
 ## Delays at tt (1.2 V, 25 C)
 
@@ -34,7 +34,7 @@ Kit figures from sg13g2_stdcell_typ_1p20V_25C. Delays in ps, from input A 50 % t
 | 640.8 | 108 | 587.3 | 539.0 | 642.1 | 595.5 | 503.6 | 438.1 |
 | 2507.4 | 300 | 1925.0 | 1791.5 | 2055.4 | 1924.2 | 1202.2 | 1012.9 |
 
-Driven by its twin and loaded by four more (FO4), INV_X1 rises in 59.5 ps and falls in 55.8 ps, against 62.0 and 60.8 ps for sg13g2_inv_1, a ratio of 0.939 on the mean.
+At the FO4 point of the Liberty (input at its twin's output transition, four more inputs as load), INV_X1 rises in 62.5 ps and falls in 61.0 ps. sg13g2_inv_1 at its FO4 point in the kit's Liberty, read between its loads of 1.0 and 23.4 fF, rises in 62.0 ps and falls in 60.8 ps, a ratio of 1.006 on the mean.
 
 Mean leakage is 58.0 pW against 63.0 pW for sg13g2_inv_1.
 
@@ -49,6 +49,6 @@ Kit figures from sg13g2_stdcell_slow_1p08V_125C. Delays in ps, from input A 50 %
 | 640.8 | 108 | 775.7 | 711.6 | 849.7 | 808.8 | 760.4 | 676.7 |
 | 2507.4 | 300 | 2462.5 | 2297.6 | 2697.3 | 2582.2 | 1812.2 | 1590.3 |
 
-Driven by its twin and loaded by four more (FO4), INV_X1 rises in 95.7 ps and falls in 92.6 ps, against 96.4 and 96.9 ps for sg13g2_inv_1, a ratio of 0.974 on the mean.
+At the FO4 point of the Liberty (input at its twin's output transition, four more inputs as load), INV_X1 rises in 98.2 ps and falls in 97.4 ps. sg13g2_inv_1 at its FO4 point in the kit's Liberty, read between its loads of 1.0 and 23.4 fF, rises in 96.4 ps and falls in 96.9 ps, a ratio of 1.011 on the mean.
 
 Mean leakage is 303.5 pW against 306.5 pW for sg13g2_inv_1.

@@ -11,8 +11,8 @@ Every figure of this sheet is read from the Liberty files of `make` (char/charac
 
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) |
 | --- | --- | --- | --- |
-| A | input | 7.04 | 6.83 |
-| B | input | 6.10 | 5.89 |
+| A | input | 7.04 | 6.82 |
+| B | input | 6.11 | 5.89 |
 | Y | output |  |  |
 
 ## At the stated load
@@ -21,10 +21,10 @@ The specify delays of the Verilog model are the tt row. The load is 8 TH22_X1.B 
 
 | Corner | Input | Load (fF) | DATA (output fall) | NULL (output rise) | NULL / DATA |
 | --- | --- | --- | --- | --- | --- |
-| tt | A | 54.01 | 279.2 | 309.9 | 1.110 |
-| tt | B | 54.01 | 274.2 | 305.4 | 1.114 |
-| ss | A | 52.36 | 452.3 | 486.2 | 1.075 |
-| ss | B | 52.36 | 446.0 | 480.4 | 1.077 |
+| tt | A | 54.02 | 277.1 | 307.3 | 1.109 |
+| tt | B | 54.02 | 273.3 | 304.5 | 1.114 |
+| ss | A | 52.32 | 448.0 | 481.2 | 1.074 |
+| ss | B | 52.32 | 443.1 | 477.7 | 1.078 |
 
 ## Delays at tt (1.2 V, 25 C)
 

@@ -11,7 +11,7 @@ Every figure of this sheet is read from the Liberty files of `make` (char/charac
 
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) |
 | --- | --- | --- | --- |
-| A | input | 6.51 | 6.30 |
+| A | input | 6.50 | 6.29 |
 | B | input | 5.50 | 5.29 |
 | Y | output |  |  |
 
@@ -21,10 +21,10 @@ The specify delays of the Verilog model are the tt row. The load is 4 INV_X1.A, 
 
 | Corner | Input | Load (fF) | DATA (output rise) | NULL (output fall) | NULL / DATA |
 | --- | --- | --- | --- | --- | --- |
-| tt | A | 12.21 | 145.3 | 154.9 | 1.066 |
-| tt | B | 12.21 | 140.2 | 150.3 | 1.072 |
-| ss | A | 11.73 | 232.7 | 248.0 | 1.065 |
-| ss | B | 11.73 | 226.4 | 242.0 | 1.069 |
+| tt | A | 12.21 | 146.0 | 156.8 | 1.074 |
+| tt | B | 12.21 | 142.1 | 153.8 | 1.083 |
+| ss | A | 11.73 | 232.5 | 249.9 | 1.075 |
+| ss | B | 11.73 | 227.6 | 246.2 | 1.082 |
 
 ## Delays at tt (1.2 V, 25 C)
 
