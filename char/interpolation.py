@@ -39,7 +39,7 @@ class Row:
     @property
     def used(self):
         """The table's distance from the transistors as a share of its bound; above 1 for a miss."""
-        return abs(self.table - self.transistors) / max(SHARE * abs(self.transistors), FLOOR_NS)
+        return abs(self.table - self.transistors) / bound(self.transistors)
 
     @property
     def kind(self):
@@ -53,9 +53,14 @@ def centres(index):
     return [(low + high) / 2 for low, high in zip(index, index[1:])]
 
 
+def bound(transistors):
+    """SHARE of the transistors' figure or FLOOR_NS, whichever is wider."""
+    return max(SHARE * abs(transistors), FLOOR_NS)
+
+
 def agrees(transistors, table):
-    """Within SHARE of the transistors' figure or within FLOOR_NS of it, whichever is wider; ends included."""
-    return abs(table - transistors) <= max(SHARE * abs(transistors), FLOOR_NS) * (1 + 1e-9)
+    # A point exactly on the bound passes, so the bound gets a hair of slack against rounding
+    return abs(table - transistors) <= bound(transistors) * (1 + 1e-9)
 
 
 def tables(library, cell, pin, output_edge):
