@@ -70,8 +70,8 @@ planted faults.
 | --- | --- | --- | --- |
 | INV_X1 | Y = !A | 3 | 4.84 |
 | BUF_X2 | Y = A, output stage in two fingers a row | 5 | 8.06 |
-| TH22_X1 | C-element: Y rises when A and B are high, falls when both are low | 10 | 16.13 |
-| TH22N_X1 | inverted C-element, for completion outputs | 11 | 17.74 |
+| TH22_X1 | C-element: Y rises when A and B are high, falls when both are low | 8 | 12.90 |
+| TH22N_X1 | inverted C-element, for completion outputs | 10 | 16.13 |
 | TAP | well and substrate ties | 2 | 3.23 |
 | FILL1 | rails, wells and implants | 1 | 1.61 |
 
